@@ -1,0 +1,65 @@
+# ISELDA: 8-bit voltage-output DAC macro on IHP SG13G2.
+# Build from source, run the benches, sign off. `make help` lists the targets.
+
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+
+LEAVES := iselda_ladder iselda_lsup iselda_lsdn iselda_bias iselda_buf iselda_trimdac
+SCHEMATICS := $(LEAVES:%=xschem/%.sch)
+NETLISTS := $(LEAVES:%=build/%.spice)
+CODES ?= 0,255,0,128
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: help all netlist schematics tables logic typ test clean
+help:
+	@echo "make netlist   xschem schematics (typed out from xschem/src) netlisted into build/"
+	@echo "make tables    sg13_hv gm/ID tables (build/tables/*.csv, doc/plots/gmid_*.png)"
+	@echo "make logic     the calibration logic for d_cosim (build/iselda_cal.vvp) and its Icarus bench"
+	@echo "make typ CODES=0,255,0,128   whole circuit with its logic at typical"
+	@echo "make test      pytest, then signoff run on each configuration in signoff/"
+
+all: netlist logic
+
+schematics: $(SCHEMATICS)
+netlist: $(NETLISTS)
+
+# The ladder is regular: its subcircuit is typed out by tools/ladder_gen.py.
+xschem/src/iselda_ladder.cir: tools/ladder_gen.py
+	$(PYTHON) tools/ladder_gen.py $@
+
+# The leaf schematics are typed out by tools/spice2sch.py from the hand-written subcircuits in xschem/src.
+xschem/%.sch: xschem/src/%.cir tools/spice2sch.py
+	$(PYTHON) tools/spice2sch.py $< $@
+
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	$(XSCHEM) -o build -N $*.spice $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* is cut short"; rm -f $@; exit 1; }
+
+# The calibration logic: build/iselda_cal.vvp, the module alone, for d_cosim in bench/full.sp (its timescale
+# sets the Icarus tick); then the self-checking bench and reset test (prints failures and reset_unknowns,
+# exits non-zero on a failure).
+logic:
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/iselda_cal.vvp rtl/iselda_cal.sv
+	iverilog -g2012 -Wall -o build/logic/tb_iselda_cal.vvp rtl/iselda_cal.sv tests/logic/tb_iselda_cal.sv
+	vvp -n build/logic/tb_iselda_cal.vvp
+
+# The whole circuit with its logic at typical (bench/full.sp outside sign-off), the codes from CODES.
+typ: netlist logic
+	$(PYTHON) -m iselda.typ $(CODES)
+
+# The project's tests, then the sign-off of each configuration. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
+# means that all that failed stands in signoff/pending.
+test: netlist logic
+	$(PYTHON) -m pytest -q
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+clean:
+	rm -rf build
+
+# gm/ID tables of the sg13_hv devices (tools/tables.py): CSV in build/tables, one PNG a device in doc/plots.
+tables:
+	$(PYTHON) tools/tables.py build/tables doc/plots

@@ -1,0 +1,61 @@
+ISELDA loop: follower loop gain of iselda_core, broken between OUT and FB for AC only, codes 0/128/255
+* The core runs as the unity-gain follower of normal mode (CAL=0, trim magnitude 0), biased by iselda_bias
+* from a 10 uA bench current with 10 Mohm output resistance. FB is tied to OUT through 1 GH (closed at DC,
+* open at every frequency of the sweep) and driven by the AC source through 1 F, so the loop is broken
+* where the product breaks it (FB is the core's port, S_FB inside). Loop gain T = -v(out)/v(fb); ugf is
+* where |T| = 1, pm = 180 deg + phase(T) there. The input is the ladder's output at codes 0, 128 and 255
+* (0.3, 0.94, 1.575 V) through 10 kohm (about the ladder's Thevenin resistance); load 2 pF || 20 kohm.
+* Prints ugf_mhz and pm_deg, the least over the three codes, and each code's pair.
+.param vdd=3.3 vddl=1.2 vin=0.94
+.include core.inc
+
+vdda vdda 0 {vdd}
+vss vss 0 0
+* bias current from the bench: 10 uA || 10 Mohm, returned to VDDA (the bias diode is NMOS)
+ib vdda ibias 10u
+rib vdda ibias 10meg
+xbias ibias vbp vbn vdda vss iselda_bias
+* ladder output: DC source through 10 kohm
+vin vlad 0 {vin}
+rin vlad inp 10k
+* control levels after the 3.3 V level shifters, each through 1 kohm: CAL=0, trim +0 (TS=0, magnitude 0)
+vhi hi 0 {vdd}
+rhi hi ctlh 1k
+rlo ctll 0 1k
+xdut inp fb out ctll ctll ctll ctll ctlh ctlh ctlh ctlh ctll ctlh ctll ctlh vbp vbn vdda vss iselda_core
+* AC break: closed at DC through 1 GH, AC source injected into FB through 1 F
+lbrk out fb 1e9
+cinj acs fb 1
+vac acs 0 dc 0 ac 1
+* load: 2 pF || 20 kohm
+cload out 0 2p
+rload out 0 20k
+
+.control
+set num_threads=1
+let ugfs = vector(3)
+let pms = vector(3)
+let k = 0
+foreach vcode 0.3 0.94 1.575
+  alterparam vin = $vcode
+  reset
+  ac dec 40 10 1g
+  let t = -v(out)/v(fb)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fu when tdb=0 cross=1
+  meas ac phu find tph at=fu
+  let ph0 = tph[0]
+  let ugfs[k] = fu/1e6
+  let pmu = 180 + phu - (ph0 - 360*floor((ph0+180)/360))
+  let pms[k] = pmu - 360*floor(pmu/360)
+  let pmk = pms[k]
+  echo "input $vcode V: ugf = $&fu Hz, pm = $&pmk deg (phase $&ph0 at 10 Hz, $&phu at ugf)"
+  let k = k + 1
+end
+let ugf_mhz = vecmin(ugfs)
+let pm_deg = vecmin(pms)
+print ugf_mhz
+print pm_deg
+.endc
+.end

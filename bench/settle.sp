@@ -1,0 +1,55 @@
+* settle: full-scale step settling of the whole macro, codes 0 -> 255 -> 0, 2 pF || 20 kohm
+* Figures: rise_ns, fall_ns (from the code edge at the logic input to the last exit from +-2.5 mV of the
+* value reached after a 1.9 us hold); drive_ns (code edge to the MSB shifter output B7 crossing VDDA/2).
+* The code reaches the macro through the logic's combinational path (kit buffer and 2:1 mux with done
+* high, bench/fixture.inc logic_code), so the settling time includes it (issue 4, case 1).
+.param vdd=3.3 vddl=1.2
+.include macro.inc
+.include fixture.inc
+
+* All code bits move together: 0 until 1 us, 255 until 3 us, then 0. Edges 200 ps at the source.
+VCODE code 0 PWL(0 0 1u 0 1.0002u {vddl} 3u {vddl} 3.0002u 0)
+VZERO zero 0 0
+xd7 code d7 vddl 0 logic_code
+xd6 code d6 vddl 0 logic_code
+xd5 code d5 vddl 0 logic_code
+xd4 code d4 vddl 0 logic_code
+xd3 code d3 vddl 0 logic_code
+xd2 code d2 vddl 0 logic_code
+xd1 code d1 vddl 0 logic_code
+xd0 code d0 vddl 0 logic_code
+* normal mode, trim code 0
+xcal zero cal vddl 0 logic_in
+xt4 zero trim4 vddl 0 logic_in
+xt3 zero trim3 vddl 0 logic_in
+xt2 zero trim2 vddl 0 logic_in
+xt1 zero trim1 vddl 0 logic_in
+xt0 zero trim0 vddl 0 logic_in
+
+xdut vdda vddl 0 vrefh vrefl ibias d7 d6 d5 d4 d3 d2 d1 d0 cal trim4 trim3 trim2 trim1 trim0 cmp vout iselda_ana
+
+.tran 0.25n 5u
+.control
+set num_threads=1
+save v(vout) v(code) v(vdda) v(xdut.b7) v(xdut.vlad)
+run
+* code edges at the logic input (the source side of the kit buffers), half of VDDL
+meas tran vddl_lvl find v(code) at=2u
+let half = vddl_lvl/2
+meas tran t_up when v(code)=half rise=1
+meas tran t_dn when v(code)=half fall=1
+meas tran v_hi find v(vout) at=2.9u
+meas tran v_lo find v(vout) at=4.9u
+let err_hi = abs(v(vout) - v_hi)
+let err_lo = abs(v(vout) - v_lo)
+meas tran t_hi_last when err_hi=2.5e-3 cross=last from=1u to=2.9u
+meas tran t_lo_last when err_lo=2.5e-3 cross=last from=3u to=4.9u
+let rise_ns = (t_hi_last - t_up)*1e9
+let fall_ns = (t_lo_last - t_dn)*1e9
+meas tran vdda_lvl find v(vdda) at=2u
+let half_a = vdda_lvl/2
+meas tran t_b7 when v(xdut.b7)=half_a rise=1
+let drive_ns = (t_b7 - t_up)*1e9
+print rise_ns fall_ns drive_ns v_hi v_lo
+.endc
+.end

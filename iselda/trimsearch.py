@@ -1,0 +1,99 @@
+"""trim bench: the power-up offset search of the calibration logic, run in DC through the real comparator path.
+
+Run by signoff as a command bench, once for each corner and mismatch sample, in $SIGNOFF_DIR. It writes one
+ngspice deck that holds the whole macro (iselda_ana, with every leaf from $SIGNOFF_NETLIST) at code 128 and
+repeats the logic's successive approximation in DC operating points:
+
+1. CAL=1, trim 0: the buffer is an open-loop comparator with both inputs on the ladder's mid-scale output,
+   and CMP (through iselda_lsdn) is the first decision. The sign bit TRIM4 is set to the value that
+   corrects an output in the direction that decision reports (SIGN_FOR_CMP_HIGH below, the logic's convention).
+2. Magnitude bits TRIM3..TRIM0, most significant first: set the bit, take the decision, and keep the bit
+   while the decision still equals the first one (the correction has not yet crossed the offset). The trim DAC's half
+   unit, on while CAL=1 and steered against the correction, makes the kept code the rounded one.
+3. CAL=0 with the code found: offset_mv = VOUT - VLAD in the closed loop. Before that, pretrim_mv is the
+   same at trim 0 (reported as a sigma across seeds).
+4. The code is kept and the die moves to the far end of the temperature range (105 C from a corner at or
+   below 32.5 C, else -40 C): offset_drift_mv is the closed-loop offset there. A trim latched at a cold
+   power-up must still hold the offset when the part warms, and the reverse.
+
+Prints pretrim_mv, offset_mv, offset_drift_mv and trim_code (signed: a set sign bit counts negative); trim.log keeps every decision.
+Exits non-zero when ngspice fails or any figure is missing.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = [ROOT / "spice/iselda_core.spice", ROOT / "spice/iselda_ana.spice"]
+# The logic's convention (rtl/iselda_cal.sv): the value that TRIM4 takes when the first decision is CMP=1.
+SIGN_FOR_CMP_HIGH = 0
+CODE = 128
+
+
+def deck(header, netlist, vddl, other_temp):
+    half = vddl / 2
+    bits = {f"d{bit}": vddl * ((CODE >> bit) & 1) for bit in range(8)}
+    sources = "\n".join(f"V{name} {name}_s 0 {level:g}\nx{name} {name}_s {name} vddl 0 logic_in" for name, level in bits.items())
+    trims = "\n".join(f"Vt{bit} trim{bit}_s 0 0\nxt{bit} trim{bit}_s trim{bit} vddl 0 logic_in" for bit in range(5))
+    # Each op makes a new plot, and a vector made by let lives in its plot: the decisions and the code
+    # found are kept in shell variables (set), which last across the analyses.
+    search = [f"set half = {half:g}", f"set vhi = {vddl:g}",
+              "alter vcal dc = $vhi", "op", "let dec = v(cmp) gt $half", "set dsign = \"$&dec\"", "echo dec_sign = $dsign",
+              f"let sgn = $dsign * {SIGN_FOR_CMP_HIGH} + (1 - $dsign) * {1 - SIGN_FOR_CMP_HIGH}", "set sign = \"$&sgn\"",
+              "let lvl = $sign * $vhi", "alter vt4 dc = $&lvl", "set mag = 0"]
+    for bit in (3, 2, 1, 0):
+        search += ["alter vt{0} dc = $vhi".format(bit), "op", "let dec = v(cmp) gt $half", f"echo dec{bit} = $&dec",
+                   "if dec eq $dsign", f"  let m = $mag + {1 << bit}", "  set mag = \"$&m\"", "else", f"  alter vt{bit} dc = 0", "end"]
+    search += ["alter vcal dc = 0", "op",
+               "let offset_mv = (v(vout) - v(xdut.vlad)) * 1e3",
+               "let trim_code = $mag * (1 - 2 * $sign)", "print offset_mv trim_code", "echo sign = $sign", "echo mag = $mag",
+               f"option temp = {other_temp:g}", "op", "let offset_drift_mv = (v(vout) - v(xdut.vlad)) * 1e3", "print offset_drift_mv"]
+    return f"""* trim: DC calibration search at code {CODE}
+.include {header}
+.include {netlist}
+{"".join(f".include {path}{chr(10)}" for path in LEVELS)}.include {ROOT}/bench/fixture.inc
+{sources}
+Vcal cal_s 0 0
+xcal cal_s cal vddl 0 logic_in
+{trims}
+xdut vdda vddl 0 vrefh vrefl ibias d7 d6 d5 d4 d3 d2 d1 d0 cal trim4 trim3 trim2 trim1 trim0 cmp vout iselda_ana
+.control
+set num_threads=1
+* 1 Tohm from each node to ground (1 pA a volt): without it one ff_cold seed met a singular matrix at an
+* rppd's inner node and the first operating point failed (as in the dnl bench).
+option rshunt=1e12
+op
+let pretrim_mv = (v(vout) - v(xdut.vlad)) * 1e3
+print pretrim_mv
+{chr(10).join(search)}
+.endc
+.end
+"""
+
+
+def other_temp(temp):
+    """The far end of the temperature range from the one the trim was found at (-40 to 105 C)."""
+    return -40.0 if temp > 32.5 else 105.0
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    path = folder / "trim.sp"
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vddl, other_temp(temp)))
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / "trim.log").write_text(done.stdout + done.stderr)
+    found = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout))
+    wanted = ["pretrim_mv", "offset_mv", "trim_code", "offset_drift_mv"]
+    if done.returncode != 0 or any(name not in found for name in wanted):
+        sys.exit(f"trim: ngspice failed or printed no {', '.join(n for n in wanted if n not in found)}; see {folder}/trim.log")
+    for name in wanted:
+        print(f"{name} = {float(found[name]):g}")
+
+
+if __name__ == "__main__":
+    main()

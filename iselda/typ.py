@@ -1,0 +1,79 @@
+"""`make typ`: the whole circuit with its calibration logic at the typical corner, outside sign-off.
+
+Usage: python3 -m iselda.typ CODES [FOLDER]    (CODES as 0,255,0,128: one to eight codes)
+
+Writes FOLDER/typ.sp (default build/typ): the kit's typical models at 27 C, VDDA 3.3 V, VDDL 1.2 V, the
+code list as parameters, then bench/full.sp with the project's root in place of $ROOT; runs ngspice on it
+in FOLDER, then iselda.fullpost on the waveform of the digital nodes. Prints each code's settled output,
+the latched trim code, the time of done, the offset at the last code and the count of unknowns. Exits
+non-zero when ngspice or the post-processor fails or a figure is missing.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+SECTIONS = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
+            ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MAX_CODES = 8
+
+
+def parse_codes(text):
+    """The code list: one to eight whole numbers from 0 to 255, separated by commas."""
+    try:
+        codes = [int(word) for word in text.split(",")]
+    except ValueError:
+        raise ValueError(f"CODES must be whole numbers separated by commas, not {text!r}") from None
+    if not 1 <= len(codes) <= MAX_CODES or any(not 0 <= code <= 255 for code in codes):
+        raise ValueError(f"CODES takes 1 to {MAX_CODES} codes from 0 to 255, not {text!r}")
+    return codes
+
+
+def deck(codes, root=ROOT):
+    bench = (root / "bench/full.sp").read_text().replace("$ROOT", str(root))
+    bench = re.sub(r"(?m)^\.include (\S+)", lambda m: f".include {root / 'bench' / m[1]}", bench)
+    bench = "\n".join(bench.split("\n")[1:])  # its title line
+    padded = codes + [codes[-1]] * (MAX_CODES - len(codes))
+    lines = ["* typ: the whole circuit with its logic at the typical corner (make typ)"]
+    lines += [f".lib {os.path.expandvars(MODELS)}/{name} {section}" for name, section in SECTIONS]
+    lines += [f".include {os.path.expandvars(STDCELLS)}", ".temp 27", bench]
+    # ngspice keeps the last definition of a parameter: these follow the bench's defaults
+    lines += [".param vdd=3.3 vddl=1.2", f".param ncodes={len(codes)} " + " ".join(f"code{i}={code}" for i, code in enumerate(padded))]
+    return "\n".join(lines).replace("\n.end\n", "\n") + "\n.end\n"
+
+
+def main():
+    if len(sys.argv) not in (2, 3):
+        sys.exit(__doc__.split("\n\n")[1])
+    try:
+        codes = parse_codes(sys.argv[1])
+    except ValueError as error:
+        sys.exit(f"typ: {error}")
+    folder = Path(sys.argv[2] if len(sys.argv) == 3 else ROOT / "build/typ")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
+    (folder / "typ.sp").write_text(deck(codes))
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", "typ.sp"], cwd=folder, capture_output=True, text=True, env=env)
+    (folder / "typ.log").write_text(done.stdout + done.stderr)
+    steps = re.findall(r"(?m)^step .*$", done.stdout)
+    found = dict(re.findall(r"(?m)^(code_err_lsb|offset_mv|trim_code|done_us)\s*=\s*(\S+)", done.stdout))
+    if done.returncode != 0 or len(steps) != len(codes) or len(found) != 4:
+        sys.exit(f"typ: ngspice failed or printed too little; see {folder}/typ.log")
+    post = subprocess.run([sys.executable, "-m", "iselda.fullpost", str(folder / "full.vcd")], cwd=ROOT, capture_output=True, text=True)
+    if post.returncode != 0:
+        sys.exit(f"typ: {post.stderr.strip() or 'fullpost failed'}")
+    print("\n".join(steps))
+    for name in ("done_us", "trim_code", "offset_mv", "code_err_lsb"):
+        print(f"{name} = {float(found[name]):g}")
+    print(post.stdout.strip())
+
+
+if __name__ == "__main__":
+    main()

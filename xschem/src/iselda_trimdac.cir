@@ -1,0 +1,76 @@
+* iselda_trimdac: signed 5-bit current trim DAC of ISELDA in the first-stage load of iselda_buf.
+* Sign-magnitude: NMOS unit sinks on VBN (1, 2, 4, 8 units, one instance a unit, each a copy of one
+* finger of iselda_bias's VBN diode, 0.25 uA at tt, made to track gm1); bit k steers its units to the sum node SUM when Tk=1 or dumps them
+* into VDDA when TkB=1 (the units always conduct, so VBN sees a constant load). TS=1 steers SUM to TRP
+* (raises OUT), TSB=1 to TRN (lowers OUT). While CAL=1 a half unit (two unit devices in series) goes to
+* the side opposite the sum, against the correction, so that the SAR search rounds; CALB=1 dumps it.
+* step = I_unit/gm1 = 0.88 mV at tt, 0.80-0.97 mV over the corners (bench trimstep).
+* pins: T3=in T2=in T1=in T0=in T3B=in T2B=in T1B=in T0B=in TS=in TSB=in CAL=in CALB=in VBN=in
+.subckt iselda_trimdac T3 T2 T1 T0 T3B T2B T1B T0B TS TSB CAL CALB TRP TRN VBN VDDA VSS
+* unit sink of bit 0: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU0_0 N0 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 1: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU1_0 N1 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 1: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU1_1 N1 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 2: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU2_0 N2 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 2: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU2_1 N2 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 2: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU2_2 N2 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 2: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU2_3 N2 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU3_0 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU3_1 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU3_2 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU3_3 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU3_4 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU3_5 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU3_6 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+XMU3_7 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* bit 0 switch to SUM: nmos L=0.45, gate at VDDA, source near 0.8 V; W by weight keeps its drop < 50 mV
+XMS0 SUM T0 N0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* bit 0 dump to VDDA while the bit is 0 (keeps the units in saturation)
+XMD0 VDDA T0B N0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* bit 1 switch to SUM: nmos L=0.45, gate at VDDA, source near 0.8 V; W by weight keeps its drop < 50 mV
+XMS1 SUM T1 N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* bit 1 dump to VDDA while the bit is 0 (keeps the units in saturation)
+XMD1 VDDA T1B N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* bit 2 switch to SUM: nmos L=0.45, gate at VDDA, source near 0.8 V; W by weight keeps its drop < 50 mV
+XMS2 SUM T2 N2 VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* bit 2 dump to VDDA while the bit is 0 (keeps the units in saturation)
+XMD2 VDDA T2B N2 VSS sg13_hv_nmos w=2u l=0.45u ng=1
+* bit 3 switch to SUM: nmos L=0.45, gate at VDDA, source near 0.8 V; W by weight keeps its drop < 50 mV
+XMS3 SUM T3 N3 VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* bit 3 dump to VDDA while the bit is 0 (keeps the units in saturation)
+XMD3 VDDA T3B N3 VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* sign switch: SUM to TRP when TS=1 (up to 3.75 uA; 4 um keeps its drop small against the 0.6-0.9 V node)
+XMSP TRP TS SUM VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* sign switch: SUM to TRN when TSB=1
+XMSN TRN TSB SUM VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* half unit, lower device: two unit devices in series give half the unit current (same finger as the unit)
+XMH1 NHM VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
+* half unit, upper device: the second unit device of the series pair
+XMH2 NH VBN NHM VSS sg13_hv_nmos w=1u l=12u ng=1
+* half unit on while CAL=1: to the side node H
+XMHC H CAL NH VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* half unit dumped into VDDA while CALB=1
+XMHD VDDA CALB NH VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* half unit against the correction: to TRN when the sum goes to TRP (TS=1)
+XMHN TRN TS H VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* half unit against the correction: to TRP when the sum goes to TRN (TSB=1)
+XMHP TRP TSB H VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* wire load of SUM (runs along the row of units), estimated 10 fF
+XCW1 SUM VSS cparasitic C=10f
+* wire load of VBN inside the row of units, estimated 10 fF
+XCW2 VBN VSS cparasitic C=10f
+.ends

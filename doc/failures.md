@@ -1,0 +1,74 @@
+# Design failures
+
+Each failure met while building ISELDA, with its cause and the fix. Newest at the end of each block.
+Figures name the run that showed them (bench, corner, schematic unless said).
+
+## Buffer core (iselda_buf, iselda_trimdac, iselda_bias)
+
+1. **Loop bench read a false phase margin.** Cause: the AC break's inductor (1 kH) was only about 6 kohm
+   at 1 Hz, so the loop was not open at the low end and the phase read 45-57 deg there; PM came out 4-20 deg.
+   Fix: 1 GH and a sweep from 10 Hz (`loop`).
+2. **Phase margin at the limit at ff_cold, code 255.** Cause: with Rz = 1.35 kohm (rppd 1 x 5 um) the
+   mirror pole and p2 left 55.0 deg. Fix: Rz = rppd 1 x 14 um (3.7 kohm); `loop` runs at 5, 8, 11 and 14 um
+   gave 55, 62, 68 and 71 deg (doc/sizing.md).
+3. **Headroom estimate optimistic.** Cause: Vdsat taken as (Vgs - Vth) + 2 Ut read 13 mV below the kit's
+   vdss for the pair at ss_hot. Fix: 3 Ut, with Ut at the corner's temperature (`headroom`).
+4. **A headroom bench that could not run extracted.** Cause: it probed @device[vdss], and devices are
+   renumbered in an extracted netlist. Fix: Vds and Vgs - Vth from node voltages and a same-size replica.
+5. **Trim drifted over temperature (issue 4, case 3).** Cause: the unit current was a fixed copy of IBIAS
+   while gm1 falls about 1.4x from -40 to 105 C at a fixed tail current; an 8 mV input offset trimmed to
+   -0.26 mV at -40 C read -3.17 mV at 105 C (tt models, hand runs of the trimstep deck). Fix: iselda_bias
+   sets VBN from a replica of the input pair at the pair's current density, whose gm turns a fixed
+   72 mV across an rppd into the unit current (step = dV/80); every branch still hangs from IBIAS, so no
+   block is self-biased. The same case then moved -0.17 -> -0.45 mV. A first replica of 8 fingers reached
+   a 1.20 mV step over mismatch seeds; 16 fingers halved that spread.
+6. **Comparator balance set with the half unit on.** Cause: with M3 = M4 the comparator-mode trip sat at
+   -0.63 mV; tuning M4 against the trip with the rounding half unit on nulled the wrong state. Fix:
+   M4 = 20.14 um, trip at 0 mV at tt with the half unit off, so the half-unit overdrive is symmetric.
+7. **Floating compensation branch in calibration mode.** Cause: with S_CC open the node between S_CC and
+   Rz floated; OUT falling 3 V pulled it below VSS, S_CC conducted through its source, and `decide` saw a
+   0.14 V/us ramp and no decision in 6 us. Fix: switch S_CR (NMOS 1/0.45, gate CAL) ties that branch to
+   VSS while CAL = 1.
+
+## Ladder and level shifters (iselda_ladder, iselda_lsup, iselda_lsdn)
+
+8. **Switch resistance scaled the wrong way.** Cause: a first hand model gave the MSB switch the largest
+   resistance, which read 0.54 LSB DNL. Fix: MSB switch smallest, each lower bit twice the resistance,
+   termination leg equal to the LSB leg (design review R10): the leg excess cancels to first order.
+9. **VREFL switch ratio matched at one corner only.** Cause: a ratio of 0.375 (VREFL switch width to
+   VREFH switch width) matched at tt 3.3 V gave 0.092 LSB systematic DNL at ff_hot. Fix: 0.42, 0.44 and
+   0.47 swept (worst 0.070, 0.061, 0.070 LSB over the corners); 0.44 kept.
+10. **A false operating point in one DNL sweep.** Cause: at ff_cold, seed 8, the matrix went singular at
+    an rppd's inner node and gmin stepping left the sweep 10 LSB off at three carries. Fix:
+    `option rshunt=1e12` in `dnl` (1 pA a volt); that seed then read 0.054 LSB, as the sweep run downwards.
+11. **Transmission gates dropped from the ladder switches.** Cause: an hv PMOS with its well at VDDA has
+    3.5 to 17 times the NMOS resistance per width at 1.58 V (kit models, fast 3.6 V to slow 3.0 V), and
+    does not conduct at 0.3 V; it only added gate charge. Fix: single NMOS switches, sized by weight.
+
+## Calibration logic and the whole-circuit bench (iselda_cal, full)
+
+12. **Logic sign opposite to the circuit's.** Cause: the first RTL let trim[4] = 1 lower OUT, while
+    iselda_trimdac steers the sum to TRP (raising OUT) when TS = TRIM4 = 1. Fix: the RTL's convention
+    (top of rtl/iselda_cal.sv) follows the circuit; with the sign decision deliberately inverted the
+    `full` run left the offset untrimmed (+1.61 / -1.08 mV), with it right -0.17 / -0.25 mV.
+13. **Decision counter fixed at 3 bits.** Cause: its width did not follow DECIDE_CLKS, so a 16-clock
+    variant still passed the RTL bench. Fix: width from $clog2(DECIDE_CLKS).
+14. **No reset at time 0 in d_cosim.** Cause: a reset level held from time 0 makes no event in Icarus, so
+    the flops waited for the first clock edge and dac and cal were unknown for 125 ns. Fix: the bench
+    drives reset high, then low at 1 ns, so that the reset is an edge.
+15. **`$isunknown` miscounted in the reset test.** Cause: Icarus 13 returned 1 on a known 15-bit
+    concatenation. Fix: each output checked on its own.
+16. **"Timestep too small" in `full` at ff_cold and ff_hot** (2 of 4 seeds, at trim output events near 7.1
+    and 11.1 us). Cause: the gear integrator was driven to a 1e-20 s step just short of a d_cosim output
+    event; a 20 ns d_cosim delay made it worse. Fix: the RTL's timescale at 1 ps with the 1 ns delay; 8 of
+    8 ff runs passed since. Found by trial, not shown to hold for every seed.
+
+## Benches
+
+17. **`param` measures evaluated twice.** Cause: a `.meas ... param=` in a deck that also runs from its
+    control block is evaluated for both, and the second fails (`dnl`, `idd`). Fix: figures computed with
+    `let` in the control block after `meas`.
+18. **A settling run that took more than 15 minutes.** Cause: `.tran 20p 5u` caps the step at 20 ps over
+    5 us (250,000 steps). Fix: 0.25 ns, which the 2.5 mV band crossing interpolates well inside 1 ns.
+19. **The shifter deck measured a voltage as a time.** Cause: `meas ... find v(in) when ...` returns the
+    voltage, so `vlad_rise_ns` read -6e8. Fix: `meas ... when`.
