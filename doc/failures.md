@@ -72,3 +72,17 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     5 us (250,000 steps). Fix: 0.25 ns, which the 2.5 mV band crossing interpolates well inside 1 ns.
 19. **The shifter deck measured a voltage as a time.** Cause: `meas ... find v(in) when ...` returns the
     voltage, so `vlad_rise_ns` read -6e8. Fix: `meas ... when`.
+20. **The trim search stopped at its first operating point.** Cause: at ff_cold, seed 2, the first DC
+    operating point of the open-loop buffer in calibration mode met a singular matrix and ngspice gave up
+    (`trim`). Fix: `option rshunt=1e12` in the search's deck (iselda/trimsearch.py), as in `dnl`; the 30
+    ff_cold seeds then all ran (offset_drift within -0.60..+0.99 mV).
+21. **The DNL sweep is slow at ss_cold (open).** Cause: at VDDL 1.08 V and -40 C Newton's method fails at
+    nearly every code step from the previous code's solution: a level shifter's latch flips behind the kit
+    buffer that drives its D pin, and ngspice falls back to dynamic gmin stepping (256 of 256 codes at the
+    nominal ss_cold run, 128 in a mismatch run). A sweep takes 120-450 s there against 8-15 s at the other
+    corners; it is a third of CI's simulation time. Tried on the ss_cold decks, none enough: itl2 = 100 to
+    1000, rshunt 1e9 to 1e10, gmin 1e-10, gminsteps and srcsteps, KLU (all slower or no change); a
+    sg13g2_buf_4 driver (the nominal run fell to 34 s with equal outputs, the mismatch runs did not); each
+    bit passed through half of VDDL between codes (fewer fallbacks, but the run failed where all eight
+    bits sat at half level together, and a one-bit-at-a-time version was no faster). The results are not
+    in question: the fallback converges, and the swept outputs equal those of the faster variants.

@@ -1,0 +1,109 @@
+# ISELDA
+
+ISELDA is an 8-bit voltage-output DAC macro for the analog subsystem of a general-purpose microcontroller,
+on IHP SG13G2: an R-2R ladder of rppd units and a two-stage Miller buffer (sg13_hv devices, 3.0 to 3.6 V)
+that trims its own input offset at power-up. A successive-approximation search over a signed 5-bit current
+trim DAC, run by the calibration logic (SystemVerilog, 1.08 to 1.32 V), uses the open-loop buffer as its
+comparator. With references of 0.30 and 1.58 V one LSB is 5 mV and the output spans 0.300 to 1.575 V,
+into 2 pF in parallel with 20 kohm, over -40 to 105 C.
+
+```
+ logic (VDDL)                          analog (VDDA, sg13_hv)
+ CLK, RST_N, CODE[7:0]                  VREFH 1.58 V  VREFL 0.30 V                     IBIAS 10 uA
+ [iselda_cal] --D[7:0]---> 8x[lsup] --> [iselda_ladder: drivers and NMOS switches     [iselda_bias: NMOS diode,
+   sync(cmp), SAR on        (1.2->3.3 V)  by weight, R-2R of rppd] --VLAD--+           gm1 replica -> VBN]
+   trim, rounding   --CAL--> 1x[lsup] --CAL,CALB--------------+             |           VBP |  VBN |
+                    --TRIM[4:0]--> 5x[lsup] --T,TB--> [iselda_trimdac: 4b + sign + half unit] |     |
+   ^                                                   | TRP/TRN             v                v     |
+   +-- CMP <-- [iselda_lsdn: hv inverter gated by CAL,  +----> [iselda_buf: PMOS pair, NMOS mirror,  |
+                down-shift to VDDL] <------ OUT -------------- CS NMOS, Cc+Rz+S_CC, S_FB, S_CAL] --+--> VOUT
+```
+
+Normal mode (CAL = 0): unity-gain follower of the ladder, Miller-compensated. Calibration (CAL = 1, after
+reset): code 128, Cc and the feedback opened, both inputs on the ladder; the logic decides the trim's sign,
+then its magnitude MSB first, 8 clocks of 2 MHz a decision, and the trim DAC's half unit makes the search
+round. Then CAL falls, and the ladder follows CODE through a combinational mux (no clock in the code path).
+
+## Results
+
+Every figure below is from the leaf schematics with estimated wire loads (kit `cparasitic`) and kit
+devices; nothing is drawn or extracted yet. The five locked corners are tt 3.3 V 27 C; ss_cold 3.0 V -40 C;
+ss_hot 3.0 V 105 C; ff_cold 3.6 V -40 C; ff_hot 3.6 V 105 C (VDDL 1.08 V at the slow corners, 1.32 V at the
+fast ones). CI runs every bench again in `signoff run`; its table is build/signoff/iselda/spec/table.md.
+
+All figures below: `signoff run signoff/iselda.toml -j 8` on 2026-12-25, on the sources of the commit that
+added this table, leaf schematics with wire loads; 'five corners' = tt, ss_cold, ss_hot, ff_cold, ff_hot;
+'30 seeds' = mismatch seeds 1-30 at each of those corners. The spread is least .. greatest over the runs.
+
+| row | limit | worst | spread | runs |
+|---|---|---|---|---|
+| settle_rise (0 to 255, 2.5 mV) | <= 100 ns | 54.3 ns (ss_hot) | 35.8 .. 54.3 ns | `settle`, five corners, nominal |
+| settle_fall (255 to 0, 2.5 mV) | <= 100 ns | 52.5 ns (ss_hot) | 32.3 .. 52.5 ns | `settle`, five corners, nominal |
+| ugf | >= 25 MHz | 35.6 MHz (ss_hot) | 35.6 .. 65.4 MHz (ss corners) | `loop`, ss_cold and ss_hot |
+| pm | >= 55 deg | 70.6 deg (ff_cold) | 70.6 .. 85.0 deg | `loop`, five corners, codes 0/128/255 |
+| offset (after the DC search) | +-2 mV | 0.72 mV (ff_hot, seed 13) | -0.38 .. 0.72 mV | `trim`, five corners, 30 seeds |
+| dnl | <= 0.5 LSB | 0.315 LSB (ss_hot, seed 1) | 0.037 .. 0.315 LSB | `dnl`, five corners, 30 seeds |
+| trim_step | <= 1.2 mV | 0.97 mV (ss_hot) | 0.79 .. 0.97 mV | `trimstep`, five corners, nominal |
+| idd | <= 500 uA | 354.6 uA | - | `idd`, tt |
+| load_triode | >= 0 mV | 184 mV (ss_cold) | 184 .. 387 mV | `headroom`, five corners |
+| input_range | >= 0 mV | 184 mV (ss_cold) | 184 .. 988 mV | `headroom`, five corners |
+| function_tt | <= 1 LSB | 0.109 LSB (seed 3) | 0.024 .. 0.109 LSB | `full`, tt, 4 seeds |
+| function | <= 1 LSB | 0.206 LSB (ss_hot, seed 2) | 0.024 .. 0.206 LSB | `full`, five corners, 4 seeds |
+| offset_full | +-2 mV | 0.62 mV (ss_hot, seed 1) | -0.38 .. 0.62 mV | `full`, five corners, 4 seeds |
+| logic_reset | 0 | 0 | - | `logic` (Icarus) |
+| model_settle, logic_bench, flow_* | | not measured | - | not built yet (signoff/pending) |
+| settle_*_70 (stretch) | <= 70 ns | 54.3 ns | - | as settle |
+| offset_1mv (stretch) | +-1 mV | 0.72 mV | - | as offset |
+| offset_pretrim_sigma (reported) | - | 1.67 mV | 1.56 .. 1.67 mV | `trim`, sigma of 30 seeds a corner |
+
+The project's own rows (design review and issue 4 cases):
+
+| row | limit | worst | runs |
+|---|---|---|---|
+| decide_time (R1) | <= 2000 ns | 286 ns (ss_cold) | `decide`, five corners |
+| full_unknowns (R9) | 0 | 0 | `full`, five corners, 4 seeds |
+| dnl_systematic (R10) | <= 0.1 LSB | 0.081 LSB (ff_hot) | `dnl`, five corners, nominal |
+| shifter_flips (case 2) | 1 | 1 | `shifter`, five corners x VDDA 3.0/3.6 V x VDDL 1.08/1.32 V |
+| shifter_worst_pair (case 2) | 1 | 1 | `shifter`, ss_cold, VDDA 3.6 V, 10 seeds |
+| shift_drive_rise / _fall (R6) | <= 8 ns | 1.98 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips |
+| rtl_bench | 0 | 0 | `logic` (Icarus, behavioural comparator) |
+| trim_drift (case 3) | +-2 mV | 0.99 mV (ss_cold, seed 5) | `trim`, five corners, 30 seeds |
+
+That run's spec check took 30.6 minutes on 8 cores. Its verdict was SIGNOFF FAIL for one reason only: the
+pending list then held a row (`iselda:spec:*/schematic`) under which nothing failed; that row is removed, and
+every other failed item is a row of `signoff/pending` (the model, the logic's bench around it and the flow are
+not built yet).
+
+Not built yet, and listed in `signoff/pending` with the reason: the drawn and extracted core (so the rows
+that the specification holds on the extracted buffer are met on the schematic only), the real-number model
+and its agreement row, the logic's bench around that model, the logic's OpenROAD flow, and the four
+planted faults.
+
+## Use
+
+```
+make typ CODES=0,255,0,128    # whole circuit with its logic at typical: per-code output, trim code, offset
+make test                     # pytest, then signoff run on each configuration in signoff/
+```
+
+Other targets: `make netlist` (schematics to build/), `make logic` (the calibration logic for d_cosim and
+its Icarus bench with the reset test), `make tables` (gm/ID tables, doc/plots/gmid_*.png).
+
+The project needs the sign-off tool `signoff` (installed on the machine, with ngspice 45, xschem, Icarus
+and the IHP SG13G2 kit under PDK_ROOT). The last line of `signoff run` is the verdict: only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`, each with its
+reason; it is not a sign-off.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| xschem/src/*.cir | the leaf cells, hand-written subcircuits with the reason for each size (iselda_ladder.cir is typed out by tools/ladder_gen.py) |
+| xschem/*.sch | their xschem schematics, typed out by tools/spice2sch.py; netlisted by `make netlist` |
+| spice/ | the SPICE levels: iselda_core (buffer + trim DAC), iselda_ana (the whole macro) |
+| rtl/iselda_cal.sv | calibration logic |
+| bench/ | ngspice benches (settle, loop, trimstep, headroom, idd, dnl, full, decide, shifter) |
+| iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), fullpost (unknowns), typ |
+| tests/ | pytest tests, the logic's Icarus bench (tests/logic), test inputs (tests/cases) |
+| signoff/ | sign-off configuration, the locked limits, the pending list |
+| doc/ | sizing, review table (R1..R11), design review cases, failures, plots |
