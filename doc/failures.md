@@ -86,3 +86,14 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     bit passed through half of VDDL between codes (fewer fallbacks, but the run failed where all eight
     bits sat at half level together, and a one-bit-at-a-time version was no faster). The results are not
     in question: the fallback converges, and the swept outputs equal those of the faster variants.
+22. **The trim DAC kicks the first stage at each code change (open).** Found because `decide` read a
+    down decision of 0.9-2.6 ns at every corner, too fast for a half-unit overdrive. Cause: a unit's drain
+    node swings between the sum node (TRP or TRN, 0.2-1.1 V) and the dump at VDDA minus a threshold, and its
+    steering and dump switches change together; at the magnitude edge the sum node and TRP rose from 0.16 V to
+    1.52 V within 1 ns and OUT fell from 3.21 to 0.30 V within 2 ns (decide deck at tt with TRP and the sum
+    node probed, a copy outside sign-off). In `decide` every such kick points the way the decision goes, so
+    decide_dn_ns measures the kick, not the overdrive; the up decisions (29-286 ns) are the ones that bound
+    R1 there. Not fixed yet: a dump node held near the sum node's voltage (or break-before-make steering)
+    and a `decide` case with the kick against the decision; listed in signoff/pending. The whole-circuit
+    `full` runs, which make every kick of the real search, end with the offset within -0.38..0.62 mV
+    (five corners, 4 seeds).

@@ -8,7 +8,7 @@ signoff/iselda.toml -j 8` of 2026-12-25 (README, Results). CI's `signoff run` re
 
 | id | finding | what shows it | result now |
 |---|---|---|---|
-| R1 | calibration decisions too slow with Cc in the loop | `decide` (project row decide_time, 2 us), `full` offset_mv | S_CC opens Cc while CAL=1; decide_ns 29-286 ns over the five corners (schematic, nominal); offset_full met: -0.38 .. 0.62 mV (`full`, five corners, 4 seeds) |
+| R1 | calibration decisions too slow with Cc in the loop | `decide` (project row decide_time, 2 us), `full` offset_mv | S_CC opens Cc while CAL=1; decide_ns 29-286 ns over the five corners (schematic, nominal), set by the up decisions; the down decisions (0.9-2.6 ns) measure a kick of the trim DAC, not the overdrive (doc/failures.md 22, pending trim_dac_kick); offset_full met: -0.38 .. 0.62 mV (`full`, five corners, 4 seeds) |
 | R2 | no locked figure ran the product's calibration | `full` with 4 seeds a corner (rows offset_full, function); `trim` (the DC search in the logic's order, 30 seeds) | both rows run; `trim` and the RTL share one convention (iselda/trimsearch.py SIGN_FOR_CMP_HIGH, rtl/iselda_cal.sv header). The test that the RTL's code equals the DC search's code for one seed at tt is not written yet: listed in signoff/pending |
 | R3 | the SAR truncated | rounding half unit in iselda_trimdac; `trim` offset over 30 seeds; RTL bench cases at 0.49/0.51 and 7.49/7.51 steps | RTL bench: every case ends on the rounded code (make logic, rtl_failures = 0); `trim` offset within +-0.72 mV at every corner, 30 seeds |
 | R4 | phase margin at ff_cold and the top code; RHP zero | `loop` at codes 0, 128, 255, least printed | Rz = 3.7 kohm (rppd) + Ron(S_CC); pm_deg least 70.6 (ff_cold) over the corners |
