@@ -10,7 +10,8 @@ LEAVES := iselda_ladder iselda_lsup iselda_lsdn iselda_bias iselda_buf iselda_tr
 SCHEMATICS := $(LEAVES:%=xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/%.spice)
 CODES ?= 0,255,0,128
-CONFIGS := $(wildcard signoff/*.toml)
+# each sign-off configuration; a NAME.limits.toml is the locked table that a configuration includes, not one itself
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: help all netlist schematics tables logic typ test clean
 help:
