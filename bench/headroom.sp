@@ -10,7 +10,9 @@ ISELDA headroom: saturation margins of the buffer's load devices and pair, close
 * bulk = source, the NMOS bulk is at VSS), |Vgs| = |Vds| = 1 V.
 * Prints load_margin_mv: least Vds - Vdsat over the mirror load (M3, M4), the second-stage source (M7) and
 * the tail (M5) at the three codes; pair_margin_mv: least Vds - Vdsat over the pair (M1, M2) and the tail
-* at the top code (1.575 V); and each device's margin at each code.
+* at the top code (1.575 V); stage2_margin_mv: least Vds - Vdsat of the second-stage NMOS M6 (source VSS,
+* gate TRP, drain OUT) over the three codes, least at code 0 where its Vds is 0.30 V (design review F3);
+* and each device's margin at each code.
 .param vdd=3.3 vddl=1.2 vin=0.94
 .include core.inc
 
@@ -37,10 +39,13 @@ vr3 r3 0 -1
 xrsrc r3 r3 0 0 sg13_hv_pmos w=175u l=1u ng=25
 vr4 r4 0 -1
 xrtail r4 r4 0 0 sg13_hv_pmos w=35u l=1u ng=5
+vr5 r5 0 1
+xrm6 r5 r5 0 0 sg13_hv_nmos w=72u l=0.45u ng=8
 
 .control
 set num_threads=1
 let load = vector(3)
+let st2 = vector(3)
 let pair = 10
 let k = 0
 foreach vcode 0.3 0.94 1.575
@@ -52,6 +57,7 @@ foreach vcode 0.3 0.94 1.575
   let vthp = abs(@n.xrpair.nsg13_hv_pmos[vth])
   let vths = abs(@n.xrsrc.nsg13_hv_pmos[vth])
   let vtht = abs(@n.xrtail.nsg13_hv_pmos[vth])
+  let vth6 = abs(@n.xrm6.nsg13_hv_nmos[vth])
   let sgs = v(vdda) - v(vbp)
   * mirror diode M3 (TRN), mirror output M4 (TRP): gate at TRN
   let m3 = v(xdut.trn) - (v(xdut.trn) - vthn + 3*ut)
@@ -63,6 +69,9 @@ foreach vcode 0.3 0.94 1.575
   * pair M1 (gate INP, drain TRP), M2 (gate INN, drain TRN), source TAIL
   let m1 = (v(xdut.xbuf.tail) - v(xdut.trp)) - (v(xdut.xbuf.tail) - v(inp) - vthp + 3*ut)
   let m2 = (v(xdut.xbuf.tail) - v(xdut.trn)) - (v(xdut.xbuf.tail) - v(xdut.xbuf.inn) - vthp + 3*ut)
+  * second stage M6: source VSS, gate TRP, drain OUT
+  let m6 = v(out) - (v(xdut.trp) - vth6 + 3*ut)
+  let st2[k] = m6
   let mins = vecmin(m3) 
   if m4 < mins
     let mins = m4
@@ -80,12 +89,14 @@ foreach vcode 0.3 0.94 1.575
   let mm5 = m5*1e3
   let mm1 = m1*1e3
   let mm2 = m2*1e3
-  echo "input $vcode V: margins (mV) M3 $&mm3 M4 $&mm4 M7 $&mm7 M5 $&mm5 M1 $&mm1 M2 $&mm2"
+  let mm6 = m6*1e3
+  echo "input $vcode V: margins (mV) M3 $&mm3 M4 $&mm4 M7 $&mm7 M5 $&mm5 M1 $&mm1 M2 $&mm2 M6 $&mm6"
   let e3 = v(xdut.trn) - vthn + 3*ut
   let e7 = sgs - vths + 3*ut
   let e5 = sgs - vtht + 3*ut
   let e1 = v(xdut.xbuf.tail) - v(inp) - vthp + 3*ut
-  echo "  Vdsat estimate (V) M3/M4 $&e3 M7 $&e7 M5 $&e5 M1 $&e1"
+  let e6 = v(xdut.trp) - vth6 + 3*ut
+  echo "  Vdsat estimate (V) M3/M4 $&e3 M7 $&e7 M5 $&e5 M1 $&e1 M6 $&e6"
   if k = 2
     let pair = m1
     if m2 < pair
@@ -99,7 +110,9 @@ foreach vcode 0.3 0.94 1.575
 end
 let load_margin_mv = vecmin(load)*1e3
 let pair_margin_mv = pair*1e3
+let stage2_margin_mv = vecmin(st2)*1e3
 print load_margin_mv
 print pair_margin_mv
+print stage2_margin_mv
 .endc
 .end

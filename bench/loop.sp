@@ -3,9 +3,15 @@ ISELDA loop: follower loop gain of iselda_core, broken between OUT and FB for AC
 * from a 10 uA bench current with 10 Mohm output resistance. FB is tied to OUT through 1 GH (closed at DC,
 * open at every frequency of the sweep) and driven by the AC source through 1 F, so the loop is broken
 * where the product breaks it (FB is the core's port, S_FB inside). Loop gain T = -v(out)/v(fb); ugf is
-* where |T| = 1, pm = 180 deg + phase(T) there. The input is the ladder's output at codes 0, 128 and 255
-* (0.3, 0.94, 1.575 V) through 10 kohm (about the ladder's Thevenin resistance); load 2 pF || 20 kohm.
-* Prints ugf_mhz and pm_deg, the least over the three codes, and each code's pair.
+* where |T| = 1, pm = 180 deg + phase(T) there, with the phase followed continuously from 10 Hz and the
+* margin taken in (-180, 180] (so an unstable loop prints a negative margin, never 360 deg less it).
+* The loop's sign is checked at 10 Hz: a negative-feedback loop has T's phase within +-10 deg there; any
+* other phase (positive feedback, or no gain) prints an error line, which voids the run, and no figures.
+* A loop gain that never reaches 1 fails its measure and voids the run too.
+* The input is the ladder's output at codes 0, 128 and 255 (0.3, 0.94, 1.575 V) through 10 kohm (about the
+* ladder's Thevenin resistance); load 2 pF || 20 kohm.
+* Prints ugf_mhz and pm_deg, the least over the three codes, and each code's own (ugf_mhz_code0,
+* pm_deg_code0, ugf_mhz_code128, ...).
 .param vdd=3.3 vddl=1.2 vin=0.94
 .include core.inc
 
@@ -35,9 +41,11 @@ rload out 0 20k
 set num_threads=1
 let ugfs = vector(3)
 let pms = vector(3)
+let badsign = 0
 let k = 0
-foreach vcode 0.3 0.94 1.575
-  alterparam vin = $vcode
+foreach code 0 128 255
+  let vcode = 0.3 + $code*5m
+  alterparam vin = $&vcode
   reset
   ac dec 40 10 1g
   let t = -v(out)/v(fb)
@@ -46,16 +54,27 @@ foreach vcode 0.3 0.94 1.575
   meas ac fu when tdb=0 cross=1
   meas ac phu find tph at=fu
   let ph0 = tph[0]
+  if abs(ph0) gt 10
+    let badsign = badsign + 1
+  end
+  * margin 180 + (phase at ugf), folded into (-180, 180]
+  let pmu = 180 + phu
+  let pmu = pmu - 360*ceil((pmu - 180)/360)
   let ugfs[k] = fu/1e6
-  let pmu = 180 + phu - (ph0 - 360*floor((ph0+180)/360))
-  let pms[k] = pmu - 360*floor(pmu/360)
-  let pmk = pms[k]
-  echo "input $vcode V: ugf = $&fu Hz, pm = $&pmk deg (phase $&ph0 at 10 Hz, $&phu at ugf)"
+  let pms[k] = pmu
+  let fmhz = fu/1e6
+  echo ugf_mhz_code$code = $&fmhz
+  echo pm_deg_code$code = $&pmu
+  echo "code $code: phase of T at 10 Hz $&ph0 deg, at the ugf $&phu deg"
   let k = k + 1
 end
-let ugf_mhz = vecmin(ugfs)
-let pm_deg = vecmin(pms)
-print ugf_mhz
-print pm_deg
+if badsign gt 0
+  echo "Error: the loop's phase at 10 Hz is not within +-10 deg at $&badsign code(s): not a negative-feedback loop"
+else
+  let ugf_mhz = vecmin(ugfs)
+  let pm_deg = vecmin(pms)
+  print ugf_mhz
+  print pm_deg
+end
 .endc
 .end

@@ -2,7 +2,7 @@
 * Figures: rise_ns, fall_ns (from the code edge at the logic input to the last exit from +-2.5 mV of the
 * value reached after a 1.9 us hold); drive_ns (code edge to the MSB shifter output B7 crossing VDDA/2).
 * The code reaches the macro through the logic's combinational path (kit buffer and 2:1 mux with done
-* high, bench/fixture.inc logic_code), so the settling time includes it (issue 4, case 1).
+* high, bench/fixture.inc logic_code), so the settling time includes it (design review case C1).
 .param vdd=3.3 vddl=1.2
 .include macro.inc
 .include fixture.inc

@@ -1,11 +1,11 @@
 Design review cases
 ===================
 
-Cases from the second review of the plan (issue 4) that held for the plan, each with what the plan
+Cases C1..C3 from the second design review of the plan that held for the plan, each with what the plan
 left open, what ISELDA does now, and the run or row that shows it. Figures are from the leaf schematics
 with estimated wire loads (nothing is drawn yet); each names its run.
 
-Case 1: the code path after calibration
+C1: the code path after calibration
 ---------------------------------------
 
 The plan said only that the DAC code "follows code" once calibration is done. Read as a register on
@@ -22,7 +22,7 @@ delay at each corner's logic supply: rise 35.8-54.3 ns, fall 32.3-52.5 ns over t
 (``signoff sim signoff/iselda.toml settle``, nominal). The routed wire between the synthesised mux and the
 macro's pins is not in the bench; it belongs to the logic's flow, which is not built yet (pending).
 
-Case 2: the level shifters at VDDA 3.6 V with VDDL 1.08 V
+C2: the level shifters at VDDA 3.6 V with VDDL 1.08 V
 ---------------------------------------------------------
 
 The supply ranges are independent, but the locked corners pair the low ends and the high ends. The
@@ -36,7 +36,7 @@ pairing of VDDA 3.0/3.6 V with VDDL 1.08/1.32 V at each corner, ``shifter_worst_
 3.6 V, with 10 mismatch seeds, and ``shift_drive_rise``/``shift_drive_fall`` within 8 ns. Result: flips
 = 1 in every run, delays at most 1.98 ns (``signoff sim signoff/iselda.toml shifter``).
 
-Case 3: trim latched cold, offset read hot
+C3: trim latched cold, offset read hot
 ------------------------------------------
 
 The plan's trim unit current was a fixed copy of IBIAS while the pair's gm falls with temperature, so

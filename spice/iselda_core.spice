@@ -5,5 +5,5 @@
 
 .subckt iselda_core INP FB OUT T3 T2 T1 T0 T3B T2B T1B T0B TS TSB CAL CALB VBP VBN VDDA VSS
 xbuf INP FB OUT TRP TRN VBP CAL CALB VDDA VSS iselda_buf
-xtrim T3 T2 T1 T0 T3B T2B T1B T0B TS TSB CAL CALB TRP TRN VBN VDDA VSS iselda_trimdac
+xtrim T3 T2 T1 T0 T3B T2B T1B T0B TS TSB CAL CALB TRP TRN VBN VBP VDDA VSS iselda_trimdac
 .ends

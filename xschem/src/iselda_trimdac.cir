@@ -1,12 +1,15 @@
 * iselda_trimdac: signed 5-bit current trim DAC of ISELDA in the first-stage load of iselda_buf.
 * Sign-magnitude: NMOS unit sinks on VBN (1, 2, 4, 8 units, one instance a unit, each a copy of one
 * finger of iselda_bias's VBN diode, 0.25 uA at tt, made to track gm1); bit k steers its units to the sum node SUM when Tk=1 or dumps them
-* into VDDA when TkB=1 (the units always conduct, so VBN sees a constant load). TS=1 steers SUM to TRP
+* into the dump node DMP when TkB=1 (the units always conduct, so VBN sees a constant load). DMP is held
+* near the sum node's voltage (0.9-1.0 V against 0.6-0.9 V at TRP/TRN) by a VBP finger into an NMOS diode, so
+* a unit's drain node barely moves when its bit switches and the change kicks neither TRP nor TRN (a dump at
+* VDDA swung that node by about 1.5 V and kicked TRP from 0.16 to 1.52 V within 1 ns: doc/failures.md 22). TS=1 steers SUM to TRP
 * (raises OUT), TSB=1 to TRN (lowers OUT). While CAL=1 a half unit (two unit devices in series) goes to
 * the side opposite the sum, against the correction, so that the SAR search rounds; CALB=1 dumps it.
 * step = I_unit/gm1 = 0.88 mV at tt, 0.80-0.97 mV over the corners (bench trimstep).
-* pins: T3=in T2=in T1=in T0=in T3B=in T2B=in T1B=in T0B=in TS=in TSB=in CAL=in CALB=in VBN=in
-.subckt iselda_trimdac T3 T2 T1 T0 T3B T2B T1B T0B TS TSB CAL CALB TRP TRN VBN VDDA VSS
+* pins: T3=in T2=in T1=in T0=in T3B=in T2B=in T1B=in T0B=in TS=in TSB=in CAL=in CALB=in VBN=in VBP=in
+.subckt iselda_trimdac T3 T2 T1 T0 T3B T2B T1B T0B TS TSB CAL CALB TRP TRN VBN VBP VDDA VSS
 * unit sink of bit 0: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU0_0 N0 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
 * unit sink of bit 1: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
@@ -37,38 +40,49 @@ XMU3_5 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
 XMU3_6 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
 * unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU3_7 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* bit 0 switch to SUM: nmos L=0.45, gate at VDDA, source near 0.8 V; W by weight keeps its drop < 50 mV
+* bit 0 switch to SUM: 1 um x 0.45 um, gate at VDDA, source near 0.8 V: 1 unit(s) (at most 2 uA) drop < 10 mV, and the units
+* only need saturation (0.7 V across them against Vdsat 0.2 V); least width, so least junction on SUM
 XMS0 SUM T0 N0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* bit 0 dump to VDDA while the bit is 0 (keeps the units in saturation)
-XMD0 VDDA T0B N0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* bit 1 switch to SUM: nmos L=0.45, gate at VDDA, source near 0.8 V; W by weight keeps its drop < 50 mV
+* bit 0 dump to DMP while the bit is 0 (keeps the units in saturation, the drain node near SUM's voltage)
+XMD0 DMP T0B N0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* bit 1 switch to SUM: 1 um x 0.45 um, gate at VDDA, source near 0.8 V: 2 unit(s) (at most 2 uA) drop < 10 mV, and the units
+* only need saturation (0.7 V across them against Vdsat 0.2 V); least width, so least junction on SUM
 XMS1 SUM T1 N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* bit 1 dump to VDDA while the bit is 0 (keeps the units in saturation)
-XMD1 VDDA T1B N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* bit 2 switch to SUM: nmos L=0.45, gate at VDDA, source near 0.8 V; W by weight keeps its drop < 50 mV
-XMS2 SUM T2 N2 VSS sg13_hv_nmos w=2u l=0.45u ng=1
-* bit 2 dump to VDDA while the bit is 0 (keeps the units in saturation)
-XMD2 VDDA T2B N2 VSS sg13_hv_nmos w=2u l=0.45u ng=1
-* bit 3 switch to SUM: nmos L=0.45, gate at VDDA, source near 0.8 V; W by weight keeps its drop < 50 mV
-XMS3 SUM T3 N3 VSS sg13_hv_nmos w=4u l=0.45u ng=1
-* bit 3 dump to VDDA while the bit is 0 (keeps the units in saturation)
-XMD3 VDDA T3B N3 VSS sg13_hv_nmos w=4u l=0.45u ng=1
-* sign switch: SUM to TRP when TS=1 (up to 3.75 uA; 4 um keeps its drop small against the 0.6-0.9 V node)
-XMSP TRP TS SUM VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* bit 1 dump to DMP while the bit is 0 (keeps the units in saturation, the drain node near SUM's voltage)
+XMD1 DMP T1B N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* bit 2 switch to SUM: 1 um x 0.45 um, gate at VDDA, source near 0.8 V: 4 unit(s) (at most 2 uA) drop < 10 mV, and the units
+* only need saturation (0.7 V across them against Vdsat 0.2 V); least width, so least junction on SUM
+XMS2 SUM T2 N2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* bit 2 dump to DMP while the bit is 0 (keeps the units in saturation, the drain node near SUM's voltage)
+XMD2 DMP T2B N2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* bit 3 switch to SUM: 1 um x 0.45 um, gate at VDDA, source near 0.8 V: 8 unit(s) (at most 2 uA) drop < 10 mV, and the units
+* only need saturation (0.7 V across them against Vdsat 0.2 V); least width, so least junction on SUM
+XMS3 SUM T3 N3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* bit 3 dump to DMP while the bit is 0 (keeps the units in saturation, the drain node near SUM's voltage)
+XMD3 DMP T3B N3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* sign switch: SUM to TRP when TS=1; 1 um: 3.75 uA at most drops < 20 mV, and the least junction on SUM keeps the charge that a
+* sign change carries between TRN and TRP (0.04-0.18 V apart in comparator mode) small: 4 um switches doubled SUM's capacitance
+XMSP TRP TS SUM VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * sign switch: SUM to TRN when TSB=1
-XMSN TRN TSB SUM VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMSN TRN TSB SUM VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * half unit, lower device: two unit devices in series give half the unit current (same finger as the unit)
 XMH1 NHM VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
 * half unit, upper device: the second unit device of the series pair
 XMH2 NH VBN NHM VSS sg13_hv_nmos w=1u l=12u ng=1
 * half unit on while CAL=1: to the side node H
 XMHC H CAL NH VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* half unit dumped into VDDA while CALB=1
-XMHD VDDA CALB NH VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* half unit dumped into DMP while CALB=1
+XMHD DMP CALB NH VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * half unit against the correction: to TRN when the sum goes to TRP (TS=1)
 XMHN TRN TS H VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * half unit against the correction: to TRP when the sum goes to TRN (TSB=1)
 XMHP TRP TSB H VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* dump source: one finger of the VBP source (10 uA, as every PMOS source on VBP), more than the 4 uA at most
+* that the dumped units draw (15.5 units at 0.25-0.3 uA), so the diode below always conducts
+XMDP DMP VBP VDDA VDDA sg13_hv_pmos w=7u l=1u ng=1
+* dump level: NMOS diode at 6-10 uA, the size of iselda_bias's level diode (6 um x 4 um, gm/ID ~5): DMP ~0.95 V,
+* within 0.1-0.35 V of TRP/TRN, so a unit's drain node moves by that much, not 1.5 V, at each switch
+XMDN DMP DMP VSS VSS sg13_hv_nmos w=6u l=4u ng=1
 * wire load of SUM (runs along the row of units), estimated 10 fF
 XCW1 SUM VSS cparasitic C=10f
 * wire load of VBN inside the row of units, estimated 10 fF

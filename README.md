@@ -56,18 +56,18 @@ added this table, leaf schematics with wire loads; 'five corners' = tt, ss_cold,
 | offset_1mv (stretch) | +-1 mV | 0.72 mV | - | as offset |
 | offset_pretrim_sigma (reported) | - | 1.67 mV | 1.56 .. 1.67 mV | `trim`, sigma of 30 seeds a corner |
 
-The project's own rows (design review and issue 4 cases):
+The project's own rows (design review findings and cases C1..C3):
 
 | row | limit | worst | runs |
 |---|---|---|---|
 | decide_time (R1) | <= 2000 ns | 286 ns (ss_cold) | `decide`, five corners |
 | full_unknowns (R9) | 0 | 0 | `full`, five corners, 4 seeds |
 | dnl_systematic (R10) | <= 0.1 LSB | 0.081 LSB (ff_hot) | `dnl`, five corners, nominal |
-| shifter_flips (case 2) | 1 | 1 | `shifter`, five corners x VDDA 3.0/3.6 V x VDDL 1.08/1.32 V |
-| shifter_worst_pair (case 2) | 1 | 1 | `shifter`, ss_cold, VDDA 3.6 V, 10 seeds |
+| shifter_flips (C2) | 1 | 1 | `shifter`, five corners x VDDA 3.0/3.6 V x VDDL 1.08/1.32 V |
+| shifter_worst_pair (C2) | 1 | 1 | `shifter`, ss_cold, VDDA 3.6 V, 10 seeds |
 | shift_drive_rise / _fall (R6) | <= 8 ns | 1.98 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips |
 | rtl_bench | 0 | 0 | `logic` (Icarus, behavioural comparator) |
-| trim_drift (case 3) | +-2 mV | 0.99 mV (ss_cold, seed 5) | `trim`, five corners, 30 seeds |
+| trim_drift (C3) | +-2 mV | 0.99 mV (ss_cold, seed 5) | `trim`, five corners, 30 seeds |
 
 That run's spec check took 30.6 minutes on 8 cores. Its verdict was SIGNOFF FAIL for one reason only: the
 pending list then held a row (`iselda:spec:*/schematic`) under which nothing failed; that row is removed, and

@@ -15,7 +15,7 @@ Figures name the run that showed them (bench, corner, schematic unless said).
    vdss for the pair at ss_hot. Fix: 3 Ut, with Ut at the corner's temperature (`headroom`).
 4. **A headroom bench that could not run extracted.** Cause: it probed @device[vdss], and devices are
    renumbered in an extracted netlist. Fix: Vds and Vgs - Vth from node voltages and a same-size replica.
-5. **Trim drifted over temperature (issue 4, case 3).** Cause: the unit current was a fixed copy of IBIAS
+5. **Trim drifted over temperature (design review case C3).** Cause: the unit current was a fixed copy of IBIAS
    while gm1 falls about 1.4x from -40 to 105 C at a fixed tail current; an 8 mV input offset trimmed to
    -0.26 mV at -40 C read -3.17 mV at 105 C (tt models, hand runs of the trimstep deck). Fix: iselda_bias
    sets VBN from a replica of the input pair at the pair's current density, whose gm turns a fixed
@@ -86,14 +86,23 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     bit passed through half of VDDL between codes (fewer fallbacks, but the run failed where all eight
     bits sat at half level together, and a one-bit-at-a-time version was no faster). The results are not
     in question: the fallback converges, and the swept outputs equal those of the faster variants.
-22. **The trim DAC kicks the first stage at each code change (open).** Found because `decide` read a
-    down decision of 0.9-2.6 ns at every corner, too fast for a half-unit overdrive. Cause: a unit's drain
-    node swings between the sum node (TRP or TRN, 0.2-1.1 V) and the dump at VDDA minus a threshold, and its
-    steering and dump switches change together; at the magnitude edge the sum node and TRP rose from 0.16 V to
-    1.52 V within 1 ns and OUT fell from 3.21 to 0.30 V within 2 ns (decide deck at tt with TRP and the sum
-    node probed, a copy outside sign-off). In `decide` every such kick points the way the decision goes, so
-    decide_dn_ns measures the kick, not the overdrive; the up decisions (29-286 ns) are the ones that bound
-    R1 there. Not fixed yet: a dump node held near the sum node's voltage (or break-before-make steering)
-    and a `decide` case with the kick against the decision; listed in signoff/pending. The whole-circuit
-    `full` runs, which make every kick of the real search, end with the offset within -0.38..0.62 mV
-    (five corners, 4 seeds).
+22. **The trim DAC kicked the first stage at each code change.** Found because `decide` read a down
+    decision of 0.9-2.6 ns at every corner, too fast for a half-unit overdrive. Cause: a unit's drain node
+    swung between the sum node (TRP or TRN, 0.6-0.9 V) and the dump at VDDA minus a threshold, and its steering
+    and dump switches changed together; at the magnitude edge the sum node and TRP rose from 0.16 V to 1.52 V
+    within 1 ns (decide deck at tt with TRP and the sum node probed, a copy outside sign-off). Every such kick
+    pointed the way `decide` expected, so the bench could not fail. Fix: the dump goes to a node DMP held at
+    about 0.9 V (a VBP finger into an NMOS diode), near the sum node's level, and the steering switches are
+    1 um wide (least junction on the sum node). `decide` now decides from the opposite rail on the half unit
+    alone, by a sign change and by a magnitude change, times the last instant CMP is on the wrong side, counts
+    wrong final levels and has two cases whose kick opposes the decision. At tt (schematic): sign-change
+    decisions 265 ns up and 36 ns down, magnitude-change decisions 217 ns up and 183 ns down, kick cases
+    never flipped CMP (0 ns), no wrong level (`signoff sim signoff/iselda.toml decide --corner tt`).
+23. **A sign change still speeds the down decision.** Cause: in comparator mode TRP moves only between about
+    0.65 V (OUT high) and 0.79 V (OUT low) while TRN stays near 0.83 V (tt), so the sum node, carried from
+    TRN's level onto TRP by a sign change, lifts TRP towards its trip point. With 4 um sign and magnitude
+    switches the down decision by a sign change took 21 ns; 1 um switches (less junction on the sum node)
+    made it 36 ns. The same down decision driven by an ideal 0.25 uA step on TRN in a core-only deck (no
+    switching, a check outside sign-off) took 224 ns, as the magnitude-change decision does (183 ns). Not
+    removed: the real search changes the sign once, together with the first magnitude trial, and the kick
+    only moves TRP towards the trip point; `decide` times both kinds and keeps its largest.

@@ -64,7 +64,7 @@ Why these points:
 
 ## Trim unit current that tracks gm1
 
-A reviewer's case (issue 4, case 3): a trim latched cold and used hot. With the unit current a fixed copy
+Design review case C3: a trim latched cold and used hot. With the unit current a fixed copy
 of IBIAS (the first cut: the units were fingers of the IBIAS diode), the step went with 1/gm1: 0.81 mV at
 ss_cold, 1.11 mV at ss_hot, 0.77 mV at ff_cold. Closed loop at code 128, tt models, trim found at one
 temperature (least |offset| over the 31 codes) and measured at the other (hand runs of the trimstep deck
