@@ -2,7 +2,7 @@
 * Sign-magnitude: NMOS unit sinks on VBN (1, 2, 4, 8 units, one instance a unit, each a copy of one
 * finger of iselda_bias's VBN diode, 0.25 uA at tt, made to track gm1); bit k steers its units to the sum node SUM when Tk=1 or dumps them
 * into the dump node DMP when TkB=1 (the units always conduct, so VBN sees a constant load). DMP is held
-* near the sum node's voltage (0.9-1.0 V against 0.6-0.9 V at TRP/TRN) by a VBP finger into an NMOS diode, so
+* near the sum node's voltage (at M6's Vgs, TRP's trip level) by a VBP finger into an NMOS diode, so
 * a unit's drain node barely moves when its bit switches and the change kicks neither TRP nor TRN (a dump at
 * VDDA swung that node by about 1.5 V and kicked TRP from 0.16 to 1.52 V within 1 ns: doc/failures.md 22). TS=1 steers SUM to TRP
 * (raises OUT), TSB=1 to TRN (lowers OUT). While CAL=1 a half unit (two unit devices in series) goes to
@@ -80,9 +80,11 @@ XMHP TRP TSB H VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * dump source: one finger of the VBP source (10 uA, as every PMOS source on VBP), more than the 4 uA at most
 * that the dumped units draw (15.5 units at 0.25-0.3 uA), so the diode below always conducts
 XMDP DMP VBP VDDA VDDA sg13_hv_pmos w=7u l=1u ng=1
-* dump level: NMOS diode at 6-10 uA, the size of iselda_bias's level diode (6 um x 4 um, gm/ID ~5): DMP ~0.95 V,
-* within 0.1-0.35 V of TRP/TRN, so a unit's drain node moves by that much, not 1.5 V, at each switch
-XMDN DMP DMP VSS VSS sg13_hv_nmos w=6u l=4u ng=1
+* dump level: NMOS diode at the second-stage NMOS's length and density (3 um x 0.45 um at 6-10 uA, about
+* 3 uA/um as M6 of iselda_buf), so DMP sits at M6's Vgs, TRP's trip level in comparator mode, at every corner;
+* a unit's drain node then moves by tens of mV when its bit switches (a 6 um x 4 um diode at 0.9 V made the
+* down decision at ff_cold 23 ns, kick-driven; this one 70 ns, `decide`)
+XMDN DMP DMP VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
 * wire load of SUM (runs along the row of units), estimated 10 fF
 XCW1 SUM VSS cparasitic C=10f
 * wire load of VBN inside the row of units, estimated 10 fF

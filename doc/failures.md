@@ -92,17 +92,21 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     and dump switches changed together; at the magnitude edge the sum node and TRP rose from 0.16 V to 1.52 V
     within 1 ns (decide deck at tt with TRP and the sum node probed, a copy outside sign-off). Every such kick
     pointed the way `decide` expected, so the bench could not fail. Fix: the dump goes to a node DMP held at
-    about 0.9 V (a VBP finger into an NMOS diode), near the sum node's level, and the steering switches are
-    1 um wide (least junction on the sum node). `decide` now decides from the opposite rail on the half unit
+    at the second-stage NMOS's Vgs, TRP's trip level (a VBP finger into an NMOS diode at M6's length and
+    density), and the steering switches are 1 um wide (least junction on the sum node). `decide` now decides from the opposite rail on the half unit
     alone, by a sign change and by a magnitude change, times the last instant CMP is on the wrong side, counts
-    wrong final levels and has two cases whose kick opposes the decision. At tt (schematic): sign-change
-    decisions 265 ns up and 36 ns down, magnitude-change decisions 217 ns up and 183 ns down, kick cases
-    never flipped CMP (0 ns), no wrong level (`signoff sim signoff/iselda.toml decide --corner tt`).
+    wrong final levels and has two cases whose kick opposes the decision. A first dump diode of 6 um x 4 um
+    held DMP at 0.9 V, above TRP's trip level: the magnitude-change down decision at ff_cold took 23 ns,
+    kick-driven; at M6's density it takes 70 ns. Five corners (schematic, nominal, `signoff sim
+    signoff/iselda.toml decide --corner C`): sign-change decisions 111-507 ns up and 4.5-225 ns down,
+    magnitude-change decisions 86-513 ns up and 70-556 ns down, the kick cases flipped CMP for 158 ns
+    (ff_hot) and 230 ns (ff_cold) before it came back, never at the slow corners or tt; no wrong level.
 23. **A sign change still speeds the down decision.** Cause: in comparator mode TRP moves only between about
     0.65 V (OUT high) and 0.79 V (OUT low) while TRN stays near 0.83 V (tt), so the sum node, carried from
     TRN's level onto TRP by a sign change, lifts TRP towards its trip point. With 4 um sign and magnitude
     switches the down decision by a sign change took 21 ns; 1 um switches (less junction on the sum node)
-    made it 36 ns. The same down decision driven by an ideal 0.25 uA step on TRN in a core-only deck (no
-    switching, a check outside sign-off) took 224 ns, as the magnitude-change decision does (183 ns). Not
+    made it 36 ns (4.5 ns at ff_cold). The same down decision driven by an ideal 0.25 uA step on TRN in a
+    core-only deck at tt (no switching, a check outside sign-off) took 224 ns, as the magnitude-change
+    decision does (230 ns). Not
     removed: the real search changes the sign once, together with the first magnitude trial, and the kick
     only moves TRP towards the trip point; `decide` times both kinds and keeps its largest.
