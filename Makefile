@@ -13,18 +13,21 @@ CODES ?= 0,255,0,128
 # each sign-off configuration; a NAME.limits.toml is the locked table that a configuration includes, not one itself
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help all netlist schematics tables logic typ test clean
+.PHONY: help all netlist schematics tables logic typ test clean layout lvs pex
 help:
 	@echo "make netlist   xschem schematics (typed out from xschem/src) netlisted into build/"
 	@echo "make tables    sg13_hv gm/ID tables (build/tables/*.csv, doc/plots/gmid_*.png)"
 	@echo "make logic     the calibration logic for d_cosim (build/iselda_cal.vvp) and its Icarus bench"
 	@echo "make typ CODES=0,255,0,128   whole circuit with its logic at typical"
 	@echo "make test      pytest, then signoff run on each configuration in signoff/"
+	@echo "make layout    the drawn core iselda_core (layout/core.py) into build/gds/iselda_core.gds"
+	@echo "make lvs       DRC and LVS of the drawn core (signoff/core.toml)"
+	@echo "make pex       the drawn core extracted into build/extracted/iselda_core.spice"
 
 all: netlist logic
 
 schematics: $(SCHEMATICS)
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/iselda_core.spice
 
 # The ladder is regular: its subcircuit is typed out by tools/ladder_gen.py.
 xschem/src/iselda_ladder.cir: tools/ladder_gen.py
@@ -64,3 +67,19 @@ clean:
 # gm/ID tables of the sg13_hv devices (tools/tables.py): CSV in build/tables, one PNG a device in doc/plots.
 tables:
 	$(PYTHON) tools/tables.py build/tables doc/plots
+
+# The drawn core: its schematic for LVS is iselda_core with its two leaves in one netlist.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+build/iselda_core.spice: build/iselda_buf.spice build/iselda_trimdac.spice spice/iselda_core.spice
+	cat $^ > $@
+
+layout: build/gds/iselda_core.gds
+build/gds/iselda_core.gds: layout/core.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/core.py -rd out=$@
+
+lvs: layout build/iselda_core.spice
+	signoff run signoff/core.toml --only drc,lvs
+
+pex: layout build/iselda_core.spice
+	signoff extract signoff/core.toml iselda_core

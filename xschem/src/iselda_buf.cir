@@ -39,18 +39,4 @@ XMFP INN CAL FB VDDA sg13_hv_pmos w=8u l=0.4u ng=1
 XMCN INN CAL INP VSS sg13_hv_nmos w=4u l=0.45u ng=1
 * S_CAL, PMOS half
 XMCP INN CALB INP VDDA sg13_hv_pmos w=8u l=0.4u ng=1
-* wire loads (estimated): tail 5 fF, first-stage nodes 5 fF each, INN 5 fF, compensation branch 5 fF each, OUT 10 fF
-XCW1 TAIL VSS cparasitic C=5f
-* wire load on TRP
-XCW2 TRP VSS cparasitic C=5f
-* wire load on TRN
-XCW3 TRN VSS cparasitic C=5f
-* wire load on INN
-XCW4 INN VSS cparasitic C=5f
-* wire load between S_CC and Rz
-XCW5 CCA VSS cparasitic C=5f
-* wire load between Rz and Cc
-XCW6 CCB VSS cparasitic C=5f
-* wire load on OUT inside the cell
-XCW7 OUT VSS cparasitic C=10f
 .ends
