@@ -13,7 +13,7 @@ CODES ?= 0,255,0,128
 # each sign-off configuration; a NAME.limits.toml is the locked table that a configuration includes, not one itself
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help all netlist schematics tables logic typ test clean layout lvs pex
+.PHONY: help all netlist schematics tables logic typ test clean layout lvs pex rules
 help:
 	@echo "make netlist   xschem schematics (typed out from xschem/src) netlisted into build/"
 	@echo "make tables    sg13_hv gm/ID tables (build/tables/*.csv, doc/plots/gmid_*.png)"
@@ -23,6 +23,7 @@ help:
 	@echo "make layout    the drawn core iselda_core (layout/core.py) into build/gds/iselda_core.gds"
 	@echo "make lvs       DRC and LVS of the drawn core (signoff/core.toml)"
 	@echo "make pex       the drawn core extracted into build/extracted/iselda_core.spice"
+	@echo "make rules     the project's own LU.b and wide-metal spacing counts on the drawn core (layout/rules.py)"
 
 all: netlist logic
 
@@ -83,3 +84,6 @@ lvs: layout build/iselda_core.spice
 
 pex: layout build/iselda_core.spice
 	signoff extract signoff/core.toml iselda_core
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/iselda_core.gds

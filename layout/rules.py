@@ -8,7 +8,8 @@ Usage: python3 layout/rules.py FILE.gds
   0.3 um (Metal1) or 0.39 um (Metal2..5), over a parallel run above 1 um.
 - mN_f (Metal1..Metal5): spacings under 0.6 um beside a line wider than 10 um, over a run above 10 um.
 - tm2_wide: spacings under 5 um on TopMetal2 beside a line wider than 5 um, over a run above 50 um.
-Each spacing count is of edge pairs (one a side of a wide line). Prints `name = value` lines; exits 2 on a
+Each spacing count is of edge pairs (one a side of a wide line). Prints `name = value` lines, then
+`violations: NAME ...` when a count is not zero; exits 0 when every count is zero, 1 on a violation, 2 on a
 missing or unreadable file.
 """
 import os
@@ -89,6 +90,10 @@ def main(argv):
         return 2
     for name, value in counts.items():
         print(f"{name} = {value}")
+    failed = [name for name, value in counts.items() if value]
+    if failed:
+        print("violations: " + " ".join(failed))
+        return 1
     return 0
 
 

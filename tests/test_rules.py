@@ -95,12 +95,21 @@ def test_topmetal2_wide_space(tmp_path, width, gap, run, count):
     assert rules.measure(gds(tmp_path, two_lines("TopMetal2", width, gap, run, long=60.0)))["tm2_wide"] == count
 
 
-def test_prints_counts(tmp_path):
+def test_prints_counts_and_fails_on_a_violation(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), gds(tmp_path, tie_and_nplus(21.5))],
                             capture_output=True, text=True)
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert "lu_b = 1" in lines and "tm2_wide = 0" in lines
+    assert lines[-1] == "violations: lu_b"
+
+
+def test_clean_layout_passes(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), gds(tmp_path, tie_and_nplus(19.9))],
+                            capture_output=True, text=True)
     assert result.returncode == 0
-    assert "lu_b = 1" in result.stdout.splitlines()
-    assert "tm2_wide = 0" in result.stdout.splitlines()
+    assert "lu_b = 0" in result.stdout.splitlines()
+    assert "violations" not in result.stdout
 
 
 def test_missing_file_fails(tmp_path):
