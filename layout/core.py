@@ -71,9 +71,10 @@ def pcell(name, x, y, params, rot=0):
 
 
 # ---- trunks: one Metal3 line a net in the channel right of the rows ----
-TRUNKS = ["VSS", "VDDA", "VBP", "VBN", "CAL", "CALB", "TS", "TSB", "T0", "T0B", "T1", "T1B", "T2", "T2B",
-          "T3", "T3B", "N0", "N1", "N2", "N3", "NH", "DMP", "TRP", "TRN", "INN", "INP", "FB", "TAIL", "CCB",
-          "OUT"]
+TRUNKS = ["TRP", "OUT", "CCB", "TAIL", "TRN", "INN", "INP", "FB", "VBP", "VBN", "DMP", "NH", "N0", "N1", "N2",
+          "N3", "VSS", "VDDA", "CAL", "CALB", "TS", "TSB", "T0", "T0B", "T1", "T1B", "T2", "T2B", "T3", "T3B"]
+# (the high-impedance nodes first, where their buses are shortest; TRP and TRN apart, TRP beside its Miller
+# partners OUT and CCB)
 PORTS = ["INP", "FB", "OUT", "T3", "T2", "T1", "T0", "T3B", "T2B", "T1B", "T0B", "TS", "TSB", "CAL", "CALB",
          "VBP", "VBN", "VDDA", "VSS"]
 X0 = 3.0            # left edge of the devices of every row
@@ -234,7 +235,7 @@ SW2 = [  # name, w, l, d, g, s  (from iselda_trimdac)
     ("XMDN", 6, 4, "DMP", "DMP", "VSS")]
 for name, w, l, d, g, s in SW2:
     x = r2.mos("n", x, w, l, 1, d, g, s) + 0.8
-y_next = r2.finish(["N0", "N1", "N2", "N3", "NH", "H", "SUM", "DMP", "TRP", "TRN", "T0", "T0B", "T1", "T1B",
+y_next = r2.finish(["N0", "N1", "N2", "N3", "NH", "H", "SUM", "TRP", "DMP", "TRN", "T0", "T0B", "T1", "T1B",
                     "T2", "T2B", "T3", "T3B", "TS", "TSB", "CAL", "CALB", "VSS"])
 
 # ---- R3: mirror (D A B B A D), M6, the buffer's NMOS switches, Rz ----
@@ -257,7 +258,7 @@ pads, _ = pcell("rppd", xr, r3.ydev + 3.0, {"w": "1u", "l": "14u", "b": 0}, rot=
 for b, net in zip(sorted(pads), ["CCA", "CCB"]):
     r3.pins.append(((b[0] + b[2]) / 2, b[3] - 0.1, net))
 r3.right = max(r3.right, xr + 14.43 + 0.2)
-y_next = r3.finish(["VSS", "TRN", "TRP", "OUT", "CCA", "CCB", "CALB", "CAL", "INN", "FB", "INP"])
+y_next = r3.finish(["TRN", "VSS", "TRP", "OUT", "CCA", "CCB", "CALB", "CAL", "INN", "FB", "INP"])
 
 # ---- R4: input pair, common centroid in two rows, in the tail's n-well ----
 r4 = Row(y_next + M + 3.0, "TAIL", well=True)
@@ -270,7 +271,7 @@ for order in ["ABBAABBA", "BAABBAAB"]:
             x = r4.mos("p", x, 9, 1, 1, "TRP", "INP", "TAIL") + 0.6
         else:              # M2, one of its eight 9 um fingers: gate INN, drain TRN
             x = r4.mos("p", x, 9, 1, 1, "TRN", "INN", "TAIL") + 0.6
-    r4.band(["TAIL", "TRP", "TRN", "INP", "INN"])
+    r4.band(["TRP", "TAIL", "TRN", "INP", "INN"])
 y_next = r4.close()
 
 # ---- R5: the VDDA n-well: M7, M5 (fingers of one size), the dump node's PMOS, the PMOS switches ----
