@@ -1,6 +1,5 @@
-* The buffer core for the block benches: its leaf netlists (make netlist), the bias mirror, and the SPICE
-* level iselda_core. signoff replaces each leaf with its own netlist of the same cell.
-.include ../build/iselda_buf.spice
-.include ../build/iselda_trimdac.spice
+* The buffer core for the block benches: the drawn core's schematic (make netlist: iselda_core with its
+* leaves iselda_buf and iselda_trimdac) and the bias mirror. signoff replaces each listed cell with its own
+* netlist of the same cell (iselda_core: the extracted layout).
+.include ../build/iselda_core.spice
 .include ../build/iselda_bias.spice
-.include ../spice/iselda_core.spice

@@ -27,7 +27,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = [ROOT / "spice/iselda_core.spice", ROOT / "spice/iselda_ana.spice"]
+# the level above the listed cells ($SIGNOFF_NETLIST holds iselda_core, drawn and extracted)
+LEVELS = [ROOT / "spice/iselda_ana.spice"]
 # The logic's convention (rtl/iselda_cal.sv): the value that TRIM4 takes when the first decision is CMP=1.
 SIGN_FOR_CMP_HIGH = 0
 CODE = 128
