@@ -227,9 +227,9 @@ x = X0
 SW2 = [  # name, w, l, d, g, s  (from iselda_trimdac)
     ("XMS0", 1, 0.45, "SUM", "T0", "N0"), ("XMD0", 1, 0.45, "DMP", "T0B", "N0"),
     ("XMS1", 1, 0.45, "SUM", "T1", "N1"), ("XMD1", 1, 0.45, "DMP", "T1B", "N1"),
-    ("XMS2", 2, 0.45, "SUM", "T2", "N2"), ("XMD2", 2, 0.45, "DMP", "T2B", "N2"),
-    ("XMS3", 4, 0.45, "SUM", "T3", "N3"), ("XMD3", 4, 0.45, "DMP", "T3B", "N3"),
-    ("XMSP", 4, 0.45, "TRP", "TS", "SUM"), ("XMSN", 4, 0.45, "TRN", "TSB", "SUM"),
+    ("XMS2", 1, 0.45, "SUM", "T2", "N2"), ("XMD2", 1, 0.45, "DMP", "T2B", "N2"),
+    ("XMS3", 1, 0.45, "SUM", "T3", "N3"), ("XMD3", 1, 0.45, "DMP", "T3B", "N3"),
+    ("XMSP", 1, 0.45, "TRP", "TS", "SUM"), ("XMSN", 1, 0.45, "TRN", "TSB", "SUM"),
     ("XMHC", 1, 0.45, "H", "CAL", "NH"), ("XMHD", 1, 0.45, "DMP", "CALB", "NH"),
     ("XMHN", 1, 0.45, "TRN", "TS", "H"), ("XMHP", 1, 0.45, "TRP", "TSB", "H"),
     ("XMDN", 6, 4, "DMP", "DMP", "VSS")]
@@ -320,13 +320,23 @@ os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
 print(f"wrote {OUT}: {top.dbbox().width():.1f} um x {top.dbbox().height():.1f} um")
 
-# a picture of the layout for the docs: -rd png=doc/plots/core_layout.png
+# a picture of the layout for the docs: -rd png=doc/plots/core_layout.png (a few layers, light to dark)
 PNG = globals().get("png")
 if PNG:
     view = pya.LayoutView()
     view.load_layout(OUT)
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.clear_layers()
+    for source, color, dither in [("31/0", 0xd8e8ff, 0), ("1/0", 0x40b040, 0), ("14/0", 0xe0a000, 1),
+                                  ("5/0", 0xd02020, 0), ("8/0", 0x2040ff, 2), ("10/0", 0xa000c0, 2),
+                                  ("30/0", 0x008080, 0), ("50/0", 0x804000, 0), ("67/0", 0x606060, 3),
+                                  ("126/0", 0xb08000, 5), ("30/25", 0x000000, 1)]:
+        node = pya.LayerPropertiesNode()
+        node.source = source
+        node.fill_color = node.frame_color = color
+        node.dither_pattern = dither
+        view.insert_layer(view.end_layers(), node)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(PNG, 900, 1000, 0, 0, 0, pya.DBox(), True)
+    view.save_image_with_options(PNG, 900, 1000, 0, 0, 0, pya.DBox(), False)
     print(f"wrote {PNG}")

@@ -83,8 +83,4 @@ XMDP DMP VBP VDDA VDDA sg13_hv_pmos w=7u l=1u ng=1
 * dump level: NMOS diode at 6-10 uA, the size of iselda_bias's level diode (6 um x 4 um, gm/ID ~5): DMP ~0.95 V,
 * within 0.1-0.35 V of TRP/TRN, so a unit's drain node moves by that much, not 1.5 V, at each switch
 XMDN DMP DMP VSS VSS sg13_hv_nmos w=6u l=4u ng=1
-* wire load of SUM (runs along the row of units), estimated 10 fF
-XCW1 SUM VSS cparasitic C=10f
-* wire load of VBN inside the row of units, estimated 10 fF
-XCW2 VBN VSS cparasitic C=10f
 .ends
