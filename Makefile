@@ -58,7 +58,7 @@ typ: netlist logic
 
 # The project's tests, then the sign-off of each configuration. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
 # means that all that failed stands in signoff/pending.
-test: netlist logic
+test: netlist logic layout
 	$(PYTHON) -m pytest -q
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 

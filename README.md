@@ -27,7 +27,7 @@ round. Then CAL falls, and the ladder follows CODE through a combinational mux (
 ## Results
 
 Every figure below is from the leaf schematics with estimated wire loads (kit `cparasitic`) and kit
-devices; nothing is drawn or extracted yet. The five locked corners are tt 3.3 V 27 C; ss_cold 3.0 V -40 C;
+devices, run before the core was drawn (its extracted figures: "Drawn core" below). The five locked corners are tt 3.3 V 27 C; ss_cold 3.0 V -40 C;
 ss_hot 3.0 V 105 C; ff_cold 3.6 V -40 C; ff_hot 3.6 V 105 C (VDDL 1.08 V at the slow corners, 1.32 V at the
 fast ones). CI runs every bench again in `signoff run`; its table is build/signoff/iselda/spec/table.md.
 
@@ -74,10 +74,37 @@ pending list then held a row (`iselda:spec:*/schematic`) under which nothing fai
 every other failed item is a row of `signoff/pending` (the model, the logic's bench around it and the flow are
 not built yet).
 
-Not built yet, and listed in `signoff/pending` with the reason: the drawn and extracted core (so the rows
-that the specification holds on the extracted buffer are met on the schematic only), the real-number model
-and its agreement row, the logic's bench around that model, the logic's OpenROAD flow, and the four
+Not built yet, and listed in `signoff/pending` with the reason: the whole sign-off on the extracted core
+(the core is drawn now, below; the table above is from the leaf schematics), the real-number model and its
+agreement row, the logic's bench around that model, the logic's OpenROAD flow, and three of the four
 planted faults.
+
+### Drawn core
+
+`layout/core.py` draws iselda_core (iselda_buf with iselda_trimdac) with the kit's PCells
+(doc/plots/core_layout.png): the input pair as single 9 um fingers in two rows, ABBA ABBA over BAAB BAAB,
+with a dummy at each end, in the tail's own n-well; the mirror M3/M4 as single fingers D A B B A D; the trim
+units in one row, bit 0 in the centre and bits 1, 2, 3 on both sides, the half unit's two devices and a
+dummy at each end, under one poly gate bar; M5 and M7 (and the dump node's PMOS) from 7 um x 1 um fingers;
+Rz (rppd) and Cc (cmim) beside the output; a tie ring around each row; straight wires (Metal1 up to a row's
+Metal2 buses, Metal3 trunks a net, Metal4 to Cc). `signoff/core.toml` checks it; `layout/rules.py` is the
+project's own count of LU.b and the wide-metal spacing rules (`make rules`, tests/test_rules.py).
+
+From `signoff run signoff/core.toml -j 2` on 2026-12-25 (extracted core, C only, five corners, nominal):
+DRC no violation, LVS 48 devices and 19 ports match, area 15,121 um2 (116.9 x 129.3 um), wiring 794 fF;
+the layout fault is caught.
+
+| corner | ugf (MHz) | pm (deg), least of codes 0/128/255 |
+|---|---|---|
+| tt | 46.1 | 72.2 |
+| ss_cold | 58.7 | 72.4 |
+| ss_hot | 33.6 | 78.4 |
+| ff_cold | 57.7 | 64.7 |
+| ff_hot | 36.5 | 66.7 |
+
+`make rules` on the same GDS: every count 0. In `signoff/iselda.toml` the core is listed with its layout key
+in place of its two leaves, so every bench that holds the buffer runs it extracted; only `loop` (ugf 46.1 MHz,
+pm 72.2 deg) and `trimstep` (step 0.877 mV) have run that way so far, at tt.
 
 ## Use
 
@@ -86,7 +113,8 @@ make typ CODES=0,255,0,128    # whole circuit with its logic at typical: per-cod
 make test                     # pytest, then signoff run on each configuration in signoff/
 ```
 
-Other targets: `make netlist` (schematics to build/), `make logic` (the calibration logic for d_cosim and
+Other targets: `make layout`, `make lvs`, `make pex`, `make rules` (the drawn core: GDS, DRC and LVS,
+extraction, own rule counts), `make netlist` (schematics to build/), `make logic` (the calibration logic for d_cosim and
 its Icarus bench with the reset test), `make tables` (gm/ID tables, doc/plots/gmid_*.png).
 
 The project needs the sign-off tool `signoff` (installed on the machine, with ngspice 45, xschem, Icarus
@@ -105,5 +133,6 @@ reason; it is not a sign-off.
 | bench/ | ngspice benches (settle, loop, trimstep, headroom, idd, dnl, full, decide, shifter) |
 | iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), fullpost (unknowns), typ |
 | tests/ | pytest tests, the logic's Icarus bench (tests/logic), test inputs (tests/cases) |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
+| layout/ | core.py (the drawn core, KLayout with the kit's PCells), rules.py (own LU.b and wide-metal spacing counts) |
+| signoff/ | sign-off configurations (iselda.toml, core.toml for the drawn core), the locked limits, the pending list |
 | doc/ | sizing, review table (R1..R11), design review cases, failures, plots |

@@ -106,3 +106,17 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     switching, a check outside sign-off) took 224 ns, as the magnitude-change decision does (183 ns). Not
     removed: the real search changes the sign once, together with the first magnitude trial, and the kick
     only moves TRP towards the trip point; `decide` times both kinds and keeps its largest.
+
+## Drawn core (layout/core.py)
+
+24. **Kit DRC on the first drawing: NW.e1 and M1.d.** Cause: the n-well around each n+ well-tie ring had
+    0.5 um of margin (NW.e1 asks 0.62 um inside thick oxide), and the Metal1 pad on each gate contact of a
+    multi-finger device without a stub was 0.16 x 0.26 um (0.042 um2, M1.d asks 0.09 um2); 8 and 35 errors
+    (`signoff run signoff/core.toml --only drc`). Fix: 0.8 um of n-well beyond the ring, gate pads 0.62 um
+    tall (0.099 um2); then no violation.
+25. **Phase margin lost to coupling between TRP and TRN.** Cause: the buses of TRP and TRN lay side by side
+    in three rows and their trunks were neighbours: 40 fF between the two nodes in the extracted core (791 fF of
+    wiring in all); pm at ff_cold fell from 70.6 deg (schematic with estimated loads) to 61.4 deg (extracted,
+    `signoff run signoff/core.toml`). Fix: another net's bus between them in every row, TRP's trunk beside OUT
+    and CCB (its Miller partners) and the high-impedance nodes' trunks nearest the rows: TRP-TRN coupling
+    under 1 fF, pm 64.5 deg at ff_cold (extracted, same run).
