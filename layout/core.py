@@ -87,7 +87,7 @@ M = 1.4             # devices and bands to the inner edge of their tie ring
 
 class Row:
     """Devices whose active starts at ydev; their terminals climb in Metal1 to a band of Metal2 buses above
-    them; band() closes one row of devices, ring() puts the tie ring around all the rows it closed."""
+    them. band() ends one row of devices with its buses, close() puts the tie ring around all of them."""
 
     def __init__(self, y0, tie, well=False):
         self.y0, self.ydev, self.tie, self.well = y0, y0, tie, well
