@@ -1,6 +1,7 @@
 """Layout of iselda_core (iselda_buf + iselda_trimdac) on IHP SG13G2, drawn with the kit's PCells (SG13_dev).
 
 Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd out=build/gds/iselda_core.gds
+(make layout); add -rd png=doc/plots/core_layout.png for the picture in the docs.
 
 Floorplan, bottom to top, each row in its own tie ring (p+ substrate ring at VSS for NMOS rows, n+ well
 ring for PMOS rows), with the core's port nets on Metal3 trunks in a channel right of the rows:
