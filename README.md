@@ -103,8 +103,20 @@ the layout fault is caught.
 | ff_hot | 36.5 | 66.7 |
 
 `make rules` on the same GDS: every count 0. In `signoff/iselda.toml` the core is listed with its layout key
-in place of its two leaves, so every bench that holds the buffer runs it extracted; only `loop` (ugf 46.1 MHz,
-pm 72.2 deg) and `trimstep` (step 0.877 mV) have run that way so far, at tt.
+in place of its two leaves, so every bench that holds the buffer runs it extracted. Run that way so far, each
+alone at tt (`signoff sim signoff/iselda.toml BENCH --corner tt -j 2`; the other leaves schematic):
+
+| bench | figures at tt, extracted core |
+|---|---|
+| loop | ugf 46.1 MHz, pm 72.2 deg (least of codes 0/128/255) |
+| trimstep | step 0.877 mV, least step 0.873 mV, range 13.1 mV |
+| settle | rise 44.0 ns, fall 39.4 ns |
+| trim (30 seeds) | offset -0.26 .. 0.60 mV, pretrim sigma 1.52 mV, drift -0.17 .. 0.78 mV |
+| idd | 361.4 uA |
+| decide | 426 ns (magnitude change up; sign change up 398 ns), kick cases 0 ns, no wrong level |
+| headroom | load 387 mV, pair 577 mV, second stage 42.6 mV |
+
+Not run on the extracted core yet: the other corners of these benches, dnl and full.
 
 ## Use
 
