@@ -85,8 +85,4 @@ XMDP DMP VBP VDDA VDDA sg13_hv_pmos w=7u l=1u ng=1
 * a unit's drain node then moves by tens of mV when its bit switches (a 6 um x 4 um diode at 0.9 V made the
 * down decision at ff_cold 23 ns, kick-driven; this one 70 ns, `decide`)
 XMDN DMP DMP VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
-* wire load of SUM (runs along the row of units), estimated 10 fF
-XCW1 SUM VSS cparasitic C=10f
-* wire load of VBN inside the row of units, estimated 10 fF
-XCW2 VBN VSS cparasitic C=10f
 .ends
