@@ -34,8 +34,10 @@ netlist: $(NETLISTS) build/iselda_core.spice
 xschem/src/iselda_ladder.cir: tools/ladder_gen.py
 	$(PYTHON) tools/ladder_gen.py $@
 
-# The leaf schematics are typed out by tools/spice2sch.py from the hand-written subcircuits in xschem/src.
-xschem/%.sch: xschem/src/%.cir tools/spice2sch.py
+# The buffer is drawn by hand in xschem: xschem/iselda_buf.sch is its source. The other leaf schematics are
+# typed out by tools/spice2sch.py from the hand-written subcircuits in xschem/src.
+TYPED := iselda_ladder iselda_lsup iselda_lsdn iselda_bias iselda_trimdac
+$(TYPED:%=xschem/%.sch): xschem/%.sch: xschem/src/%.cir tools/spice2sch.py
 	$(PYTHON) tools/spice2sch.py $< $@
 
 build/%.spice: xschem/%.sch
