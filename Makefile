@@ -36,7 +36,7 @@ xschem/src/iselda_ladder.cir: tools/ladder_gen.py
 
 # The buffer, the bias and lsdn are drawn by hand in xschem: xschem/CELL.sch is their source. The other leaf schematics are
 # typed out by tools/spice2sch.py from the hand-written subcircuits in xschem/src.
-TYPED := iselda_ladder iselda_lsup iselda_trimdac
+TYPED := iselda_ladder iselda_trimdac
 $(TYPED:%=xschem/%.sch): xschem/%.sch: xschem/src/%.cir tools/spice2sch.py
 	$(PYTHON) tools/spice2sch.py $< $@
 
