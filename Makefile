@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: help all netlist schematics tables logic typ test clean layout lvs pex rules
 help:
-	@echo "make netlist   xschem schematics (typed out from xschem/src) netlisted into build/"
+	@echo "make netlist   xschem schematics (the ladder's and the trim DAC's typed out from xschem/src) netlisted into build/"
 	@echo "make tables    sg13_hv gm/ID tables (build/tables/*.csv, doc/plots/gmid_*.png)"
 	@echo "make logic     the calibration logic for d_cosim (build/iselda_cal.vvp) and its Icarus bench"
 	@echo "make typ CODES=0,255,0,128   whole circuit with its logic at typical"
@@ -34,8 +34,9 @@ netlist: $(NETLISTS) build/iselda_core.spice
 xschem/src/iselda_ladder.cir: tools/ladder_gen.py
 	$(PYTHON) tools/ladder_gen.py $@
 
-# The buffer, the bias and lsdn are drawn by hand in xschem: xschem/CELL.sch is their source. The other leaf schematics are
-# typed out by tools/spice2sch.py from the hand-written subcircuits in xschem/src.
+# The irregular leaves (iselda_buf, iselda_bias, iselda_lsup, iselda_lsdn) are drawn by hand in xschem:
+# xschem/CELL.sch is their source. The two regular arrays, the ladder and the trim DAC, are typed out by
+# tools/spice2sch.py from their subcircuits in xschem/src; their schematics are generated.
 TYPED := iselda_ladder iselda_trimdac
 $(TYPED:%=xschem/%.sch): xschem/%.sch: xschem/src/%.cir tools/spice2sch.py
 	$(PYTHON) tools/spice2sch.py $< $@

@@ -138,8 +138,8 @@ reason; it is not a sign-off.
 
 | path | what |
 |---|---|
-| xschem/src/*.cir | the leaf cells, hand-written subcircuits with the reason for each size (iselda_ladder.cir is typed out by tools/ladder_gen.py) |
-| xschem/*.sch | their xschem schematics, typed out by tools/spice2sch.py; netlisted by `make netlist` |
+| xschem/*.sch | the leaf cells as xschem schematics, netlisted by `make netlist`: iselda_buf, iselda_bias, iselda_lsup and iselda_lsdn drawn by hand (the .sch is the source), with the reason for each size beside the device; iselda_ladder and iselda_trimdac, the two regular arrays, typed out by tools/spice2sch.py from xschem/src |
+| xschem/src/*.cir | the subcircuits of the two regular arrays, with the reason for each size (iselda_ladder.cir is typed out by tools/ladder_gen.py, iselda_trimdac.cir is written by hand) |
 | spice/ | the SPICE levels: iselda_core (buffer + trim DAC), iselda_ana (the whole macro) |
 | rtl/iselda_cal.sv | calibration logic |
 | bench/ | ngspice benches (settle, loop, trimstep, headroom, idd, dnl, full, decide, shifter) |
