@@ -20,10 +20,10 @@ C {iopin.sym} 40 60 0 1 {name=p5 lab=TRN}
 C {ipin.sym} 200 -330 0 0 {name=p6 lab=VBP}
 C {ipin.sym} -460 -510 0 0 {name=p7 lab=CAL}
 C {ipin.sym} -460 -480 0 0 {name=p8 lab=CALB}
-C {iopin.sym} -640 -420 0 1 {name=p9 lab=VDDA}
-C {iopin.sym} -640 540 0 1 {name=p10 lab=VSS}
-N -640 -420 2100 -420 {lab=VDDA}
-N -640 540 2100 540 {lab=VSS}
+C {iopin.sym} -720 -420 0 1 {name=p9 lab=VDDA}
+C {iopin.sym} -720 540 0 1 {name=p10 lab=VSS}
+N -720 -420 2100 -420 {lab=VDDA}
+N -720 540 2100 540 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 -330 0 0 {name=M5 l=1u w=35u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 300 -420 300 -360 {lab=VDDA}
 N 300 -330 330 -330 {lab=VDDA}
@@ -64,7 +64,7 @@ N 40 60 120 60 {lab=TRN}
 T {mirror diode: nmos L=2 gm/ID 8 at tt
 (1.22 uA/um) at 25 uA, W 20u; 40 um2 > 30 um2;
 low gm/ID keeps its offset share
-at 0.73 of its dVt} -140 250 0 0 0.2 0.2 {}
+at 0.73 of its dVt} -120 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 220 0 0 {name=M4 l=2u w=20.14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 480 -150 480 190 {lab=TRP}
 N 480 250 480 540 {lab=VSS}
@@ -138,36 +138,40 @@ T {Cc: cmim 26u x 26u, ~1.0 pF
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 170 1 1 {name=MFN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -200 190 -200 210 {lab=CALB}
 C {lab_pin.sym} -200 210 3 0 {name=l11 lab=CALB}
-N -200 150 -200 120 {lab=VSS}
-C {lab_pin.sym} -200 120 0 0 {name=l12 lab=VSS}
+N -200 150 -200 130 {lab=VSS}
+N -200 130 -250 130 {lab=VSS}
+C {lab_pin.sym} -250 130 0 0 {name=l12 lab=VSS}
 T {S_FB, NMOS half of the transmission gate
 from FB to INN (passes the low end of
-0.3-1.575 V); Ron x C(INN) pole > 1 GHz} -640 110 0 0 0.2 0.2 {}
+0.3-1.575 V); Ron x C(INN) pole > 1 GHz} -720 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 410 3 1 {name=MFP l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N -200 430 -200 460 {lab=VDDA}
-C {lab_pin.sym} -200 460 0 0 {name=l13 lab=VDDA}
+N -200 430 -200 450 {lab=VDDA}
+N -200 450 -250 450 {lab=VDDA}
+C {lab_pin.sym} -250 450 0 0 {name=l13 lab=VDDA}
 N -200 390 -200 370 {lab=CAL}
 C {lab_pin.sym} -200 370 1 0 {name=l14 lab=CAL}
 N -230 150 -230 430 {lab=FB}
 N -170 150 -170 430 {lab=INN}
 N -320 290 -230 290 {lab=FB}
 T {S_FB, PMOS half
-(passes the top end of the range)} -640 400 0 0 0.2 0.2 {}
+(passes the top end of the range)} -720 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -290 1 1 {name=MCN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -200 -270 -200 -250 {lab=CAL}
 C {lab_pin.sym} -200 -250 3 0 {name=l15 lab=CAL}
-N -200 -310 -200 -340 {lab=VSS}
-C {lab_pin.sym} -200 -340 0 0 {name=l16 lab=VSS}
+N -200 -310 -200 -330 {lab=VSS}
+N -200 -330 -250 -330 {lab=VSS}
+C {lab_pin.sym} -250 -330 0 0 {name=l16 lab=VSS}
 T {S_CAL, NMOS half of the transmission
 gate from INP to INN, closed when CAL=1
-(input at 0.94 V, code 128)} -640 -390 0 0 0.2 0.2 {}
+(input at 0.94 V, code 128)} -720 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -50 3 1 {name=MCP l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N -200 -30 -200 0 {lab=VDDA}
-C {lab_pin.sym} -200 0 0 0 {name=l17 lab=VDDA}
+N -200 -30 -200 -10 {lab=VDDA}
+N -200 -10 -250 -10 {lab=VDDA}
+C {lab_pin.sym} -250 -10 0 0 {name=l17 lab=VDDA}
 N -200 -70 -200 -90 {lab=CALB}
 C {lab_pin.sym} -200 -90 1 0 {name=l18 lab=CALB}
 N -230 -310 -230 -30 {lab=INP}
 N -170 -310 -170 -30 {lab=INN}
 N -320 -150 -230 -150 {lab=INP}
 N -170 -30 -170 150 {lab=INN}
-T {S_CAL, PMOS half} -640 -60 0 0 0.2 0.2 {}
+T {S_CAL, PMOS half} -720 -60 0 0 0.2 0.2 {}
