@@ -20,6 +20,7 @@ help:
 	@echo "make logic     the calibration logic for d_cosim (build/iselda_cal.vvp) and its Icarus bench"
 	@echo "make typ CODES=0,255,0,128   whole circuit with its logic at typical"
 	@echo "make test      pytest, then signoff run on each configuration in signoff/"
+	@echo "make crossings each block's shortest bench at the crossings x1..x4 (crossings/crossings.toml), outside CI"
 
 all: netlist logic
 
@@ -64,3 +65,15 @@ clean:
 # gm/ID tables of the sg13_hv devices (tools/tables.py): CSV in build/tables, one PNG a device in doc/plots.
 tables:
 	$(PYTHON) tools/tables.py build/tables doc/plots
+
+# The crossings (crossings/crossings.toml, outside signoff/ so that CI does not run it): each block's shortest
+# bench once, nominal (no mismatch), at the crossing corners x1..x4 and the other temperature end of x3 and x4 (x3c, x4h), two cores, one run folder a
+# crossing (build/signoff/crossings/X). Results are recorded in doc/crossings.md.
+CROSSINGS ?= x1 x2 x3 x4 x3c x4h
+CROSS_BENCHES ?= shifter trimstep loop headroom decide settle trim dnl idd
+.PHONY: crossings
+crossings: netlist logic
+	@mkdir -p build/signoff/crossings
+	set -o pipefail; rc=0; for x in $(CROSSINGS); do \
+	  signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $$x --samples 0 -j 2 \
+	    --out build/signoff/crossings/$$x 2>&1 | tee build/signoff/crossings/$$x.log || rc=1; done; exit $$rc
