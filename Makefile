@@ -67,8 +67,9 @@ tables:
 	$(PYTHON) tools/tables.py build/tables doc/plots
 
 # The crossings (crossings/crossings.toml, outside signoff/ so that CI does not run it): each block's shortest
-# bench once, nominal (no mismatch), at the crossing corners x1..x4 and the other temperature end of x3 and x4 (x3c, x4h), two cores, one run folder a
-# crossing (build/signoff/crossings/X). Results are recorded in doc/crossings.md.
+# bench once, nominal (no mismatch), at the crossing corners x1..x4 and at the other temperature end of x3 and
+# x4 (x3c, x4h); two cores, one run folder a crossing (build/signoff/crossings/X), about 22 minutes in all.
+# Results are recorded in doc/crossings.md.
 CROSSINGS ?= x1 x2 x3 x4 x3c x4h
 CROSS_BENCHES ?= shifter trimstep loop headroom decide settle trim dnl idd
 .PHONY: crossings

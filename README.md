@@ -69,6 +69,13 @@ The project's own rows (design review findings and cases C1..C3):
 | rtl_bench | 0 | 0 | `logic` (Icarus, behavioural comparator) |
 | trim_drift (C3) | +-2 mV | 0.99 mV (ss_cold, seed 5) | `trim`, five corners, 30 seeds |
 
+Crossings (doc/crossings.md): each block's shortest bench ran once, nominal, outside CI, at six corners
+beyond the locked five (slow and cold at 3.6 V; fast and hot at 3.0 V and 1.08 V; slow MOS with fast passives
+and fast MOS with slow passives, each at both temperature ends), schematic, on 2026-12-25 (`make crossings`).
+Every row held there; the crossings set the narrowest trim range (11.58 mV, slow MOS with fast passives at
+-40 C), the largest trim step (0.992 mV, fast MOS with slow passives at 105 C) and the longest decision
+(761 ns, slow MOS with fast passives at 105 C).
+
 That run's spec check took 30.6 minutes on 8 cores. Its verdict was SIGNOFF FAIL for one reason only: the
 pending list then held a row (`iselda:spec:*/schematic`) under which nothing failed; that row is removed, and
 every other failed item is a row of `signoff/pending` (the model, the logic's bench around it and the flow are
@@ -84,6 +91,7 @@ planted faults.
 ```
 make typ CODES=0,255,0,128    # whole circuit with its logic at typical: per-code output, trim code, offset
 make test                     # pytest, then signoff run on each configuration in signoff/
+make crossings                # each block's shortest bench at the crossings (crossings/crossings.toml), outside CI
 ```
 
 Other targets: `make netlist` (schematics to build/), `make logic` (the calibration logic for d_cosim and
@@ -106,4 +114,5 @@ reason; it is not a sign-off.
 | iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), fullpost (unknowns), typ |
 | tests/ | pytest tests, the logic's Icarus bench (tests/logic), test inputs (tests/cases) |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| doc/ | sizing, review table (R1..R11), design review cases, failures, plots |
+| crossings/ | the crossing corners (a configuration outside signoff/, so CI does not run it), run by `make crossings` |
+| doc/ | sizing, review table (R1..R11), design review cases, crossings, failures, plots |
