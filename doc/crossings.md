@@ -30,9 +30,9 @@ accepts it.
 X3 and X4 ran at both temperature ends because neither end is the worst for every figure (see Findings):
 for x3, the hot end bites UGF, decision time and the second stage's saturation margin, and the cold end
 bites phase margin, headroom and the trim range; for x4, the cold end bites phase margin and the hot end the
-trim step, settling and the second stage. The supplies are those at which each crossing's figures are worst:
-3.0 V and 1.08 V where gm, headroom and logic drive are least (x2, x3, x3c), 3.6 V and 1.32 V where the fast
-devices are fastest (x4, x4h).
+trim step, settling and the second stage. The supplies were chosen by reasoning, not by a sweep: 3.0 V and
+1.08 V where headroom and logic drive are least (x2, x3, x3c), 3.6 V and 1.32 V where the fast devices are
+fastest (x4, x4h). Other supplies at these crossings were not run, except the shifter's four supply pairs.
 
 ## Commands and dates
 
