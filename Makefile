@@ -24,6 +24,7 @@ help:
 	@echo "make lvs       DRC and LVS of the drawn core (signoff/core.toml)"
 	@echo "make pex       the drawn core extracted into build/extracted/iselda_core.spice"
 	@echo "make rules     the project's own LU.b and wide-metal spacing counts on the drawn core (layout/rules.py)"
+	@echo "make crossings each block's shortest bench at the crossings x1..x4 (crossings/crossings.toml), outside CI"
 
 all: netlist logic
 
@@ -90,3 +91,15 @@ pex: layout build/iselda_core.spice
 
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/iselda_core.gds
+# The crossings (crossings/crossings.toml, outside signoff/ so that CI does not run it): each block's shortest
+# bench once, nominal (no mismatch), at the crossing corners x1..x4 and at the other temperature end of x3 and
+# x4 (x3c, x4h); two cores, one run folder a crossing (build/signoff/crossings/X), about 22 minutes in all.
+# Results are recorded in doc/crossings.md.
+CROSSINGS ?= x1 x2 x3 x4 x3c x4h
+CROSS_BENCHES ?= shifter trimstep loop headroom decide settle trim dnl idd
+.PHONY: crossings
+crossings: netlist logic
+	@mkdir -p build/signoff/crossings
+	set -o pipefail; rc=0; for x in $(CROSSINGS); do \
+	  signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $$x --samples 0 -j 2 \
+	    --out build/signoff/crossings/$$x 2>&1 | tee build/signoff/crossings/$$x.log || rc=1; done; exit $$rc
