@@ -98,7 +98,7 @@ rules: layout
 CROSSINGS ?= x1 x2 x3 x4 x3c x4h
 CROSS_BENCHES ?= shifter trimstep loop headroom decide settle trim dnl idd
 .PHONY: crossings
-crossings: netlist logic
+crossings: netlist logic layout
 	@mkdir -p build/signoff/crossings
 	set -o pipefail; rc=0; for x in $(CROSSINGS); do \
 	  signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $$x --samples 0 -j 2 \
