@@ -33,11 +33,16 @@ SIGN_FOR_CMP_HIGH = 0
 CODE = 128
 
 
-def deck(header, netlist, vddl, other_temp):
+def search_lines(vddl):
+    """The control lines of the logic's search in DC operating points, at VDDL level vddl.
+
+    They need DC sources named Vcal and Vt4..Vt0 that drive the CAL and TRIM pins (each through a kit buffer
+    at VDDL) and the macro's CMP on node cmp. CAL is set, then the sign and the magnitude bits MSB first are
+    decided in the RTL's order; the sources are left at the code found, CAL still set. The code found is
+    left in the shell variables sign (0/1, TRIM4) and mag (0..15); search_code is printed (signed: a set
+    sign bit counts negative, as trim_code).
+    """
     half = vddl / 2
-    bits = {f"d{bit}": vddl * ((CODE >> bit) & 1) for bit in range(8)}
-    sources = "\n".join(f"V{name} {name}_s 0 {level:g}\nx{name} {name}_s {name} vddl 0 logic_in" for name, level in bits.items())
-    trims = "\n".join(f"Vt{bit} trim{bit}_s 0 0\nxt{bit} trim{bit}_s trim{bit} vddl 0 logic_in" for bit in range(5))
     # Each op makes a new plot, and a vector made by let lives in its plot: the decisions and the code
     # found are kept in shell variables (set), which last across the analyses.
     search = [f"set half = {half:g}", f"set vhi = {vddl:g}",
@@ -47,6 +52,15 @@ def deck(header, netlist, vddl, other_temp):
     for bit in (3, 2, 1, 0):
         search += ["alter vt{0} dc = $vhi".format(bit), "op", "let dec = v(cmp) gt $half", f"echo dec{bit} = $&dec",
                    "if dec eq $dsign", f"  let m = $mag + {1 << bit}", "  set mag = \"$&m\"", "else", f"  alter vt{bit} dc = 0", "end"]
+    search += ["let search_code = $mag * (1 - 2 * $sign)", "print search_code"]
+    return search
+
+
+def deck(header, netlist, vddl, other_temp):
+    bits = {f"d{bit}": vddl * ((CODE >> bit) & 1) for bit in range(8)}
+    sources = "\n".join(f"V{name} {name}_s 0 {level:g}\nx{name} {name}_s {name} vddl 0 logic_in" for name, level in bits.items())
+    trims = "\n".join(f"Vt{bit} trim{bit}_s 0 0\nxt{bit} trim{bit}_s trim{bit} vddl 0 logic_in" for bit in range(5))
+    search = search_lines(vddl)
     search += ["alter vcal dc = 0", "op",
                "let offset_mv = (v(vout) - v(xdut.vlad)) * 1e3",
                "let trim_code = $mag * (1 - 2 * $sign)", "print offset_mv trim_code", "echo sign = $sign", "echo mag = $mag",
