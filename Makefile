@@ -13,12 +13,14 @@ CODES ?= 0,255,0,128
 # each sign-off configuration; a NAME.limits.toml is the locked table that a configuration includes, not one itself
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help all netlist schematics tables logic typ test clean
+.PHONY: help all netlist schematics tables logic typ corners mc test clean
 help:
 	@echo "make netlist   xschem schematics (typed out from xschem/src) netlisted into build/"
 	@echo "make tables    sg13_hv gm/ID tables (build/tables/*.csv, doc/plots/gmid_*.png)"
 	@echo "make logic     the calibration logic for d_cosim (build/iselda_cal.vvp) and its Icarus bench"
 	@echo "make typ CODES=0,255,0,128   whole circuit with its logic at typical"
+	@echo "make corners   that run at the five corners, no mismatch: doc/runs/corners.md"
+	@echo "make mc SEEDS=30 [CORNER=tt,ss_cold,...] [JOBS=2]   and over fixed mismatch seeds: doc/runs/mc.md"
 	@echo "make test      pytest, then signoff run on each configuration in signoff/"
 
 all: netlist logic
@@ -51,6 +53,30 @@ logic:
 # The whole circuit with its logic at typical (bench/full.sp outside sign-off), the codes from CODES.
 typ: netlist logic
 	$(PYTHON) -m iselda.typ $(CODES)
+
+# Recorded whole-circuit runs (the specification's make corners and make mc SEEDS=30): bench full
+# (bench/full.sp: reset, calibration, codes 0, 255, 0, 128, with iselda_cal in d_cosim) through signoff, each
+# target into its own run folder and a table in doc/runs/ (iselda/runtable.py: corner, seed, code_err_lsb,
+# offset_mv, trim_code, done_us, unknowns, with signoff's own table of the rows). The table is written
+# also when a run fails, and the target then exits with signoff's status. The core is extracted where
+# signoff/iselda.toml gives it a layout, else schematic; the table says which.
+# corners: the row function_nominal at the five corners, no mismatch (--samples 0 leaves the sampled rows out).
+# mc: every row of bench full with SEEDS mismatch seeds (2 or more) at the corners in CORNER, and the
+# nominal run of each corner.
+ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+SEEDS ?= 30
+CORNER ?= $(ALL_CORNERS)
+JOBS ?= 2
+
+corners: netlist logic
+	status=0; signoff sim signoff/iselda.toml full --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/signoff/corners || status=$$?; \
+	$(PYTHON) -m iselda.runtable build/signoff/corners doc/runs/corners.md --command "make corners" && exit $$status
+
+mc: netlist logic
+	status=0; signoff sim signoff/iselda.toml full --corner $(CORNER) --samples $(SEEDS) -j $(JOBS) \
+	  --out build/signoff/mc || status=$$?; \
+	$(PYTHON) -m iselda.runtable build/signoff/mc doc/runs/mc.md --command "make mc SEEDS=$(SEEDS) CORNER=$(CORNER)" && exit $$status
 
 # The project's tests, then the sign-off of each configuration. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
 # means that all that failed stands in signoff/pending.
