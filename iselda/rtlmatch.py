@@ -116,8 +116,9 @@ def deck(header, netlist, vdd, vddl, root=ROOT):
                "let done_us = vecmin(t_or_never)*1e6",
                "let t_read_us = t_read*1e6",
                "print rtl_code done_us t_read_us",
-               "* 2. the trim bench's DC search on the same die: the pins on the search's sources, the ramped",
-               "* sources at their final values",
+               "* 2. the trim bench's DC search on the same die: every node saved again (delete the save list), the",
+               "* pins on the search's sources, the ramped sources at their final values",
+               "delete all",
                "alter vsel dc = 1"]
     levels = {"{vdd}": f"{vdd:g}", "{vddl}": f"{vddl:g}"}
     control += [f"alter {name.lower()} dc = {levels.get(value, value)}" for name, value in finals.items()]

@@ -76,16 +76,42 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     operating point of the open-loop buffer in calibration mode met a singular matrix and ngspice gave up
     (`trim`). Fix: `option rshunt=1e12` in the search's deck (iselda/trimsearch.py), as in `dnl`; the 30
     ff_cold seeds then all ran (offset_drift within -0.60..+0.99 mV).
-21. **The DNL sweep is slow at ss_cold (open).** Cause: at VDDL 1.08 V and -40 C Newton's method fails at
-    nearly every code step from the previous code's solution: a level shifter's latch flips behind the kit
-    buffer that drives its D pin, and ngspice falls back to dynamic gmin stepping (256 of 256 codes at the
-    nominal ss_cold run, 128 in a mismatch run). A sweep takes 120-450 s there against 8-15 s at the other
-    corners; it is a third of CI's simulation time. Tried on the ss_cold decks, none enough: itl2 = 100 to
-    1000, rshunt 1e9 to 1e10, gmin 1e-10, gminsteps and srcsteps, KLU (all slower or no change); a
-    sg13g2_buf_4 driver (the nominal run fell to 34 s with equal outputs, the mismatch runs did not); each
-    bit passed through half of VDDL between codes (fewer fallbacks, but the run failed where all eight
-    bits sat at half level together, and a one-bit-at-a-time version was no faster). The results are not
-    in question: the fallback converges, and the swept outputs equal those of the faster variants.
+21. **The DNL sweep was slow at ss_cold (closed).** At VDDL 1.08 V and -40 C Newton's method failed at every
+    code step with a rising bit, from the previous code's solution, and ngspice fell back to dynamic gmin
+    stepping from zero: 256 of 256 codes in the nominal ss_cold run, 128 in two mismatch runs (as many as the
+    steps where bit 0 rises), 35 in a third. Tried first, none enough: itl2 = 100 to 1000, rshunt 1e9 to 1e10,
+    gmin 1e-10, gminsteps and srcsteps, KLU (all slower or no change); a sg13g2_buf_4 driver (the nominal run
+    fell to 34 s, the mismatch runs did not); each bit passed through half of VDDL between codes (fewer
+    fallbacks, but the run failed where all eight bits sat at half level together). Cause, from one
+    iselda_lsup behind its kit buffer in a DC sweep whose bit toggles each step (decks outside sign-off, ss
+    models, -40 C): only the rising steps failed (10 of 10, and none of the 10 falling); none failed with the
+    pin driven from the source through 1 ohm or at VDDL 1.2 V, and only the first operating point at 0 C. The
+    shifter's DC transfer there (VDDA 3.0 V) showed why: a rising IN turned INB low, and so XMN3 off, at 0.54
+    V, but the pull-down XMN2 on the pin itself beat the latch PMOS only at 0.76 V; in between N had XMN3 off
+    and XMP2 off (NB high), held by leakage alone (femtoamperes at -40 C; N sat at 0.7 mV). The kit's PSP103
+    has no voltage limiting (no $limit in its Verilog-A source), so Newton's steps on such a node are
+    unbounded, and from the old state at a whole-bit step they did not come back. A conductance on that path
+    confirmed it: 1 Mohm from N to VSS, or 100 Mohm from NB to either rail, removed every fallback (four
+    shifters, nominal); rshunt 1e8 did too, but that puts 10 nS on every node of the ladder (not kept). A
+    sweep of the buffer's input in 1 mV steps, through the latch's fold, converged at every step: the
+    whole-bit jump from a state with an undriven node is what failed. Fix, in the shifter
+    (xschem/src/iselda_lsup.cir): XMN2 takes its gate from a second lv inverter (INBB), so both pull-downs
+    switch at the first inverter's threshold, near VDDL/2 (DC, ss, -40 C, VDDA 3.6 V: 0.549 V rising, 0.535 V
+    falling, against 0.759 / 0.537 V before), and the pin's load falls from ~11 fF to ~3 fF; two 0.3/5 um hv
+    NMOS keepers (N to VSS gated by NB, NB to VSS gated by N) make the latch a pair of cross-coupled
+    inverters, so N and NB are always driven. A first version with 0.3/10 um keepers cost 0.4 ns more delay;
+    one with the keepers gated from OUT/OUTB (a half-latch on each node) was as fast but left 35 fallbacks, at
+    steps where three or more bits change. Cost, bench shifter (schematic, five corners x VDDA 3.0/3.6 V x
+    VDDL 1.08/1.32 V, nominal, and ss_cold 3.6 V with 10 seeds: all rows met): shift and driver delay 1.32 ->
+    1.81 ns at ss_cold, 3.6 V, 1.08 V; worst 2.73 ns at ss_hot, 3.0 V, 1.08 V (1.98 ns before; budget 8 ns);
+    still flips at VDDL 0.9 V at ss_cold, 3.6 V (3.68 ns). Figures, `signoff sim signoff/iselda.toml dnl
+    --corner ss_cold` (schematic): nominal alone, 396 s before (256 fallbacks), 20.2 s after (4); `--samples 3
+    -j 2` (nominal and seeds 1-3): 10 min 27 s before (nominal 435 s, seeds 190.8 / 189.7 / 77.4 s), 1 min 4 s
+    after (nominal 20.2 s, seeds 28.6 / 26.5 / 36.7 s, 7 / 7 / 13 fallbacks). Outputs: the nominal sweep after
+    the fix equals the slow one before within 1.2 uV at every code (dnl_lsb 0.03545 -> 0.03549); the added
+    devices draw their own mismatch, so seed k is another die after the fix, and seed 1's fast sweep was
+    compared with the same netlist solved code by code by gmin stepping from zero (noopiter, an op a code, a
+    deck outside sign-off): within 5.0 uV at every code (mean 1.3 uV), dnl_lsb 0.0599 against 0.0604.
 22. **The trim DAC kicks the first stage at each code change (open).** Found because `decide` read a
     down decision of 0.9-2.6 ns at every corner, too fast for a half-unit overdrive. Cause: a unit's drain
     node swings between the sum node (TRP or TRN, 0.2-1.1 V) and the dump at VDDA minus a threshold, and its
