@@ -95,8 +95,6 @@ def deck(header, netlist, vdd, vddl, root=ROOT):
     # full.sp's analysis and its figures are replaced by the control block below
     body = re.split(r"(?m)^\.tran ", body)[0]
     control = ["set num_threads=1",
-               "* 1 Tohm from each node to ground, as in the trim bench (a singular first operating point at ff_cold)",
-               "option rshunt=1e12",
                "* 1. the logic: full.sp's transient up to tc0 (0.4 us after done), the pins on the logic's bridges",
                "save v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)",
                "let t_stop = tc0",
@@ -119,6 +117,8 @@ def deck(header, netlist, vdd, vddl, root=ROOT):
                "* 2. the trim bench's DC search on the same die: every node saved again (delete the save list), the",
                "* pins on the search's sources, the ramped sources at their final values",
                "delete all",
+               "* 1 Tohm from each node to ground, as in the trim bench (a singular first operating point at ff_cold)",
+               "option rshunt=1e12",
                "alter vsel dc = 1"]
     levels = {"{vdd}": f"{vdd:g}", "{vddl}": f"{vddl:g}"}
     control += [f"alter {name.lower()} dc = {levels.get(value, value)}" for name, value in finals.items()]

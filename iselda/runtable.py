@@ -137,6 +137,14 @@ def table(runs, started):
     return lines, missing
 
 
+def shown(path):
+    """path relative to the working folder (the project's root under make) where it lies below it."""
+    try:
+        return path.resolve().relative_to(Path.cwd().resolve())
+    except ValueError:
+        return path
+
+
 def write(folder, out, command, today=None):
     values = folder / "spec/values.csv"
     if not values.is_file():
@@ -151,7 +159,7 @@ def write(folder, out, command, today=None):
     text = [f"# `{command}`", "",
             f"Run on {today or datetime.date.today().isoformat()} with `{command}`: bench `full` (bench/full.sp, the "
             f"whole circuit with iselda_cal in d_cosim), core and leaves: {kind}. Figures from "
-            f"{values.relative_to(folder.parent) if folder.parent in values.parents else values}; "
+            f"{shown(values)}; "
             "seed 'nominal' is the corner without mismatch.", "",
             *lines, "",
             f"Runs with a figure missing (a failed run, kept in the table): {missing} of {len(lines) - 2}.", ""]

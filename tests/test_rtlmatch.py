@@ -52,6 +52,8 @@ def test_transient_on_the_bridges_then_the_search_on_its_sources(text):
     assert search in control
     # the logic's transient runs first (d_cosim starts Icarus once a process), then sel = 1 and the search
     assert control.index("tran 1n") < control.index("alter vsel dc = 1") < control.index(search)
+    # the transient as full.sp runs it; the trim bench's 1 Tohm shunts only for the search
+    assert control.index("tran 1n") < control.index("option rshunt=1e12") < control.index(search)
     assert re.search(r"(?m)^Vsel sel 0 0$", text)
     assert "\n.tran" not in text and text.count(".control") == 1
 

@@ -65,9 +65,16 @@ The project's own rows (design review and issue 4 cases):
 | dnl_systematic (R10) | <= 0.1 LSB | 0.081 LSB (ff_hot) | `dnl`, five corners, nominal |
 | shifter_flips (case 2) | 1 | 1 | `shifter`, five corners x VDDA 3.0/3.6 V x VDDL 1.08/1.32 V |
 | shifter_worst_pair (case 2) | 1 | 1 | `shifter`, ss_cold, VDDA 3.6 V, 10 seeds |
-| shift_drive_rise / _fall (R6) | <= 8 ns | 1.98 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips |
+| shift_drive_rise / _fall (R6) | <= 8 ns | 2.73 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips, after the shifter change below (1.98 ns before) |
 | rtl_bench | 0 | 0 | `logic` (Icarus, behavioural comparator) |
 | trim_drift (case 3) | +-2 mV | 0.99 mV (ss_cold, seed 5) | `trim`, five corners, 30 seeds |
+| rtl_search_match (R2, F4) | 0 | 0 (codes -1 and 2) | `rtlmatch`, tt and ss_cold, seeds 1-2, after the shifter change (`signoff sim ... rtlmatch --corner tt --samples 2`, and ss_cold) |
+| function_nominal | <= 1 LSB | see doc/runs/corners.md | `full`, no mismatch; CI at tt, `make corners` at the five corners |
+
+After that run the level shifter changed (xschem/src/iselda_lsup.cir: both pull-downs from lv inverters, and
+two keepers; doc/failures.md, 21): it adds devices, so every mismatch seed now draws another die, and the
+mismatch figures above predate it; the shifter rows were run again (all met), and the DNL sweep at ss_cold
+fell from 396 s to 20 s nominal (`signoff sim signoff/iselda.toml dnl --corner ss_cold`, schematic).
 
 That run's spec check took 30.6 minutes on 8 cores. Its verdict was SIGNOFF FAIL for one reason only: the
 pending list then held a row (`iselda:spec:*/schematic`) under which nothing failed; that row is removed, and
@@ -83,6 +90,8 @@ planted faults.
 
 ```
 make typ CODES=0,255,0,128    # whole circuit with its logic at typical: per-code output, trim code, offset
+make corners                  # that run at the five corners, no mismatch: table in doc/runs/corners.md
+make mc SEEDS=30              # and over mismatch seeds 1-30 (CORNER=tt,ss_hot to choose corners, JOBS=2)
 make test                     # pytest, then signoff run on each configuration in signoff/
 ```
 
@@ -103,7 +112,7 @@ reason; it is not a sign-off.
 | spice/ | the SPICE levels: iselda_core (buffer + trim DAC), iselda_ana (the whole macro) |
 | rtl/iselda_cal.sv | calibration logic |
 | bench/ | ngspice benches (settle, loop, trimstep, headroom, idd, dnl, full, decide, shifter) |
-| iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), fullpost (unknowns), typ |
+| iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), rtlmatch (the logic against the DC search on one die), fullpost (unknowns), typ, runtable (tables of make corners / make mc) |
 | tests/ | pytest tests, the logic's Icarus bench (tests/logic), test inputs (tests/cases) |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| doc/ | sizing, review table (R1..R11), design review cases, failures, plots |
+| doc/ | sizing, review table (R1..R11), design review cases, failures, plots; runs/ holds the tables of make corners and make mc |
