@@ -15,7 +15,8 @@ block:
 2. sel to 1, the bench's ramped sources to their final values as DC values, and the DC search of the trim
    bench, imported from iselda.trimsearch (search_lines: CAL=1 at code 128, the sign, then the magnitude bits
    MSB first, the RTL's order with the rounding half unit): search_code.
-The transient runs first because d_cosim starts Icarus once a process: each analysis sets the circuit up
+The selector adds sources only: full.sp's devices keep their instances and their order, so a seed draws the
+same die here as in `full`. The transient runs first because d_cosim starts Icarus once a process: each analysis sets the circuit up
 again, and a second start of the same VVP simulation is refused ("This VVP simulation has already run and
 can not be reused"), which leaves the logic without ports. The DC search needs no logic.
 

@@ -56,3 +56,10 @@ def test_missing_environment_fails():
     done = subprocess.run([sys.executable, "-m", "iselda.trimsearch"], cwd=ROOT, env={"PATH": "/usr/bin:/bin"},
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_trim_deck_runs_the_shared_search():
+    """The trim bench and the rtlmatch bench run one search (search_lines), which prints the signed code."""
+    lines = trimsearch.search_lines(1.2)
+    assert "\n".join(lines) in trimsearch.deck("h.spice", "n.spice", 1.2, 105.0)
+    assert lines[-2:] == ["let search_code = $mag * (1 - 2 * $sign)", "print search_code"]

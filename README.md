@@ -73,8 +73,9 @@ The project's own rows (design review and issue 4 cases):
 
 After that run the level shifter changed (xschem/src/iselda_lsup.cir: both pull-downs from lv inverters, and
 two keepers; doc/failures.md, 21): it adds devices, so every mismatch seed now draws another die, and the
-mismatch figures above predate it; the shifter rows were run again (all met), and the DNL sweep at ss_cold
-fell from 396 s to 20 s nominal (`signoff sim signoff/iselda.toml dnl --corner ss_cold`, schematic).
+mismatch figures above predate it; the shifter rows were run again (all met), settling at ss_hot reads
+54.5 / 52.6 ns (`settle`, nominal), and the DNL sweep at ss_cold fell from 396 s to 20 s nominal
+(`signoff sim signoff/iselda.toml dnl --corner ss_cold`, schematic).
 
 That run's spec check took 30.6 minutes on 8 cores. Its verdict was SIGNOFF FAIL for one reason only: the
 pending list then held a row (`iselda:spec:*/schematic`) under which nothing failed; that row is removed, and
