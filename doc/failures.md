@@ -114,8 +114,8 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     deck outside sign-off): within 5.0 uV at every code (mean 1.3 uV), dnl_lsb 0.0599 against 0.0604. The
     whole ss_cold set of the dnl rows after the fix (`signoff sim signoff/iselda.toml dnl --corner ss_cold -j
     2`: nominal and seeds 1-30, schematic): 31 runs, 1042 s of simulation in all (21-58 s each; 288 fallbacks,
-    at most 17 a run), 8 min 48 s on two cores; row dnl met, worst 0.273 LSB (seed 13). The other corners did
-    not change: tt nominal 11.1 s (1 fallback).
+    at most 17 a run), 8 min 48 s on two cores; row dnl met, worst 0.273 LSB (seed 13). At tt the nominal
+    sweep takes 11.1 s (1 fallback), within the 8-15 s it took before; the other corners were not run again.
 22. **The trim DAC kicks the first stage at each code change (open).** Found because `decide` read a
     down decision of 0.9-2.6 ns at every corner, too fast for a half-unit overdrive. Cause: a unit's drain
     node swings between the sum node (TRP or TRN, 0.2-1.1 V) and the dump at VDDA minus a threshold, and its
