@@ -7,8 +7,8 @@ Run on 2026-12-25 with `make corners`: bench `full` (bench/full.sp, the whole ci
 | tt | nominal | 0.04564 | 0.210054 | 0 | 23.1264 | 0 |
 | ss_cold | nominal | 0.06118 | 0.246469 | 0 | 23.1265 | 0 |
 | ss_hot | nominal | 0.08646 | 0.51624 | 0 | 23.1264 | 0 |
-| ff_cold | nominal | 0.01866 | -0.0522879 | 0 | 23.1264 | 0 |
-| ff_hot | nominal | 0.15416 | 0.151973 | 0 | 23.1264 | 0 |
+| ff_cold | nominal | 0.01866 | -0.0522921 | 0 | 23.1264 | 0 |
+| ff_hot | nominal | 0.1543 | 0.151977 | 0 | 23.1264 | 0 |
 
 Runs with a figure missing (a failed run, kept in the table): 0 of 5.
 
@@ -16,4 +16,4 @@ signoff's own judgement of the rows (spec/table.md of the run):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit with its logic, no mismatch: reset, calibration, codes 0, 255, 0, 128; largest settled error | at most 1 | 0.15416 | LSB | ff_hot | 0.01866 | 0.15416 | met on the schematic |
+| Whole circuit with its logic, no mismatch: reset, calibration, codes 0, 255, 0, 128; largest settled error | at most 1 | 0.1543 | LSB | ff_hot | 0.01866 | 0.1543 | met on the schematic |
