@@ -10,7 +10,9 @@ signoff started has a folder spec/full/CORNER or spec/full/CORNER_sample_N, with
 that no row of that run carries is taken from there, and where both hold one they must agree. A run with a
 figure in neither (a crash, a failed measure) is listed with the figure as "missing", and counted.
 
-OUT.md gets: the command, the date, whether the core was schematic or extracted (values.csv's netlist column),
+OUT.md gets: the command, the date, how iselda_core was simulated (each run folder's cells.spice, where signoff
+names an extracted cell in a comment line '* iselda_core, extracted by ...'; values.csv's netlist column says
+'schematic' as soon as any leaf of the run is a schematic, so it cannot tell the core's view),
 the table (corner, seed, code_err_lsb, offset_mv, trim_code, done_us, unknowns), the count of runs with a
 missing figure, and signoff's own table of the rows (spec/table.md) as it wrote it. This script judges no
 figure against a limit: that is signoff's table.
@@ -85,6 +87,22 @@ def started_runs(folder):
     return found
 
 
+def core_views(started):
+    """{view: number of runs}: 'extracted' where a run's cells.spice names iselda_core as extracted, 'schematic'
+    where it holds iselda_core otherwise, 'no cells file' where the run left none."""
+    views = {}
+    for run in started.values():
+        cells = run / "cells.spice"
+        if not cells.is_file():
+            view = "no cells file"
+        elif re.search(r"(?m)^\* iselda_core, extracted\b", cells.read_text()):
+            view = "extracted"
+        else:
+            view = "schematic"
+        views[view] = views.get(view, 0) + 1
+    return views
+
+
 def log_figures(run):
     """{figure: value} printed in a run folder's logs; a figure printed twice or garbled is an error."""
     figures = {}
@@ -155,10 +173,13 @@ def write(folder, out, command, today=None):
         raise TableError(f"{values} holds no row of the full bench and no run folder exists")
     lines, missing = table(merge(runs, started), started)
     kind = ", ".join(sorted(kinds)) or "unknown (no figure)"
+    views = core_views(started)
+    core = ", ".join(f"{view} in {count} of {len(started)} runs" for view, count in sorted(views.items())) or "no run"
     signoff_table = folder / "spec/table.md"
     text = [f"# `{command}`", "",
             f"Run on {today or datetime.date.today().isoformat()} with `{command}`: bench `full` (bench/full.sp, the "
-            f"whole circuit with iselda_cal in d_cosim), core and leaves: {kind}. Figures from "
+            f"whole circuit with iselda_cal in d_cosim). iselda_core: {core} (each run's cells.spice); "
+            f"values.csv's netlist column: {kind} (the other leaves are schematics). Figures from "
             f"{shown(values)}; "
             "seed 'nominal' is the corner without mismatch.", "",
             *lines, "",

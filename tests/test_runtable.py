@@ -14,11 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
-def run_folder(tmp_path, values="runtable_values.csv", runs=None):
+EXTRACTED = "* The cells of bench full\n* iselda_core, extracted by Magic\n.subckt iselda_core INP FB OUT\n.ends\n"
+SCHEMATIC = "* The cells of bench full\n.subckt iselda_core INP FB OUT\nxbuf INP FB OUT iselda_buf\n.ends\n"
+
+
+def run_folder(tmp_path, values="runtable_values.csv", runs=None, cells=None):
     """A run folder as signoff leaves it: spec/values.csv and one folder a run with bench full's two logs.
 
     runs: {folder name: (code_err_lsb, offset_mv, trim_code, done_us, unknowns)} written into the logs
     (tests/cases/runtable_run.log and runtable_post.log with these values), None for a folder with no logs.
+    cells: {folder name: cells.spice text}; a run not named gets the extracted core's.
     """
     if runs is None:
         runs = {"tt_sample_1": (0.109, -0.38, -3, 23.101, 0), "tt_sample_2": (0.024, 0.62, 7, 23.101, 0),
@@ -30,6 +35,9 @@ def run_folder(tmp_path, values="runtable_values.csv", runs=None):
     for name, figures in runs.items():
         run = folder / "spec/full" / name
         run.mkdir(parents=True)
+        text = (cells or {}).get(name, EXTRACTED)
+        if text is not None:
+            (run / "cells.spice").write_text(text)
         if figures is None:
             continue
         text = log
@@ -49,7 +57,7 @@ def test_known_table(tmp_path):
     # corners in the project's order (tt before ss_hot), seeds in order, the nominal run first
     assert text.index("| tt | 1 | 0.109 | -0.38 | -3 | 23.101 | 0 |") < text.index("| tt | 2 | 0.024 | 0.62 | 7 | 23.101 | 0 |")
     assert text.index("| tt | 2 |") < text.index("| ss_hot | nominal | 0.206 | 0.41 | 2 | 23.102 | 0 |")
-    assert "core and leaves: schematic" in text and "2026-12-25" in text and "`make mc SEEDS=2`" in text
+    assert "iselda_core: extracted in 3 of 3 runs" in text and "2026-12-25" in text and "`make mc SEEDS=2`" in text
     assert "missing (a failed run, kept in the table): 0 of 3" in text
 
 
@@ -106,3 +114,12 @@ def test_missing_values_fail_from_the_command_line(tmp_path):
 def test_wrong_header_fails():
     with pytest.raises(runtable.TableError):
         runtable.read_values("row,where,value\nfunction,tt,0.1\n")
+
+
+def test_the_core_view_of_each_run_is_counted(tmp_path):
+    # one run on the core's schematic, one with no cells file, one extracted: each counted as it is
+    folder = run_folder(tmp_path, cells={"tt_sample_1": SCHEMATIC, "ss_hot": None})
+    out = tmp_path / "mc.md"
+    runtable.write(folder, out, "make mc SEEDS=2", today="2026-12-25")
+    text = out.read_text()
+    assert "iselda_core: extracted in 1 of 3 runs, no cells file in 1 of 3 runs, schematic in 1 of 3 runs" in text

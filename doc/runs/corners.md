@@ -1,6 +1,6 @@
 # `make corners`
 
-Run on 2026-12-25 with `make corners`: bench `full` (bench/full.sp, the whole circuit with iselda_cal in d_cosim), core and leaves: schematic. Figures from build/signoff/corners/spec/values.csv; seed 'nominal' is the corner without mismatch.
+Run on 2026-12-25 with `make corners`: bench `full` (bench/full.sp, the whole circuit with iselda_cal in d_cosim). iselda_core: extracted in 5 of 5 runs (each run's cells.spice); values.csv's netlist column: schematic (the other leaves are schematics). Figures from build/signoff/corners/spec/values.csv; seed 'nominal' is the corner without mismatch.
 
 | corner | seed | code_err_lsb | offset_mv | trim_code | done_us | unknowns |
 |---|---|---|---|---|---|---|
