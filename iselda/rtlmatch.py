@@ -20,8 +20,8 @@ same die here as in `full`. The transient runs first because d_cosim starts Icar
 again, and a second start of the same VVP simulation is refused ("This VVP simulation has already run and
 can not be reused"), which leaves the logic without ports. The DC search needs no logic.
 
-Prints rtl_code, search_code, code_diff = |rtl_code - search_code| and done_us. Exits non-zero when ngspice
-fails, a figure is missing or garbled, or done never rises before the code is read.
+Prints rtl_code, search_code, code_diff = |rtl_code - search_code|, done_us and pretrim_mv (the die's
+closed-loop offset at trim 0, code 128). Exits non-zero when ngspice fails, a figure is missing or garbled, or done never rises before the code is read.
 """
 
 import math
@@ -41,7 +41,7 @@ PINS = [(f"dac{bit}_b", f"d{bit}", f"d{bit}_s") for bit in range(7, -1, -1)]
 PINS += [("cal_b", "cal", "cal_s")] + [(f"t{bit}_b", f"trim{bit}", f"trim{bit}_s") for bit in range(4, -1, -1)]
 # Bench sources of full.sp whose ramp ends at the value that the DC search needs after the transient.
 RAMPED = ("VDDA", "VDDL", "VRH", "VRL", "VIBS", "IB")
-FIGURES = ("search_code", "rtl_code", "done_us")
+FIGURES = ("search_code", "rtl_code", "done_us", "pretrim_mv")
 
 
 class BenchError(ValueError):
@@ -123,7 +123,10 @@ def deck(header, netlist, vdd, vddl, root=ROOT):
                "alter vsel dc = 1"]
     levels = {"{vdd}": f"{vdd:g}", "{vddl}": f"{vddl:g}"}
     control += [f"alter {name.lower()} dc = {levels.get(value, value)}" for name, value in finals.items()]
-    control += ["op", "print v(vdda) v(vddl) v(vrefh) v(vrefl)"]
+    # the die's own offset before any trim (closed loop, CAL=0, trim 0, code 128): an analog figure of this
+    # die beside the codes, so that two seeds with equal codes still show their mismatch
+    control += ["op", "print v(vdda) v(vddl) v(vrefh) v(vrefl)",
+                "let pretrim_mv = (v(vout) - v(xdut.vlad))*1e3", "print pretrim_mv"]
     control += trimsearch.search_lines(vddl)
     return "\n".join(["* rtlmatch: the calibration logic, then the DC trim search, on one die (iselda/rtlmatch.py)",
                       "* Made from bench/full.sp, whose first line reads:", title,
@@ -167,7 +170,7 @@ def main():
         result = figures(done.stdout)
     except BenchError as error:
         sys.exit(f"rtlmatch: {error}; see {folder}/rtlmatch.log")
-    for name in ("rtl_code", "search_code", "code_diff", "done_us"):
+    for name in ("rtl_code", "search_code", "code_diff", "done_us", "pretrim_mv"):
         print(f"{name} = {result[name]:g}")
 
 

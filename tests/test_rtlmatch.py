@@ -21,6 +21,7 @@ def text():
 def test_equal_codes_give_zero():
     result = rtlmatch.figures((CASES / "rtlmatch_equal.log").read_text())
     assert result["search_code"] == -10 and result["rtl_code"] == -10 and result["code_diff"] == 0
+    assert result["pretrim_mv"] == -1.234
 
 
 def test_unequal_codes_give_their_distance_in_both_orders():
