@@ -5,11 +5,15 @@ process, passives, supply and temperature that the specification's ranges allow 
 corners: slow and cold at the high supply, fast and hot at the low supplies, and slow MOS against fast
 passives and fast MOS against slow passives. This page records those runs.
 
-**What was simulated.** Every figure here is from the leaf schematics with estimated wire loads (kit
-`cparasitic`, which follows the cap corner) and kit devices. The core (iselda_buf with iselda_trimdac) is not
-drawn yet, so nothing is extracted: the rows that the specification holds on the extracted buffer (settle,
-ugf, pm) are met on the schematic only. Every run is nominal (no mismatch draw) unless it says otherwise.
-The circuits are those of commit c8f8e9a (this branch changes no circuit).
+**What was simulated.** The drawn core iselda_core extracted (Magic, capacitance only, from layout/core.py:
+`signoff/iselda.toml` lists it with its layout key, and `crossings/crossings.toml` includes that configuration
+whole), every other leaf from its schematic with estimated wire loads (kit `cparasitic`, which follows the cap
+corner), kit devices. The sources are those of commit a51327c (the dump node DMP at the second-stage NMOS's
+density, the shifter with keepers); the circuit has not changed since. Every run is nominal (no mismatch draw)
+unless it says otherwise. An earlier run of the same commands on the leaf schematics (commit c8f8e9a, before
+the core was drawn, the dump diode resized and the shifter changed) gave the same verdicts; its figures are in
+this file's history. The DC figures (headroom, trim, dnl) are the same on the schematic and on the extracted
+core, since the extraction adds capacitance only.
 
 ## The crossings
 
@@ -36,15 +40,13 @@ fastest (x4, x4h). Other supplies at these crossings were not run, except the sh
 
 ## Commands and dates
 
-All runs on 2026-12-25, two cores (`-j 2`), one ngspice thread a run. `make crossings` reruns them (outside
+All runs on 2026-12-25, two cores (`-j 2`), one ngspice thread a run, 27 minutes for the six crossings. `make crossings` reruns them (outside
 CI); for each crossing X in x1 x2 x3 x4 x3c x4h it runs
 
     signoff sim crossings/crossings.toml shifter trimstep loop headroom decide settle trim dnl idd \
         --corner X --samples 0 -j 2 --out build/signoff/crossings/X
 
-and keeps the printout in build/signoff/crossings/X.log. The wall times were 2.6 min (x1), 7.9 min (x2, x3
-and x4 together) and 11.9 min (x3c and x4h together; the `dnl` sweep at x3c, slow and cold at VDDL 1.08 V,
-took most of it, as doc/failures.md 21 describes for ss_cold).
+and keeps the printout in build/signoff/crossings/X.log.
 
 `--samples 0` leaves the rows that draw mismatch (offset, dnl, trim_drift, offset_pretrim_sigma,
 shifter_worst_pair, full_unknowns) out of the tool's judgement, but each bench still runs once, nominal, and
@@ -75,22 +77,22 @@ reported or checked here by reading, with no row of their own.
 | bench | figure | row | limit | x1 | x2 | x3 | x3c | x4 | x4h |
 |---|---|---|---|---|---|---|---|---|---|
 | shifter | flips | shifter_flips | >= 1 | 1 (1) met | 1 (1) met | 1 (1) met | 1 (1) met | 1 (1) met | 1 (1) met |
-| shifter | delay_rise_ns | shift_drive_rise | <= 8 ns | 1.316 (1.456) met | 1.508 (1.508) met | 1.951 (1.951) met | 1.437 (1.437) met | 0.861 (1.068) met | 1.230 (1.528) met |
-| shifter | delay_fall_ns | shift_drive_fall | <= 8 ns | 1.315 (1.450) met | 1.525 (1.525) met | 1.960 (1.960) met | 1.433 (1.433) met | 0.886 (1.087) met | 1.253 (1.542) met |
+| shifter | delay_rise_ns | shift_drive_rise | <= 8 ns | 1.811 (1.988) met | 2.071 (2.071) met | 2.697 (2.697) met | 1.966 (1.966) met | 1.180 (1.479) met | 1.681 (2.094) met |
+| shifter | delay_fall_ns | shift_drive_fall | <= 8 ns | 1.699 (1.867) met | 1.982 (1.982) met | 2.573 (2.573) met | 1.847 (1.847) met | 1.115 (1.385) met | 1.614 (2.002) met |
 | trimstep | step_mv | trim_step | <= 1.2 mV | 0.949 met | 0.808 met | 0.802 met | 0.774 met | 0.954 met | 0.992 met |
 | trimstep | minstep_mv | (monotonic) | > 0 mV | 0.944 met | 0.803 met | 0.800 met | 0.771 met | 0.947 met | 0.986 met |
 | trimstep | range_mv | (reported) | - | 14.19 | 12.08 | 12.01 | 11.58 | 14.25 | 14.83 |
-| loop | ugf_mhz | ugf | >= 25 MHz | 68.1 met | 38.4 met | 36.8 met | 59.1 met | 72.2 met | 38.1 met |
-| loop | pm_deg | pm | >= 55 deg | 78.4 met | 72.9 met | 73.8 met | 71.8 met | 75.8 met | 84.6 met |
+| loop | ugf_mhz | ugf | >= 25 MHz | 60.3 met | 36.3 met | 34.7 met | 54.1 met | 64.1 met | 35.8 met |
+| loop | pm_deg | pm | >= 55 deg | 73.2 met | 66.5 met | 66.9 met | 65.0 met | 71.4 met | 78.3 met |
 | headroom | load_margin_mv | load_triode | >= 0 mV | 487 met | 264 met | 270 met | 184 met | 353 met | 264 met |
 | headroom | pair_margin_mv | input_range | >= 0 mV | 780 met | 393 met | 270 met | 184 met | 904 met | 988 met |
 | headroom | stage2_margin_mv | stage2_triode | >= 0 mV | 43.7 met | 36.2 met | 28.5 met | 45.4 met | 50.3 met | 34.0 met |
-| decide | decide_ns | decide_time | <= 2000 ns | 233 met | 339 met | 761 met | 267 met | 411 met | 392 met |
-| decide | against_ns | decide_against | <= 2000 ns | 0 met | 53 met | 0 met | 0 met | 114 met | 91 met |
+| decide | decide_ns | decide_time | <= 2000 ns | 422 met | 559 met | 1164 met | 400 met | 685 met | 653 met |
+| decide | against_ns | decide_against | <= 2000 ns | 0 met | 0 met | 0 met | 0 met | 118 met | 88 met |
 | decide | decide_wrong | decide_wrong | = 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
-| settle | rise_ns | settle_rise (stretch 70) | <= 100 ns | 49.6 met | 37.1 met | 39.0 met | 37.5 met | 48.1 met | 51.8 met |
-| settle | fall_ns | settle_fall (stretch 70) | <= 100 ns | 45.8 met | 36.5 met | 38.3 met | 34.4 met | 44.0 met | 49.7 met |
-| settle | drive_ns | (reported) | - | 0.74 | 0.50 | 0.76 | 0.71 | 0.31 | 0.37 |
+| settle | rise_ns | settle_rise (stretch 70) | <= 100 ns | 50.3 met | 37.4 met | 37.9 met | 39.1 met | 48.7 met | 52.3 met |
+| settle | fall_ns | settle_fall (stretch 70) | <= 100 ns | 44.6 met | 34.9 met | 36.0 met | 32.1 met | 43.1 met | 48.5 met |
+| settle | drive_ns | (reported) | - | 0.91 | 0.62 | 0.94 | 0.87 | 0.38 | 0.45 |
 | trim | offset_mv | offset (stretch +-1), by reading | +-2 mV | 0.247 met | 0.152 met | 0.516 met | 0.247 met | -0.052 met | 0.152 met |
 | trim | offset_drift_mv | trim_drift, by reading | +-2 mV | 0.517 met | -0.053 met | 0.247 met | 0.516 met | 0.152 met | -0.052 met |
 | trim | pretrim_mv | (reported) | - | 0.247 | 0.152 | 0.516 | 0.247 | -0.052 | 0.152 |
@@ -103,59 +105,31 @@ reported or checked here by reading, with no row of their own.
 so offset_drift_mv at x3c is the offset at x3 and the reverse, and likewise x4 and x4h; x1's (0.517 mV) is
 near ss_hot's offset (0.516 mV, at 3.0 V) and x2's (-0.053 mV) near ff_cold's (-0.052 mV, at 3.6 V).
 
-## The five locked corners, same benches, same sources
+## The five locked corners
 
-For comparison, the same benches at the five locked corners on the same sources (dnl not run here; its
-nominal figures stand in the README), nominal:
-
-    signoff sim signoff/iselda.toml shifter trimstep loop headroom decide settle trim idd \
-        --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out build/signoff/crossings/locked
-
-(2026-12-25, 10.5 min). At tt the shifter ran only at its four swept supply pairs.
-
-| bench | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| shifter | delay_rise_ns (worst pair) | <= 8 ns | 1.442 | 1.456 | 1.976 | 1.054 | 1.508 |
-| shifter | delay_fall_ns (worst pair) | <= 8 ns | 1.453 | 1.450 | 1.981 | 1.074 | 1.525 |
-| trimstep | step_mv | <= 1.2 mV | 0.877 | 0.931 | 0.969 | 0.795 | 0.822 |
-| trimstep | range_mv | - | 13.12 | 13.92 | 14.50 | 11.88 | 12.29 |
-| loop | ugf_mhz | >= 25 MHz | 50.3 | 66.2 | 35.8 | 63.3 | 38.7 |
-| loop | pm_deg | >= 55 deg | 78.9 | 78.1 | 85.3 | 70.8 | 73.3 |
-| headroom | load_margin_mv | >= 0 mV | 387 | 184 | 270 | 353 | 264 |
-| headroom | pair_margin_mv | >= 0 mV | 577 | 184 | 270 | 904 | 988 |
-| headroom | stage2_margin_mv | >= 0 mV | 42.6 | 45.4 | 28.5 | 50.3 | 34.0 |
-| decide | decide_ns | <= 2000 ns | 265 | 234 | 498 | 507 | 446 |
-| decide | against_ns | <= 2000 ns | 0 | 0 | 0 | 216 | 146 |
-| settle | rise_ns | <= 100 ns | 44.1 | 50.4 | 54.4 | 35.8 | 36.9 |
-| settle | fall_ns | <= 100 ns | 41.1 | 46.5 | 52.7 | 32.5 | 35.8 |
-| trim | offset_mv | +-2 mV | 0.210 | 0.246 | 0.516 | -0.052 | 0.152 |
-| idd | idda_ua | <= 500 uA (tt) | 361 | 357 | 357 | 367 | 366 |
-
-Every figure met its limit there too; decide_wrong was 0 and flips 1 at every corner.
+The same benches at the five locked corners run in CI on the same sources (`signoff run
+signoff/iselda.toml`); their figures are the README's results table.
 
 ## Findings
 
 - **No block stopped working and no row was missed at any crossing.** Nothing was mended, so no crossing
   became a project row of signoff/iselda.toml, and nothing was listed in signoff/pending; no design failure
   was met (doc/failures.md unchanged).
-- **Where a crossing is worse than every locked corner** (all still within their limits):
-  - the trim range: 11.58 mV at x3c (least locked: 11.88 mV, ff_cold). The step is DV/80 with DV across an
-    rppd, so fast resistors shrink it, and the slow MOS at -40 C shrinks it further. The range must cover
-    4.5 sigma of pre-trim offset plus 1 mV systematic, 8.5 mV with the 1.67 mV sigma of the locked corners;
-    see the mismatch run below.
-  - the trim step: 0.992 mV at x4h (largest locked: 0.969 mV, ss_hot), against 1.2 mV: slow resistors widen
-    DV.
-  - the decision time: 761 ns at x3 (largest locked: 507 ns, ff_cold), against 2000 ns. It is the decision
-    down by a magnitude change (mag_dn_ns), which took 498 ns at ss_hot: the same MOS, temperature and
-    supplies with slow passives. The half unit's overdrive is a current set by DV across an rppd, about 17 %
-    smaller with fast resistors (trim step 0.802 against 0.969 mV); that is the likely reason, not checked
-    by a separate run.
+- **Where a crossing sets the extreme of its figure** (all within their limits; the locked corners' figures
+  are the README's, from CI):
+  - the trim range: 11.58 mV at x3c. The step is DV/80 with DV across an rppd, so fast resistors shrink it,
+    and the slow MOS at -40 C shrinks it further. The range must cover 4.5 sigma of pre-trim offset plus
+    1 mV systematic; see the mismatch run below.
+  - the trim step: 0.992 mV at x4h, against 1.2 mV: slow resistors widen DV.
+  - the decision time: 1164 ns at x3, against 2000 ns: the decision down by a magnitude change, with the
+    least gm per ampere (slow, 105 C) and the smallest unit current (fast resistors: the half unit's
+    overdrive is set by DV across an rppd, about 17 % smaller, trim step 0.802 against 0.969 mV at ss_hot).
+    That cause is not checked by a separate run.
+  - UGF least 34.7 MHz (x3), phase margin least 65.0 deg (x3c), settling longest 52.3 ns (x4h), shifter
+    delay longest 2.70 ns (x3).
 - **Where a crossing equals a locked corner:** the DC margins (load_triode, input_range, stage2_triode) do not
   depend on the passives, so x3 repeats ss_hot (stage2_triode 28.5 mV, the least of all runs), x3c repeats
   ss_cold (184 mV), x4 repeats ff_cold and x4h ff_hot.
-- **Within the locked spread:** UGF least 36.8 MHz (x3) against 35.8 MHz (ss_hot); phase margin least
-  71.8 deg (x3c) against 70.8 deg (ff_cold); settling longest 51.8 ns (x4h) against 54.4 ns (ss_hot); shifter
-  delay longest 1.96 ns (x3) against 1.98 ns (ss_hot).
 - **The nominal trim search ends at code 0 at every crossing**: the systematic offset (-0.05 to 0.52 mV) is
   below half a step, so the nominal run shows that the comparator path decides and the loop closes, not
   that the range covers a real offset. The mismatch run below does that at the narrowest range.
@@ -167,15 +141,15 @@ seeds of the offset row (one run outside the plan's nominal set, outside CI):
 
     signoff sim crossings/crossings.toml trim --corner x3c --samples 30 -j 2 --out build/signoff/crossings/x3c_trim30
 
-(2026-12-25, 2.5 min.) Over the 30 seeds: pre-trim offset -3.19 .. 3.12 mV (sigma 1.56 mV); the search
-latched trim codes -5 .. +4, so the largest code used a third of the 15 steps of the 11.58 mV range; offset
-after the search -0.27 .. 0.45 mV (row offset, +-2 mV: met; stretch offset_1mv, +-1 mV: met); offset with
-that code at 105 C -0.20 .. 0.77 mV (row trim_drift, +-2 mV: met). The tool judged these rows here
-(`--samples 30`).
+(2026-12-25, 2.5 min, extracted core, sources of a51327c.) Over the 30 seeds: pre-trim offset -2.72 ..
+2.62 mV (sigma 1.03 mV); the search latched trim codes -4 .. +3, so the largest code used less than a third
+of the 15 steps of the 11.58 mV range; offset after the search -0.28 .. 0.45 mV (row offset, +-2 mV: met;
+stretch offset_1mv, +-1 mV: met); offset with that code at 105 C 0.02 .. 0.79 mV (row trim_drift, +-2 mV:
+met). The tool judged these rows here (`--samples 30`).
 
 ## What was not run
 
 - `full` (the whole circuit with its logic in d_cosim, 4 seeds) at the crossings: it is not the shortest
   bench of any block; its parts ran through `settle`, `decide` and `trim`.
 - Mismatch at the crossings, except the trim search at x3c above: the plan asks one nominal run a bench.
-- Extracted runs: the core is not drawn yet.
+- Other leaves than the core extracted: only the core is drawn.
