@@ -12,7 +12,7 @@ corner), kit devices. The sources are those of commit a51327c (the dump node DMP
 density, the shifter with keepers); the circuit has not changed since. Every run is nominal (no mismatch draw)
 unless it says otherwise. An earlier run of the same commands on the leaf schematics (commit c8f8e9a, before
 the core was drawn, the dump diode resized and the shifter changed) gave the same verdicts; its figures are in
-this file's history. The DC figures (headroom, trim, dnl) are the same on the schematic and on the extracted
+this file's history. The nominal DC figures (headroom, trim, dnl) are the same on the schematic and on the extracted
 core, since the extraction adds capacitance only.
 
 ## The crossings
