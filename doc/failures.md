@@ -154,3 +154,28 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     `signoff run signoff/core.toml`). Fix: another net's bus between them in every row, TRP's trunk beside OUT
     and CCB (its Miller partners) and the high-impedance nodes' trunks nearest the rows: TRP-TRN coupling
     under 1 fF, pm 64.5 deg at ff_cold (extracted, same run).
+
+## Benches (second round)
+
+26. **`loop` turned a negative phase margin into a pass (design review F1).** Cause: the margin was folded
+    into [0, 360), so a loop crossing at -50 deg printed 310 deg, and the least over the codes hid an
+    unstable code behind it. Fix: the margin is 180 deg plus the phase at the unity-gain frequency, followed
+    continuously from 10 Hz and taken in (-180, 180]; the phase at 10 Hz must lie within +-10 deg (a
+    negative-feedback loop) or the deck prints an error line and no figure; each code's margin is printed.
+    The slip of the review (S_CC's gate on CAL, Cc out of the loop) now reads -61 to -58 deg at the five
+    corners on the extracted core and fails `pm` (`signoff run signoff/core.toml`, fault scc_gate_on_cal).
+27. **The second-stage NMOS at code 0 was never checked (design review F3).** Cause: `headroom` held the load
+    devices and the pair only; at code 0 M6's Vds is the output, 0.30 V. Fix: its margin found by its nets
+    (OUT, TRP, a same-size Vth replica), least over codes 0, 128, 255: 28.5 mV at ss_hot, 34.0 mV at ff_hot,
+    42.6 mV at tt (`signoff sim signoff/iselda.toml headroom --corner C`), project row stage2_triode. The
+    input pair's own margin at code 0 is small too (M2: 9 mV at ff_hot by the same estimate); the pair is
+    held only at the top code by the locked row input_range, and code 0 is printed, not judged.
+28. **The run tables called the extracted core a schematic.** Cause: iselda/runtable.py read the core's view
+    from values.csv's netlist column, which says 'schematic' as soon as any leaf of a run is one. Fix: each
+    run folder's cells.spice, where signoff names the extracted core in a comment line.
+29. **Seeds 1 and 2 gave nearly one die in the whole-circuit decks (open, noticed).** In `full` at tt, seeds
+    1 and 2 both latched trim code -2 and ended at -0.074 and -0.067 mV; in `rtlmatch` (the same deck's
+    instance order) their pre-trim offsets were -1.820 and -1.810 mV. Seeds 3 to 30 spread as expected
+    (codes -2 to +3), and in the `trim` deck seeds 1 and 2 differ (0.84 and -2.67 mV before trim). A
+    one-resistor deck draws different values for seeds 1 to 4, so ngspice's generator is not the cause by
+    itself; not explained yet. The rows hold at every seed either way.
