@@ -173,9 +173,10 @@ Figures name the run that showed them (bench, corner, schematic unless said).
 28. **The run tables called the extracted core a schematic.** Cause: iselda/runtable.py read the core's view
     from values.csv's netlist column, which says 'schematic' as soon as any leaf of a run is one. Fix: each
     run folder's cells.spice, where signoff names the extracted core in a comment line.
-29. **Seeds 1 and 2 gave nearly one die in the whole-circuit decks (open, noticed).** In `full` at tt, seeds
-    1 and 2 both latched trim code -2 and ended at -0.074 and -0.067 mV; in `rtlmatch` (the same deck's
-    instance order) their pre-trim offsets were -1.820 and -1.810 mV. Seeds 3 to 30 spread as expected
-    (codes -2 to +3), and in the `trim` deck seeds 1 and 2 differ (0.84 and -2.67 mV before trim). A
-    one-resistor deck draws different values for seeds 1 to 4, so ngspice's generator is not the cause by
-    itself; not explained yet. The rows hold at every seed either way.
+29. **Seeds 1 and 2 gave nearly one die in the whole-circuit decks (open, noticed).** In `make mc SEEDS=30`
+    (`full`, extracted core) seeds 1 and 2 latched the same trim code at each of the five corners (-2, -2,
+    -2, -3, -3) and ended within 0.05 mV of each other; in `rtlmatch` (the same deck's instance order) their
+    pre-trim offsets at tt were -1.820 and -1.810 mV. Seeds 3 to 30 spread as expected, and in the `trim`
+    deck seeds 1 and 2 differ (0.84 and -2.67 mV before trim). A one-resistor deck draws different values
+    for seeds 1 to 4, so ngspice's generator is not the cause by itself; not explained yet. Every row holds
+    at every seed either way; the rtl_search_match row's two seeds at tt are therefore nearly one die.
