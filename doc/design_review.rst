@@ -3,7 +3,7 @@ Design review cases
 
 Cases C1..C3 from the second design review of the plan that held for the plan, each with what the plan
 left open, what ISELDA does now, and the run or row that shows it. Figures are from the leaf schematics
-with estimated wire loads (nothing is drawn yet); each names its run.
+with estimated wire loads, run before the core was drawn; each names its run.
 
 C1: the code path after calibration
 ---------------------------------------

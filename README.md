@@ -26,73 +26,70 @@ round. Then CAL falls, and the ladder follows CODE through a combinational mux (
 
 ## Results
 
-Every figure below is from the leaf schematics with estimated wire loads (kit `cparasitic`) and kit
-devices, run before the core was drawn (its extracted figures: "Drawn core" below). The five locked corners are tt 3.3 V 27 C; ss_cold 3.0 V -40 C;
-ss_hot 3.0 V 105 C; ff_cold 3.6 V -40 C; ff_hot 3.6 V 105 C (VDDL 1.08 V at the slow corners, 1.32 V at the
-fast ones). CI runs every bench again in `signoff run`; its table is build/signoff/iselda/spec/table.md.
-
-All figures below: `signoff run signoff/iselda.toml -j 8` on 2026-12-25, on the sources of the commit that
-added this table, leaf schematics with wire loads; 'five corners' = tt, ss_cold, ss_hot, ff_cold, ff_hot;
-'30 seeds' = mismatch seeds 1-30 at each of those corners. The spread is least .. greatest over the runs.
+Every figure below is from one run: CI (`.ci/run`, which runs `make test`: pytest, then `signoff run` on
+signoff/core.toml and signoff/iselda.toml) on a clean clone of commit 0c133db with an empty HOME, on
+2026-12-25, 8 cores, 19.2 minutes in all (the iselda spec check 1114 s). The drawn core iselda_core (the
+buffer with its trim DAC, layout/core.py) is simulated extracted (Magic, capacitance only) in every bench
+that holds it; the other leaves (ladder, shifters, bias) are their schematics with estimated wire loads
+(kit `cparasitic`) and kit devices, which is why signoff marks each row "met on the schematic". The five
+locked corners are tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V 105 C; ff_cold 3.6 V -40 C; ff_hot 3.6 V
+105 C (VDDL 1.08 V at the slow corners, 1.32 V at the fast ones); '30 seeds' = mismatch seeds 1-30 at each
+of those corners, '4 seeds' = seeds 1-4. Verdicts: core SIGNOFF PASS; iselda SIGNOFF OPEN, 28 of 33 spec
+items passed and the five others are rows of `signoff/pending` (the model, the logic's bench around it and
+the flow, not built yet). Only SIGNOFF PASS is signed off.
 
 | row | limit | worst | spread | runs |
 |---|---|---|---|---|
-| settle_rise (0 to 255, 2.5 mV) | <= 100 ns | 54.3 ns (ss_hot) | 35.8 .. 54.3 ns | `settle`, five corners, nominal |
-| settle_fall (255 to 0, 2.5 mV) | <= 100 ns | 52.5 ns (ss_hot) | 32.3 .. 52.5 ns | `settle`, five corners, nominal |
-| ugf | >= 25 MHz | 35.6 MHz (ss_hot) | 35.6 .. 65.4 MHz (ss corners) | `loop`, ss_cold and ss_hot |
-| pm | >= 55 deg | 70.6 deg (ff_cold) | 70.6 .. 85.0 deg | `loop`, five corners, codes 0/128/255 |
-| offset (after the DC search) | +-2 mV | 0.72 mV (ff_hot, seed 13) | -0.38 .. 0.72 mV | `trim`, five corners, 30 seeds |
-| dnl | <= 0.5 LSB | 0.315 LSB (ss_hot, seed 1) | 0.037 .. 0.315 LSB | `dnl`, five corners, 30 seeds |
-| trim_step | <= 1.2 mV | 0.97 mV (ss_hot) | 0.79 .. 0.97 mV | `trimstep`, five corners, nominal |
-| idd | <= 500 uA | 354.6 uA | - | `idd`, tt |
+| settle_rise (0 to 255, 2.5 mV) | <= 100 ns | 54.9 ns (ss_hot) | 35.8 .. 54.9 ns | `settle`, five corners, nominal |
+| settle_fall (255 to 0, 2.5 mV) | <= 100 ns | 51.0 ns (ss_hot) | 30.5 .. 51.0 ns | `settle`, five corners, nominal |
+| ugf | >= 25 MHz | 33.6 MHz (ss_hot) | 33.6 .. 58.9 MHz | `loop`, ss_cold and ss_hot |
+| pm | >= 55 deg | 64.8 deg (ff_cold) | 64.8 .. 78.5 deg | `loop`, five corners, least of codes 0/128/255 |
+| offset (after the DC search) | +-2 mV | 0.71 mV (ff_hot, seed 26) | -0.33 .. 0.71 mV | `trim`, five corners, 30 seeds |
+| dnl | <= 0.5 LSB | 0.327 LSB (ff_hot, seed 23) | 0.036 .. 0.327 LSB | `dnl`, five corners, 30 seeds |
+| trim_step | <= 1.2 mV | 0.969 mV (ss_hot) | 0.795 .. 0.969 mV | `trimstep`, five corners, nominal |
+| idd | <= 500 uA | 361.4 uA | - | `idd`, tt |
 | load_triode | >= 0 mV | 184 mV (ss_cold) | 184 .. 387 mV | `headroom`, five corners |
 | input_range | >= 0 mV | 184 mV (ss_cold) | 184 .. 988 mV | `headroom`, five corners |
-| function_tt | <= 1 LSB | 0.109 LSB (seed 3) | 0.024 .. 0.109 LSB | `full`, tt, 4 seeds |
-| function | <= 1 LSB | 0.206 LSB (ss_hot, seed 2) | 0.024 .. 0.206 LSB | `full`, five corners, 4 seeds |
-| offset_full | +-2 mV | 0.62 mV (ss_hot, seed 1) | -0.38 .. 0.62 mV | `full`, five corners, 4 seeds |
+| function_tt | <= 1 LSB | 0.145 LSB (seed 4) | 0.035 .. 0.145 LSB | `full`, tt, 4 seeds |
+| function | <= 1 LSB | 0.175 LSB (ss_hot, seed 3) | 0.033 .. 0.175 LSB | `full`, five corners, 4 seeds |
+| offset_full | +-2 mV | 0.58 mV (ff_hot, seed 1) | -0.29 .. 0.58 mV | `full`, five corners, 4 seeds |
 | logic_reset | 0 | 0 | - | `logic` (Icarus) |
 | model_settle, logic_bench, flow_* | | not measured | - | not built yet (signoff/pending) |
-| settle_*_70 (stretch) | <= 70 ns | 54.3 ns | - | as settle |
-| offset_1mv (stretch) | +-1 mV | 0.72 mV | - | as offset |
-| offset_pretrim_sigma (reported) | - | 1.67 mV | 1.56 .. 1.67 mV | `trim`, sigma of 30 seeds a corner |
+| settle_*_70 (stretch) | <= 70 ns | 54.9 ns | - | as settle |
+| offset_1mv (stretch) | +-1 mV | 0.71 mV | - | as offset |
+| offset_pretrim_sigma (reported) | - | 1.07 mV | 1.03 .. 1.07 mV | `trim`, sigma of 30 seeds a corner |
+| pm on the core alone (core.toml) | >= 55 deg | 64.8 deg (ff_cold) | 64.8 .. 78.5 deg | `loop`, five corners, signoff/core.toml |
 
-The project's own rows (design review findings and cases C1..C3):
+The project's own rows (design review findings R1..R11, F1..F7 and cases C1..C3):
 
 | row | limit | worst | runs |
 |---|---|---|---|
-| decide_time (R1) | <= 2000 ns | 286 ns (ss_cold) | `decide`, five corners |
+| decide_time (R1, F2) | <= 2000 ns | 828 ns (ff_cold) | `decide`, five corners: sign and magnitude changes from the opposite rail |
+| decide_against (F2) | <= 2000 ns | 280 ns (ff_cold) | `decide`, five corners: a kick against the decision, CMP back on the decided side |
+| decide_wrong (F2) | 0 | 0 | `decide`, five corners |
+| stage2_triode (F3) | >= 0 mV | 28.5 mV (ss_hot) | `headroom`, five corners |
+| rtl_search_match (R2, F4) | 0 | 0 | `rtlmatch`, tt and ss_cold, seeds 1-2 |
 | full_unknowns (R9) | 0 | 0 | `full`, five corners, 4 seeds |
+| function_nominal | <= 1 LSB | 0.046 LSB | `full`, tt, nominal |
 | dnl_systematic (R10) | <= 0.1 LSB | 0.081 LSB (ff_hot) | `dnl`, five corners, nominal |
 | shifter_flips (C2) | 1 | 1 | `shifter`, five corners x VDDA 3.0/3.6 V x VDDL 1.08/1.32 V |
 | shifter_worst_pair (C2) | 1 | 1 | `shifter`, ss_cold, VDDA 3.6 V, 10 seeds |
-| shift_drive_rise / _fall (R6) | <= 8 ns | 2.73 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips, after the shifter change below (1.98 ns before) |
+| shift_drive_rise / _fall (R6) | <= 8 ns | 2.73 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips |
 | rtl_bench | 0 | 0 | `logic` (Icarus, behavioural comparator) |
-| trim_drift (C3) | +-2 mV | 0.99 mV (ss_cold, seed 5) | `trim`, five corners, 30 seeds |
-| rtl_search_match (R2, F4) | 0 | 0 (codes -1 and 2) | `rtlmatch`, tt and ss_cold, seeds 1-2, after the shifter change (`signoff sim ... rtlmatch --corner tt --samples 2`, and ss_cold) |
-| function_nominal | <= 1 LSB | see doc/runs/corners.md | `full`, no mismatch; CI at tt, `make corners` at the five corners |
+| trim_drift (C3) | +-2 mV | 0.87 mV (ss_cold, seed 12) | `trim`, five corners, 30 seeds |
 
-Crossings (doc/crossings.md): each block's shortest bench ran once, nominal, outside CI, at six corners
-beyond the locked five (slow and cold at 3.6 V; fast and hot at 3.0 V and 1.08 V; slow MOS with fast passives
-and fast MOS with slow passives, each at both temperature ends), schematic, on 2026-12-25 (`make crossings`).
-Every row held there; the crossings set the narrowest trim range (11.58 mV, slow MOS with fast passives at
--40 C), the largest trim step (0.992 mV, fast MOS with slow passives at 105 C) and the longest decision
-(761 ns, slow MOS with fast passives at 105 C).
+The core's configuration (signoff/core.toml, same CI run): DRC no violation, LVS 48 devices and 19 ports
+matched, area 14,770 um2, extraction done, pm met at five corners, both planted faults caught (the trim row's
+substrate ties left out, counted by `make rules` as LU.b violations; S_CC's gate on CAL, which reads -61 to
+-58 deg and fails pm).
 
-After that run the level shifter changed (xschem/iselda_lsup.sch: both pull-downs from lv inverters, and
-two keepers; doc/failures.md, 21): it adds devices, so every mismatch seed now draws another die, and the
-mismatch figures above predate it; the shifter rows were run again (all met), settling at ss_hot reads
-54.5 / 52.6 ns (`settle`, nominal), and the DNL sweep at ss_cold fell from 396 s to 20 s nominal
-(`signoff sim signoff/iselda.toml dnl --corner ss_cold`, schematic).
-
-That run's spec check took 30.6 minutes on 8 cores. Its verdict was SIGNOFF FAIL for one reason only: the
-pending list then held a row (`iselda:spec:*/schematic`) under which nothing failed; that row is removed, and
-every other failed item is a row of `signoff/pending` (the model, the logic's bench around it and the flow are
-not built yet).
-
-Not built yet, and listed in `signoff/pending` with the reason: the whole sign-off on the extracted core
-(the core is drawn now, below; the table above is from the leaf schematics), the real-number model and its
-agreement row, the logic's bench around that model, the logic's OpenROAD flow, and three of the four
-planted faults.
+Runs outside CI, on the same circuit with the extracted core (2026-12-25):
+- `make mc SEEDS=30` (`full` with its logic, five corners, nominal and seeds 1-30, doc/runs/mc.md): 155 runs,
+  every row met: largest settled error 0.235 LSB (ss_hot, seed 23), offset after the logic's calibration
+  -0.35 .. 0.68 mV, unknowns 0; `make corners` (doc/runs/corners.md): 0.019 .. 0.154 LSB.
+- `make crossings` (doc/crossings.md): each block's shortest bench at six crossings beyond the locked corners;
+  every row held; the crossings set the longest decision (1164 ns, slow MOS with fast passives at 105 C),
+  the narrowest trim range (11.58 mV) and the largest trim step (0.992 mV).
 
 ### Drawn core
 
@@ -103,35 +100,12 @@ units in one row, bit 0 in the centre and bits 1, 2, 3 on both sides, the half u
 dummy at each end, under one poly gate bar; M5 and M7 (and the dump node's PMOS) from 7 um x 1 um fingers;
 Rz (rppd) and Cc (cmim) beside the output; a tie ring around each row; straight wires (Metal1 up to a row's
 Metal2 buses, Metal3 trunks a net, Metal4 to Cc). `signoff/core.toml` checks it; `layout/rules.py` is the
-project's own count of LU.b and the wide-metal spacing rules (`make rules`, tests/test_rules.py).
+project's own count of LU.b and the wide-metal spacing rules (`make rules`, tests/test_rules.py; every count 0
+on the core). In `signoff/iselda.toml` the core is listed with its layout key in place of its two leaves.
 
-From `signoff run signoff/core.toml -j 2` on 2026-12-25 (extracted core, C only, five corners, nominal):
-DRC no violation, LVS 48 devices and 19 ports match, area 15,121 um2 (116.9 x 129.3 um), wiring 794 fF;
-the layout fault is caught.
-
-| corner | ugf (MHz) | pm (deg), least of codes 0/128/255 |
-|---|---|---|
-| tt | 46.1 | 72.2 |
-| ss_cold | 58.7 | 72.4 |
-| ss_hot | 33.6 | 78.4 |
-| ff_cold | 57.7 | 64.7 |
-| ff_hot | 36.5 | 66.7 |
-
-`make rules` on the same GDS: every count 0. In `signoff/iselda.toml` the core is listed with its layout key
-in place of its two leaves, so every bench that holds the buffer runs it extracted. Run that way so far, each
-alone at tt (`signoff sim signoff/iselda.toml BENCH --corner tt -j 2`; the other leaves schematic):
-
-| bench | figures at tt, extracted core |
-|---|---|
-| loop | ugf 46.1 MHz, pm 72.2 deg (least of codes 0/128/255) |
-| trimstep | step 0.877 mV, least step 0.873 mV, range 13.1 mV |
-| settle | rise 44.0 ns, fall 39.4 ns |
-| trim (30 seeds) | offset -0.26 .. 0.60 mV, pretrim sigma 1.52 mV, drift -0.17 .. 0.78 mV |
-| idd | 361.4 uA |
-| decide | 426 ns (magnitude change up; sign change up 398 ns), kick cases 0 ns, no wrong level |
-| headroom | load 387 mV, pair 577 mV, second stage 42.6 mV |
-
-Not run on the extracted core yet: the other corners of these benches, dnl and full.
+The leaf schematics of the buffer, the bias and the two shifters are drawn by hand in xschem as their
+circuits; the ladder's and the trim DAC's, being regular arrays, are typed out by tools/spice2sch.py from
+xschem/src (the ladder's subcircuit itself by tools/ladder_gen.py).
 
 ## Use
 
@@ -162,8 +136,8 @@ reason; it is not a sign-off.
 | rtl/iselda_cal.sv | calibration logic |
 | bench/ | ngspice benches (settle, loop, trimstep, headroom, idd, dnl, full, decide, shifter) |
 | iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), rtlmatch (the logic against the DC search on one die), fullpost (unknowns), typ, runtable (tables of make corners / make mc) |
-| tests/ | pytest tests, the logic's Icarus bench (tests/logic), test inputs (tests/cases) |
+| tests/ | pytest tests, the logic's Icarus bench (tests/logic), test inputs (tests/cases), planted faults (tests/faults) |
 | layout/ | core.py (the drawn core, KLayout with the kit's PCells), rules.py (own LU.b and wide-metal spacing counts) |
 | signoff/ | sign-off configurations (iselda.toml, core.toml for the drawn core), the locked limits, the pending list |
 | crossings/ | the crossing corners (a configuration outside signoff/, so CI does not run it), run by `make crossings` |
-| doc/ | sizing, review table (R1..R11), design review cases, crossings, failures, plots; runs/ holds the tables of make corners and make mc |
+| doc/ | sizing, review table (R1..R11, F1..F7), design review cases, crossings, failures, plots; runs/ holds the tables of make corners and make mc |
