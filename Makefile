@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 help:
 	@echo "make netlist   xschem schematics (the ladder's and the trim DAC's typed out from xschem/src) netlisted into build/"
 	@echo "make tables    sg13_hv gm/ID tables (build/tables/*.csv, doc/plots/gmid_*.png)"
-	@echo "make logic     the calibration logic for d_cosim (build/iselda_cal.vvp) and its Icarus bench"
+	@echo "make logic     the calibration logic for d_cosim (build/iselda_cal.vvp) and its Icarus bench around the model"
 	@echo "make typ CODES=0,255,0,128   whole circuit with its logic at typical"
 	@echo "make corners   that run at the five corners, no mismatch: doc/runs/corners.md"
 	@echo "make mc SEEDS=30 [CORNER=tt,ss_cold,...] [JOBS=2]   and over fixed mismatch seeds: doc/runs/mc.md"
@@ -26,7 +26,15 @@ help:
 	@echo "make lvs       DRC and LVS of the drawn core (signoff/core.toml)"
 	@echo "make pex       the drawn core extracted into build/extracted/iselda_core.spice"
 	@echo "make rules     the project's own LU.b and wide-metal spacing counts on the drawn core (layout/rules.py)"
+	@echo "make datasheet the datasheet's curves (doc/plots) from its runs (doc/datasheet.toml, build/signoff/datasheet), outside CI"
 	@echo "make crossings each block's shortest bench at the crossings x1..x4 (crossings/crossings.toml), outside CI"
+	@echo "make model     the real-number model's bench at the five corners (two jobs); each corner's parameters in"
+	@echo "               build/signoff/model/spec/model/CORNER/params.svh (and params.txt)"
+	@echo "               (python3 -m iselda.model params OUTDIR: the same block runs at typical, schematic core)"
+	@echo "make flow      iselda_cal through the kit's stock OpenROAD flow into build/flow (doc/flow.md); make flow-plot"
+	@echo "               draws doc/plots/flow_layout.png from its 6_final.gds"
+	@echo "make transfer  the model's 256-code transfer at each corner's parameters (doc/runs/transfer.md), outside CI"
+	@echo "make calibration  1,000 offsets of the measured pre-trim sigma calibrated on the model (doc/runs/calibration.md), outside CI"
 
 all: netlist logic
 
@@ -50,13 +58,27 @@ build/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* is cut short"; rm -f $@; exit 1; }
 
 # The calibration logic: build/iselda_cal.vvp, the module alone, for d_cosim in bench/full.sp (its timescale
-# sets the Icarus tick); then the self-checking bench and reset test (prints failures and reset_unknowns,
-# exits non-zero on a failure).
-logic:
+# sets the Icarus tick); then its self-checking bench around the real-number model with the reset test
+# (tests/logic/tb_iselda_cal.sv: prints failures and reset_unknowns, exits non-zero on a failure). The model's
+# parameters come from block runs of the transistors at the typical corner (iselda/model.py params: the
+# schematic core, 27 C, 3.3 V), remade when a netlist or the model's bench changes.
+MODEL_TT := build/model/tt/params.svh
+$(MODEL_TT): iselda/model.py $(NETLISTS) build/iselda_core.spice spice/iselda_ana.spice bench/macro.inc bench/fixture.inc
+	$(PYTHON) -m iselda.model params $(dir $@)
+
+# logic-run prints the bench's counts and fails only when the bench cannot run (bench logic reads the counts);
+# logic fails too when a count is not 0.
+.PHONY: logic logic-run
+logic-run: $(MODEL_TT)
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o build/iselda_cal.vvp rtl/iselda_cal.sv
-	iverilog -g2012 -Wall -o build/logic/tb_iselda_cal.vvp rtl/iselda_cal.sv tests/logic/tb_iselda_cal.sv
-	vvp -n build/logic/tb_iselda_cal.vvp
+	iverilog -g2012 -Wall -I $(dir $(MODEL_TT)) -o build/logic/tb_iselda_cal.vvp rtl/iselda_cal.sv model/iselda_rnm.sv \
+	  tests/logic/tb_iselda_cal.sv
+	vvp -n build/logic/tb_iselda_cal.vvp > build/logic/tb_iselda_cal.log; status=$$?; cat build/logic/tb_iselda_cal.log; exit $$status
+
+logic: logic-run
+	@grep -qx "failures = 0" build/logic/tb_iselda_cal.log && grep -qx "reset_unknowns = 0" build/logic/tb_iselda_cal.log \
+	  || { echo "logic: the bench around the model failed (build/logic/tb_iselda_cal.log)"; exit 1; }
 
 # The whole circuit with its logic at typical (bench/full.sp outside sign-off), the codes from CODES.
 typ: netlist logic
@@ -72,6 +94,7 @@ typ: netlist logic
 # mc: every row of bench full with SEEDS mismatch seeds (2 or more) at the corners in CORNER, and the
 # nominal run of each corner.
 ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+comma := ,
 SEEDS ?= 30
 CORNER ?= $(ALL_CORNERS)
 JOBS ?= 2
@@ -129,3 +152,72 @@ crossings: netlist logic layout
 	set -o pipefail; rc=0; for x in $(CROSSINGS); do \
 	  signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $$x --samples 0 -j 2 \
 	    --out build/signoff/crossings/$$x 2>&1 | tee build/signoff/crossings/$$x.log || rc=1; done; exit $$rc
+
+# The calibration logic through the kit's stock OpenROAD flow (flow/config.mk, flow/iselda_cal.sdc): a clean run
+# in build/flow with two cores each time, so that the flow bench (iselda/flowcheck.py) reads this sources' run.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_MAKE := $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+  WORK_HOME=$(FLOW_WORK) ISELDA_ROOT=$(CURDIR) NUM_CORES=2
+.PHONY: flow flow-plot
+flow:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	$(FLOW_MAKE) > $(FLOW_WORK)/flow.log 2>&1 || { tail -40 $(FLOW_WORK)/flow.log; echo "flow failed: $(FLOW_WORK)/flow.log"; exit 1; }
+	@echo "flow done: $(FLOW_WORK)/results/ihp-sg13g2/iselda_cal/base/6_final.odb"
+
+# The routed block's picture for the docs (doc/plots/flow_layout.png) from the last make flow's 6_final.gds.
+PYTHON_EXE ?= python3
+flow-plot:
+	FLOW_HOME=$(FLOW_HOME) $(PYTHON_EXE) flow/plot.py
+
+# The datasheet's curves (doc/datasheet.md): the benches they need through signoff, one run folder a bench set
+# under build/signoff/datasheet (and the typical figures of the other benches, for the datasheet's table), two
+# cores, then iselda/plots.py draws doc/plots/*.png from them and make typ's
+# run is copied to doc/plots/typ.png. Outside CI; about 10 minutes. doc/datasheet.toml (outside signoff/) is
+# signoff/iselda.toml with the noise and psrr benches added. A failed run stops the target.
+DATASHEET := build/signoff/datasheet
+DS_SIM := signoff sim doc/datasheet.toml
+.PHONY: datasheet
+datasheet: netlist logic layout
+	@mkdir -p $(DATASHEET)
+	$(DS_SIM) dnl --corner tt --samples 2 -j 2 --out $(DATASHEET)/dnl
+	$(DS_SIM) settle --corner tt,ss_hot -j 2 --out $(DATASHEET)/settle
+	$(DS_SIM) loop --corner $(ALL_CORNERS) -j 2 --out $(DATASHEET)/loop
+	$(DS_SIM) trimstep --corner tt,ss_hot,ff_cold -j 2 --out $(DATASHEET)/trimstep
+	$(DS_SIM) trim --corner tt --samples 30 -j 2 --out $(DATASHEET)/trim
+	$(DS_SIM) noise psrr --corner tt -j 2 --out $(DATASHEET)/estimates
+	$(DS_SIM) headroom idd decide shifter full --corner tt --samples 0 -j 2 --out $(DATASHEET)/typical
+	$(PYTHON) -m iselda.plots $(DATASHEET) doc/plots
+	$(MAKE) typ CODES=0,255,0,128
+	cp build/typ.png doc/plots/typ.png
+
+# The real-number model (model/iselda_rnm.sv) and its bench `model` (iselda/model.py) at the five corners: block
+# runs of the core give the model's parameters, the model and the transistors settle bench/settle.sp's step,
+# and settle_err_pct compares them. One run folder, two jobs; each corner's parameters stay in
+# build/signoff/model/spec/model/CORNER/params.svh (and params.txt) for a later target to include.
+.PHONY: model
+model: netlist layout
+	signoff sim signoff/iselda.toml model --corner $(ALL_CORNERS) -j 2 --out build/signoff/model
+
+# Records on the real-number model, too long for CI (iselda/records.py), each under doc/runs with its plot in
+# doc/plots. make transfer, after make model (whose five corners' parameters it reads; make model exits 1 while
+# the row model_settle misses, and its parameters are the block runs' all the same): at each corner the model
+# with that corner's parameters calibrated and stepped through the 256 codes (model/tb_transfer.sv). make calibration: the
+# pre-trim offsets of 30 mismatch seeds of the transistors at tt (bench trim, extracted core) and the model's
+# parameters from a nominal tt run of bench model, then 1,000 offsets drawn with seed 2026 from the measured
+# mean and sigma, each calibrated by iselda_cal on the model (model/tb_calibration.sv).
+MODEL_RUN := build/signoff/model/spec/model
+CAL_RUN := build/signoff/calibration
+.PHONY: transfer calibration
+transfer:
+	@for c in $(subst $(comma), ,$(ALL_CORNERS)); do test -f $(MODEL_RUN)/$$c/params.svh || \
+	  { echo "no $(MODEL_RUN)/$$c/params.svh: run make model first"; exit 1; }; done
+	$(PYTHON) -m iselda.records transfer doc/runs/transfer.md doc/plots/model_transfer.png \
+	  $(foreach c,$(subst $(comma), ,$(ALL_CORNERS)),$(c)=$(MODEL_RUN)/$(c)) --command "make transfer"
+calibration: netlist layout
+	signoff sim signoff/iselda.toml trim --corner tt --samples 30 -j 2 --out $(CAL_RUN)/trim
+	signoff sim signoff/iselda.toml model --corner tt -j 1 --out $(CAL_RUN)/model
+	$(PYTHON) -m iselda.records calibration $(CAL_RUN)/trim/spec/trim $(CAL_RUN)/model/spec/model/tt \
+	  doc/runs/calibration.md doc/plots/cal_residual.png --count 1000 --seed 2026 --command "make calibration"

@@ -122,7 +122,10 @@ XCMPL cmp_load cmp vddl 0 sg13g2_buf_1
 
 xdut vdda vddl 0 vrefh vrefl ibias d7 d6 d5 d4 d3 d2 d1 d0 cal trim4 trim3 trim2 trim1 trim0 cmp vout iselda_ana
 
-.tran 1n {tc0+ncodes*thold} 0 10n
+* Largest time step 40 ns: the codes' holds and the calibration's rests take it; the edges set their own steps.
+* Against 10 ns the figures agree to 1e-6 at tt (code_err_lsb 0.04564, offset_mv 0.21005) and the run takes 18 %
+* less time (doc/failures.md 39); 20 ns and 100 ns were slower than 40 ns.
+.tran 1n {tc0+ncodes*thold} 0 40n
 .control
 set num_threads=1
 save v(vout) v(xdut.vlad) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -12,6 +12,8 @@ ISELDA loop: follower loop gain of iselda_core, broken between OUT and FB for AC
 * ladder's Thevenin resistance); load 2 pF || 20 kohm.
 * Prints ugf_mhz and pm_deg, the least over the three codes, and each code's own (ugf_mhz_code0,
 * pm_deg_code0, ugf_mhz_code128, ...).
+* Writes loop_code0.txt, loop_code128.txt, loop_code255.txt (frequency, |T| in dB, phase in deg) in its run
+* folder for the datasheet's Bode plot (iselda/plots.py); they print nothing.
 .param vdd=3.3 vddl=1.2 vin=0.94
 .include core.inc
 
@@ -39,6 +41,8 @@ rload out 0 20k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let ugfs = vector(3)
 let pms = vector(3)
 let badsign = 0
@@ -51,6 +55,8 @@ foreach code 0 128 255
   let t = -v(out)/v(fb)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  * the loop gain of this code for the datasheet's Bode plot (iselda/plots.py): frequency, |T| in dB, phase
+  wrdata loop_code{$code}.txt tdb tph
   meas ac fu when tdb=0 cross=1
   meas ac phu find tph at=fu
   let ph0 = tph[0]

@@ -3,6 +3,7 @@
 * value reached after a 1.9 us hold); drive_ns (code edge to the MSB shifter output B7 crossing VDDA/2).
 * The code reaches the macro through the logic's combinational path (kit buffer and 2:1 mux with done
 * high, bench/fixture.inc logic_code), so the settling time includes it (design review case C1).
+* Writes settle.txt (time, code input, VOUT, VLAD) in its run folder for the datasheet's step plot.
 .param vdd=3.3 vddl=1.2
 .include macro.inc
 .include fixture.inc
@@ -28,7 +29,11 @@ xt0 zero trim0 vddl 0 logic_in
 
 xdut vdda vddl 0 vrefh vrefl ibias d7 d6 d5 d4 d3 d2 d1 d0 cal trim4 trim3 trim2 trim1 trim0 cmp vout iselda_ana
 
-.tran 0.25n 5u
+* Largest time step 0.5 ns (ngspice's default here is the 0.25 ns print step): against 0.25 ns the settling
+* times move by 0.03 to 0.28 ns (tt 44.14 / 39.58 ns against 44.18 / 39.65; ss_hot 54.83 / 51.02 against
+* 54.85 / 51.04; ff_hot 36.10 / 34.37 against 35.82 / 34.25) and the run takes half the time; at 1 ns the tt
+* fall moved by 2.2 ns (doc/failures.md 39).
+.tran 0.25n 5u 0 0.5n
 .control
 set num_threads=1
 save v(vout) v(code) v(vdda) v(xdut.b7) v(xdut.vlad)
@@ -51,5 +56,9 @@ let half_a = vdda_lvl/2
 meas tran t_b7 when v(xdut.b7)=half_a rise=1
 let drive_ns = (t_b7 - t_up)*1e9
 print rise_ns fall_ns drive_ns v_hi v_lo
+* the waveforms of the datasheet's step plot (iselda/plots.py): time, code input, VOUT, ladder level VLAD
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(code) v(vout) v(xdut.vlad)
 .endc
 .end

@@ -99,7 +99,7 @@ def deck(header, netlist, vdd, vddl, root=ROOT):
                "* 1. the logic: full.sp's transient up to tc0 (0.4 us after done), the pins on the logic's bridges",
                "save v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)",
                "let t_stop = tc0",
-               "tran 1n $&t_stop 0 10n",
+               "tran 1n $&t_stop 0 40n",                      # full.sp's largest step
                "let half = vddl_v/2",
                "let t_read = tc0 - 10n",
                "meas tran vt4 find v(trim4) at=$&t_read",

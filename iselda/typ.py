@@ -6,7 +6,10 @@ Writes FOLDER/typ.sp (default build/typ): the kit's typical models at 27 C, VDDA
 code list as parameters, then bench/full.sp with the project's root in place of $ROOT; runs ngspice on it
 in FOLDER, then iselda.fullpost on the waveform of the digital nodes. Prints each code's settled output,
 the latched trim code, the time of done, the offset at the last code and the count of unknowns. Exits
-non-zero when ngspice or the post-processor fails or a figure is missing.
+non-zero when ngspice or the post-processor fails or a figure is missing. Then draws FOLDER.png (default
+build/typ.png) from FOLDER/typ.txt (iselda.plots.plot_typ): VOUT and the ladder level over the run, CAL, done
+and the signed trim code on the TRIM pins. bench/full.sp itself is not changed: the deck written here adds
+v(cal) to its saved nodes and one wrdata line.
 """
 
 import os
@@ -16,12 +19,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+from iselda.plots import PlotError, plot_typ
+
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 SECTIONS = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
             ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MAX_CODES = 8
+# the nodes of build/typ.png: VOUT, the ladder level, CAL, done and the TRIM pins
+WAVES = ["v(vout)", "v(xdut.vlad)", "v(cal)", "v(done)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
 
 
 def parse_codes(text):
@@ -45,7 +52,18 @@ def deck(codes, root=ROOT):
     lines += [f".include {os.path.expandvars(STDCELLS)}", ".temp 27", bench]
     # ngspice keeps the last definition of a parameter: these follow the bench's defaults
     lines += [".param vdd=3.3 vddl=1.2", f".param ncodes={len(codes)} " + " ".join(f"code{i}={code}" for i, code in enumerate(padded))]
-    return "\n".join(lines).replace("\n.end\n", "\n") + "\n.end\n"
+    return plot_lines("\n".join(lines).replace("\n.end\n", "\n") + "\n.end\n")
+
+
+def plot_lines(text):
+    """The deck with the waveforms of the plot (WAVES) saved and written to typ.txt before the VCD."""
+    save = "save v(vout) v(xdut.vlad) v(done) "
+    vcd = "eprvcd cmp_d"
+    if text.count(save) != 1 or text.count(vcd) != 1:
+        raise ValueError("bench/full.sp's save or eprvcd line is not the one iselda.typ expects")
+    text = text.replace(save, save + "v(cal) ")
+    write = "set wr_singlescale\nset wr_vecnames\nwrdata typ.txt " + " ".join(WAVES) + "\n"
+    return text.replace(vcd, write + vcd)
 
 
 def main():
@@ -56,6 +74,7 @@ def main():
     except ValueError as error:
         sys.exit(f"typ: {error}")
     folder = Path(sys.argv[2] if len(sys.argv) == 3 else ROOT / "build/typ")
+    png = folder.parent / f"{folder.name}.png"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
     (folder / "typ.sp").write_text(deck(codes))
@@ -73,6 +92,14 @@ def main():
     for name in ("done_us", "trim_code", "offset_mv", "code_err_lsb"):
         print(f"{name} = {float(found[name]):g}")
     print(post.stdout.strip())
+    # the deck includes build/iselda_core.spice through bench/macro.inc: the core's schematic, not its extraction
+    title = (f"make typ: whole circuit with iselda_cal, tt (3.3 V, 1.2 V, 27 C), schematic core, nominal; "
+             f"codes {','.join(map(str, codes))}\ntrim code {float(found['trim_code']):g}, done at "
+             f"{float(found['done_us']):.2f} us, offset {float(found['offset_mv']):.2f} mV at the last code")
+    try:
+        plot_typ(folder / "typ.txt", png, title)
+    except PlotError as error:
+        sys.exit(f"typ: {error}")
 
 
 if __name__ == "__main__":

@@ -1,67 +1,70 @@
-// Self-checking Icarus bench of iselda_cal, with its reset test.
+// Self-checking Icarus bench of iselda_cal around the real-number model of the analog macro, with its reset test.
 //
-// The comparator is behavioural: an offset in the bench, the trim DAC's effect by the polarity convention
-// stated in rtl/iselda_cal.sv, and a delay from trim change to comparator output:
-//   r   = offset - T * step + (cal ? (trim[4] ? -step/2 : +step/2) : 0),  T = trim[4] ? -m : +m
-//   cmp = (r > 0)  (cmp = 1: OUT above INP)
-// Checked for each offset: the latched trim is the rounded code (m = min(15, round(|offset|/step)), sign 1
-// for a negative offset; below half a step any sign with m = 0), the residual is within half a step (or the
-// range is exhausted),
-// done rises within 64 clocks of reset release, cal and dac hold 1 and 128 until done; after done,
-// dac follows code with no clock edge (code changed between edges and with the clock stopped).
-// Reset test: from the first reset onward, every output is sampled on every clock edge and 1 ns after
-// every input change; any x or z counts in reset_unknowns. The inputs code and cmp are driven unknown
-// while reset is held, to show that reset alone makes the outputs known.
-// Prints: rtl_failures = N, reset_unknowns = N; exits non-zero when either is not 0. (The locked row
-// logic.failures is for the bench around the real-number model, which this one is not: it uses a
-// behavioural comparator.)
+// The analog side is model/iselda_rnm.sv, instantiated with the parameters that block runs of the transistors
+// gave (ISELDA_RNM_PARAMS from the params.svh on the include path: `make logic` writes it from the typical
+// corner's block runs). The logic drives the model's dac, cal and trim; the model's cmp comes back to the
+// logic's comparator input. The die's offset is the model's offset_v, set here before each calibration, in
+// units of the model's trim step STEP.
+//
+// Checked for each offset (over the whole trim range, and beyond it both ways):
+//   - done rises within 64 clocks of reset release; cal and dac hold 1 and 128 until done;
+//   - the latched magnitude is the rounded code, m = min(15, round(|offset| / STEP)), with the offset's sign
+//     (trim[4] = 1 for a negative offset; below half a step m = 0 and either sign);
+//   - in the closed loop after done, the model's output lies within half a step (plus 0.1 mV for its pole's
+//     tail) of the ladder level, or, beyond the range, on the offset's side with the full correction applied.
+// Reset during calibration: reset asserted between clock edges in the middle of the magnitude search puts every
+// output back to its reset value at once (cal 1, dac 128, trim 0, done 0); a calibration after its release ends
+// on the rounded code again. Reset after done brings calibration mode back the same way.
+// Code path after done: dac follows code with no clock edge, between edges and with the clock stopped, and the
+// model's output reaches the new level within half an LSB.
+// Reset test: from the first reset onward, every output is sampled on every clock edge and 1 ns after every
+// input change; any x or z counts in reset_unknowns. The inputs code and cmp are driven unknown while reset is
+// held, to show that reset alone makes the outputs known.
+// Prints: failures = N, reset_unknowns = N, and one line a case, and ends with $finish whatever the counts, so
+// that a reader of the counts (bench logic) gets them; `make logic` fails when either is not 0. A time-out
+// ($fatal) prints no counts.
 
 `timescale 1ns / 1ps
+`include "params.svh"
 
 module tb_iselda_cal;
 
     localparam real TCLK     = 500.0;                 // 2 MHz bench clock
-    localparam real STEP_MV  = 0.9;                   // trim step at typical (architecture: 0.9 mV)
     localparam int  MAX_CLKS = 64;                    // calibration limit, clocks from reset release
+    localparam real SETTLE   = 2000.0;                // ns allowed for the closed loop to settle after done
+    localparam real TAIL_V   = 0.1e-3;                // the model's remaining pole tail after SETTLE, bound
 
     logic       clk = 1'b0;
     logic       clk_en = 1'b1;
-    logic       rst_n;                            // unknown until the first reset at time 0
+    logic       rst_n;                                // unknown until the first reset at time 0
     logic [7:0] code;
     logic       cmp_force_x = 1'b0;
     logic       cmp;
+    logic       cmp_model;
     wire  [7:0] dac;
     wire        cal;
     wire  [4:0] trim;
     wire        done;
+    real        vlad, vout;
 
     int failures = 0;
     int reset_unknowns = 0;
     bit checking_unknowns = 1'b0;
 
-    real offset_mv = 0.0;
-    real cmp_delay_ns = 600.0;                        // comparator response after a trim change
-
     iselda_cal dut (.clk(clk), .rst_n(rst_n), .code(code), .cmp(cmp), .dac(dac), .cal(cal), .trim(trim),
                     .done(done));
+    iselda_rnm `ISELDA_RNM_PARAMS ana (.dac(dac), .cal(cal), .trim(trim), .vlad(vlad), .vout(vout),
+                                          .cmp(cmp_model));
+
+    // The model's trim step and LSB, as the block runs gave them.
+    real step, lsb;
+    initial begin
+        step = ana.STEP;
+        lsb  = (ana.VREFH - ana.VREFL) / 256.0;
+    end
 
     always #(TCLK / 2.0) if (clk_en) clk = ~clk;
-
-    // Behavioural comparator with a transport delay from the trim code.
-    function automatic real residual_mv(input logic [4:0] t, input logic c);
-        real m, r;
-        m = real'(t[3:0]);
-        r = offset_mv - (t[4] ? -m : m) * STEP_MV;
-        if (c) r = r + (t[4] ? -0.5 : 0.5) * STEP_MV;
-        return r;
-    endfunction
-
-    logic cmp_ideal;
-    always @* cmp_ideal = (residual_mv(trim, cal) > 0.0);
-    always @(cmp_ideal or cmp_force_x) begin
-        if (cmp_force_x) cmp <= 1'bx;
-        else             cmp <= #(cmp_delay_ns) cmp_ideal;
-    end
+    always @* cmp = cmp_force_x ? 1'bx : cmp_model;
 
     // ---- reset test: unknowns on any output from the first reset onward ----
     task automatic check_known(input string where);
@@ -81,21 +84,33 @@ module tb_iselda_cal;
         $display("FAIL at %t: %s", $realtime, what);
     endtask
 
-    // Expected rounded code for an offset; below half a step either sign is right with m = 0.
+    // Expected rounded magnitude for an offset; below half a step either sign is right with m = 0.
     function automatic int expected_m(input real off);
         real a;
         int m;
-        a = (off < 0.0 ? -off : off) / STEP_MV;
+        a = (off < 0.0 ? -off : off) / step;
         m = int'($floor(a + 0.5));
         return (m > 15) ? 15 : m;
     endfunction
 
+    function automatic int signed_trim();
+        return trim[4] ? -int'(trim[3:0]) : int'(trim[3:0]);
+    endfunction
+
+    // Reset asserted between edges; every output must take its reset value at once.
+    task automatic assert_reset(input string when);
+        #(TCLK / 4.0) rst_n = 1'b0;
+        #1;
+        if (cal !== 1'b1 || dac !== 8'd128 || trim !== 5'b00000 || done !== 1'b0)
+            fail($sformatf("reset %s: cal=%b dac=%0d trim=%b done=%b (want 1, 128, 00000, 0)", when, cal, dac,
+                           trim, done));
+    endtask
+
     // One calibration from reset: returns the clocks from reset release to done.
-    task automatic calibrate(input real off, input real delay_ns, output int clks);
-        offset_mv    = off;
-        cmp_delay_ns = delay_ns;
-        rst_n = 1'b0;
-        code  = 8'd37;                                // the code input must not reach dac during calibration
+    task automatic calibrate(input real off, output int clks);
+        ana.offset_v = off;
+        assert_reset("before calibration");
+        code = 8'd37;                                 // the code input must not reach dac during calibration
         repeat (3) @(posedge clk);
         #(TCLK / 4.0) rst_n = 1'b1;                   // release between edges
         clks = 0;
@@ -108,32 +123,74 @@ module tb_iselda_cal;
         end
     endtask
 
-    task automatic run_case(input real off_steps, input real delay_ns);
-        int clks, m_exp, t_signed;
-        real off, res;
-        off = off_steps * STEP_MV;
-        calibrate(off, delay_ns, clks);
-        m_exp    = expected_m(off);
-        t_signed = trim[4] ? -int'(trim[3:0]) : int'(trim[3:0]);
-        res      = residual_mv(trim, 1'b0);
+    // Checks the calibration that just ended for the offset off (volts).
+    task automatic check_result(input real off, input int clks, input string name);
+        int m_exp;
+        real err, res, full;
+        m_exp = expected_m(off);
         if (!done)
-            fail($sformatf("offset %.3f step: no done after %0d clocks", off_steps, clks));
+            fail($sformatf("%s: no done after %0d clocks", name, clks));
         else if (clks > MAX_CLKS)
-            fail($sformatf("offset %.3f step: done after %0d clocks (limit %0d)", off_steps, clks, MAX_CLKS));
-        if (cal !== 1'b0) fail("cal not 0 after done");
+            fail($sformatf("%s: done after %0d clocks (limit %0d)", name, clks, MAX_CLKS));
+        if (cal !== 1'b0) fail($sformatf("%s: cal not 0 after done", name));
         if (int'(trim[3:0]) != m_exp)
-            fail($sformatf("offset %.3f step: magnitude %0d, want %0d", off_steps, trim[3:0], m_exp));
+            fail($sformatf("%s: magnitude %0d, want %0d", name, trim[3:0], m_exp));
         if (m_exp != 0 && trim[4] !== (off < 0.0))
-            fail($sformatf("offset %.3f step: sign %b, want %b", off_steps, trim[4], off < 0.0));
-        if (m_exp < 15 && (res > 0.5 * STEP_MV || res < -0.5 * STEP_MV))
-            fail($sformatf("offset %.3f step: residual %.3f mV beyond half a step", off_steps, res));
-        $display("case offset %7.3f step (%7.3f mV), comparator delay %5.0f ns: trim %b (signed %0d), residual %6.3f mV, done after %0d clocks",
-                 off_steps, off, delay_ns, trim, t_signed, res, clks);
+            fail($sformatf("%s: sign %b, want %b", name, trim[4], off < 0.0));
+        // the closed loop at the code that the logic now passes through
+        #(SETTLE);
+        err = vout - vlad;                            // offset left after calibration, from the model's output
+        res = off - signed_trim() * step;             // the same from the model's equation
+        if (m_exp < 15) begin
+            if (err > 0.5 * step + TAIL_V || err < -0.5 * step - TAIL_V)
+                fail($sformatf("%s: output %.3f mV from the ladder level, beyond half a step", name, err * 1e3));
+        end else begin                                // beyond the range: the full correction, on the offset's side
+            full = off - (off > 0.0 ? 15.0 : -15.0) * step;
+            if (err - full > TAIL_V || full - err > TAIL_V)
+                fail($sformatf("%s: beyond the range, output %.3f mV from the ladder level, want %.3f mV", name,
+                               err * 1e3, full * 1e3));
+        end
+        $display("%s: offset %8.3f mV (%7.3f steps): trim %b (signed %0d), output - ladder %7.3f mV (equation %7.3f mV), done after %0d clocks",
+                 name, off * 1e3, off / step, trim, signed_trim(), err * 1e3, res * 1e3, clks);
     endtask
 
-    // After done: dac follows code with no clock edge.
+    task automatic run_case(input real off_steps);
+        int clks;
+        calibrate(off_steps * step, clks);
+        check_result(off_steps * step, clks, $sformatf("case %7.3f", off_steps));
+    endtask
+
+    // Reset asserted in the middle of the magnitude search, then released: the calibration starts again.
+    task automatic reset_during_calibration(input real off_steps);
+        int clks;
+        ana.offset_v = off_steps * step;
+        assert_reset("before calibration");
+        repeat (3) @(posedge clk);
+        #(TCLK / 4.0) rst_n = 1'b1;
+        repeat (25) @(posedge clk);                   // in the window of magnitude bit 2
+        if (done !== 1'b0 || cal !== 1'b1) fail("reset during calibration: calibration not under way");
+        assert_reset("during calibration");
+        repeat (2) @(posedge clk);
+        #1 if (cal !== 1'b1 || dac !== 8'd128 || trim !== 5'b00000 || done !== 1'b0)
+            fail("reset held: outputs left their reset values");
+        #(TCLK / 4.0) rst_n = 1'b1;
+        clks = 0;
+        while (!done && clks < 2 * MAX_CLKS) begin
+            @(posedge clk);
+            clks++;
+            #1;
+        end
+        check_result(off_steps * step, clks, $sformatf("reset during calibration, then %7.3f", off_steps));
+        assert_reset("after done");                   // back to calibration mode at once
+        #(TCLK / 4.0) rst_n = 1'b1;
+        repeat (3) @(posedge clk);
+        #1 if (done !== 1'b0 || cal !== 1'b1) fail("reset after done: calibration did not start again");
+    endtask
+
+    // After done: dac follows code with no clock edge, and the output reaches the new level.
     task automatic check_code_path();
         logic [7:0] c;
+        real err;
         @(posedge clk);
         for (int i = 0; i < 6; i++) begin
             c = 8'(i * 51 + 3);
@@ -146,6 +203,11 @@ module tb_iselda_cal;
             c = 8'(255 - 64 * i);
             #(TCLK) code = c;
             #0.001 if (dac !== c) fail($sformatf("dac=%0d 1 ps after code=%0d with the clock stopped", dac, c));
+            #(SETTLE);
+            err = vout - (ana.VREFL + c * lsb);
+            if (err > 0.5 * lsb || err < -0.5 * lsb)
+                fail($sformatf("code %0d with the clock stopped: output %.3f mV from the ideal level", c, err * 1e3));
+            $display("code path, clock stopped: code %3d, output - ideal level %7.3f mV", c, err * 1e3);
         end
         if (cal !== 1'b0 || done !== 1'b1) fail("cal/done moved with the clock stopped");
         clk_en = 1'b1;
@@ -162,40 +224,46 @@ module tb_iselda_cal;
         repeat (3) @(posedge clk);
         code = 8'd0;
         cmp_force_x = 1'b0;
+        $display("model: STEP %.4f mV, LSB %.4f mV, OFFSET %.4f mV", step * 1e3, lsb * 1e3, ana.OFFSET * 1e3);
 
-        // Offsets in steps: both signs, just under and just over half a step, mid-range, carries, range ends.
-        run_case( 0.30, 600.0);
-        run_case(-0.30, 600.0);
-        run_case( 0.49, 600.0);
-        run_case( 0.51, 600.0);
-        run_case(-0.49, 600.0);
-        run_case(-0.51, 600.0);
-        run_case( 1.49, 600.0);
-        run_case(-1.51, 600.0);
-        run_case( 7.49, 600.0);
-        run_case( 7.51, 600.0);
-        run_case(-7.49, 600.0);
-        run_case(-7.51, 600.0);
-        run_case( 3.20, 600.0);
-        run_case(-9.80, 600.0);
-        run_case( 14.6, 600.0);
-        run_case(-15.4, 600.0);
-        run_case( 20.0, 600.0);                       // beyond the range: saturates at 15
-        run_case(-20.0, 600.0);
-        // A slow comparator: the window's last edge reads, through the synchroniser, the comparator as it
-        // stood two edges (1 us) earlier, 3 us after the trial code; a response of 2.9 us still decides right.
-        run_case( 0.51, 2900.0);
-        run_case(-6.49, 2900.0);
+        // Offsets in steps: both signs, just under and just over half a step, carries, the range's ends and
+        // beyond them both ways.
+        run_case( 0.00);
+        run_case( 0.30);
+        run_case(-0.30);
+        run_case( 0.49);
+        run_case( 0.51);
+        run_case(-0.49);
+        run_case(-0.51);
+        run_case( 1.49);
+        run_case(-1.51);
+        run_case( 3.20);
+        run_case( 7.49);
+        run_case( 7.51);
+        run_case(-7.49);
+        run_case(-7.51);
+        run_case(-9.80);
+        run_case( 14.6);
+        run_case(-14.6);
+        run_case( 15.4);
+        run_case(-15.4);
+        run_case( 20.0);                              // beyond the range: saturates at 15
+        run_case(-20.0);
+        run_case( 40.0);
+        run_case(-40.0);
+        // the die's own offset from the block runs
+        run_case(ana.OFFSET / step);
+        reset_during_calibration(-5.3);
+        run_case(6.2);                                // a calibration after the reset test's last one
         check_code_path();
 
-        $display("rtl_failures = %0d", failures);
+        $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
-        if (failures != 0 || reset_unknowns != 0) $fatal(1, "iselda_cal bench failed");
         $finish;
     end
 
     initial begin
-        #(2.0e6);                                     // bound: 2 ms of bench time
+        #(4.0e6);                                     // bound: 4 ms of bench time
         $display("failures = %0d", failures + 1);
         $display("reset_unknowns = %0d", reset_unknowns);
         $fatal(1, "bench timed out");
