@@ -1,47 +1,61 @@
 # ISELDA
 
-ISELDA is an 8-bit voltage-output DAC macro for the analog subsystem of a general-purpose microcontroller,
-on IHP SG13G2: an R-2R ladder of rppd units and a two-stage Miller buffer (sg13_hv devices, 3.0 to 3.6 V)
-that trims its own input offset at power-up. A successive-approximation search over a signed 5-bit current
-trim DAC, run by the calibration logic (SystemVerilog, 1.08 to 1.32 V), uses the open-loop buffer as its
-comparator. With references of 0.30 and 1.58 V one LSB is 5 mV and the output spans 0.300 to 1.575 V,
-into 2 pF in parallel with 20 kohm, over -40 to 105 C.
+ISELDA is an 8-bit voltage-output DAC macro for the analog subsystem of a general-purpose microcontroller, on
+IHP SG13G2. An R-2R ladder of rppd units, switched by hv NMOS devices sized by bit weight, sets a level between
+two references (0.30 and 1.58 V: one LSB is 5 mV, the output spans 0.300 to 1.575 V); a two-stage Miller
+buffer of sg13_hv devices (VDDA 3.0 to 3.6 V) drives it into 2 pF in parallel with 20 kohm and settles a
+full-scale step to half an LSB within 55 ns at the slowest corner. At power-up the buffer trims its own
+offset: its feedback and compensation open, it compares the mid-scale ladder level with itself, and the
+calibration logic (SystemVerilog, VDDL 1.08 to 1.32 V) runs a successive-approximation search over a signed
+5-bit current trim DAC in its first-stage load, 42 clocks after reset; then the ladder follows CODE through a
+combinational path. Over -40 to 105 C, mismatch included, the offset after calibration stays within
+-0.35 .. 0.71 mV and the DNL within 0.33 LSB. The datasheet is doc/datasheet.md.
 
 ```
- logic (VDDL)                          analog (VDDA, sg13_hv)
- CLK, RST_N, CODE[7:0]                  VREFH 1.58 V  VREFL 0.30 V                     IBIAS 10 uA
- [iselda_cal] --D[7:0]---> 8x[lsup] --> [iselda_ladder: drivers and NMOS switches     [iselda_bias: NMOS diode,
-   sync(cmp), SAR on        (1.2->3.3 V)  by weight, R-2R of rppd] --VLAD--+           gm1 replica -> VBN]
-   trim, rounding   --CAL--> 1x[lsup] --CAL,CALB--------------+             |           VBP |  VBN |
-                    --TRIM[4:0]--> 5x[lsup] --T,TB--> [iselda_trimdac: 4b + sign + half unit] |     |
-   ^                                                   | TRP/TRN             v                v     |
-   +-- CMP <-- [iselda_lsdn: hv inverter gated by CAL,  +----> [iselda_buf: PMOS pair, NMOS mirror,  |
-                down-shift to VDDL] <------ OUT -------------- CS NMOS, Cc+Rz+S_CC, S_FB, S_CAL] --+--> VOUT
+            CLK RST_N CODE[7:0]              VREFH VREFL        IBIAS 10 uA
+                 |                             |     |              |
+   VDDL   +------v-------+  D[7:0] +------+  +-v-----v------+   +---v----+
+          |  iselda_cal  |-------->| 14x  |->| R-2R ladder  |   |  bias  |
+          |  SAR on the  |  CAL    | lsup |  | rppd, hv NMOS|   | mirror |
+   DONE <-|  trim, mux   |-------->| 1.2 V|  | switches     |   +-+----+-+
+          |  for CODE    | TRIM4:0 | to   |  +------+-------+  VBP|  VBN|
+          +------^-------+-------->| VDDA |         | VLAD        |     |
+                 |                 +--+---+   +-----v-------------v-----v--+
+                 |                    |       | buffer: PMOS pair, NMOS    |
+                 |                    +------>| mirror, CS NMOS, Cc + Rz;  |---+---> VOUT
+                 |          CAL, T3..T0, TS   | switches open Cc and the   |   |     2 pF || 20 kohm
+                 |                            | feedback in calibration;   |<--+ FB
+                 |                            | trim DAC in the mirror load|
+                 |                            +-------------+--------------+
+                 |   CMP   +--------------------+           | OUT
+                 +---------| lsdn: hv inverter, |<----------+
+                           | gated by CAL, to   |
+                           | VDDL               |      VDDA 3.0-3.6 V (sg13_hv)
+                           +--------------------+
 ```
-
-Normal mode (CAL = 0): unity-gain follower of the ladder, Miller-compensated. Calibration (CAL = 1, after
-reset): code 128, Cc and the feedback opened, both inputs on the ladder; the logic decides the trim's sign,
-then its magnitude MSB first, 8 clocks of 2 MHz a decision, and the trim DAC's half unit makes the search
-round. Then CAL falls, and the ladder follows CODE through a combinational mux (no clock in the code path).
 
 ## Results
 
 Every figure below is from one run: CI (`.ci/run`, which runs `make test`: pytest, then `signoff run` on
-signoff/core.toml and signoff/iselda.toml) on a clean clone of commit 0c133db with an empty HOME, on
-2026-12-25, 8 cores, 19.2 minutes in all (the iselda spec check 1114 s). The drawn core iselda_core (the
-buffer with its trim DAC, layout/core.py) is simulated extracted (Magic, capacitance only) in every bench
-that holds it; the other leaves (ladder, shifters, bias) are their schematics with estimated wire loads
-(kit `cparasitic`) and kit devices, which is why signoff marks each row "met on the schematic". The five
-locked corners are tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V 105 C; ff_cold 3.6 V -40 C; ff_hot 3.6 V
-105 C (VDDL 1.08 V at the slow corners, 1.32 V at the fast ones); '30 seeds' = mismatch seeds 1-30 at each
-of those corners, '4 seeds' = seeds 1-4. Verdicts: core SIGNOFF PASS; iselda SIGNOFF OPEN, 28 of 33 spec
-items passed and the five others are rows of `signoff/pending` (the model, the logic's bench around it and
-the flow, not built yet). Only SIGNOFF PASS is signed off.
+signoff/core.toml and signoff/iselda.toml) on a clean clone of commit CI_HASH with an empty HOME, on
+2026-12-25, 8 cores: 27.5 minutes in all (`make test` 27 min 27 s, the iselda spec check 1570 s). The drawn
+core iselda_core (the buffer with its trim DAC, layout/core.py) is simulated extracted (Magic, capacitance
+only) in every bench that holds it; the other leaves (ladder, shifters, bias) are their schematics with
+estimated wire loads (kit `cparasitic`) and kit devices, which is why signoff marks each row "met on the
+schematic". The five locked corners are tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V 105 C; ff_cold
+3.6 V -40 C; ff_hot 3.6 V 105 C (VDDL 1.08 V at the slow corners, 1.32 V at the fast ones); '30 seeds' =
+mismatch seeds 1-30 at each of those corners, '4 seeds' = seeds 1-4.
+
+**Verdicts.** core: SIGNOFF PASS. iselda: **SIGNOFF OPEN**: 31 of 32 spec items passed, both planted faults
+caught; the one that failed is the row model_settle (the real-number model's settling against the
+transistors: 18.72 % at ff_hot, limit 15 %), the one row of `signoff/pending`, out of reach after three
+recorded attempts (doc/attempts/model_settle.md). Only SIGNOFF PASS is signed off, so the macro as a whole is
+not signed off.
 
 | row | limit | worst | spread | runs |
 |---|---|---|---|---|
-| settle_rise (0 to 255, 2.5 mV) | <= 100 ns | 54.9 ns (ss_hot) | 35.8 .. 54.9 ns | `settle`, five corners, nominal |
-| settle_fall (255 to 0, 2.5 mV) | <= 100 ns | 51.0 ns (ss_hot) | 30.5 .. 51.0 ns | `settle`, five corners, nominal |
+| settle_rise (0 to 255, 2.5 mV) | <= 100 ns | 54.8 ns (ss_hot) | 36.1 .. 54.8 ns | `settle`, five corners, nominal |
+| settle_fall (255 to 0, 2.5 mV) | <= 100 ns | 51.0 ns (ss_hot) | 30.6 .. 51.0 ns | `settle`, five corners, nominal |
 | ugf | >= 25 MHz | 33.6 MHz (ss_hot) | 33.6 .. 58.9 MHz | `loop`, ss_cold and ss_hot |
 | pm | >= 55 deg | 64.8 deg (ff_cold) | 64.8 .. 78.5 deg | `loop`, five corners, least of codes 0/128/255 |
 | offset (after the DC search) | +-2 mV | 0.71 mV (ff_hot, seed 26) | -0.33 .. 0.71 mV | `trim`, five corners, 30 seeds |
@@ -53,12 +67,21 @@ the flow, not built yet). Only SIGNOFF PASS is signed off.
 | function_tt | <= 1 LSB | 0.145 LSB (seed 4) | 0.035 .. 0.145 LSB | `full`, tt, 4 seeds |
 | function | <= 1 LSB | 0.175 LSB (ss_hot, seed 3) | 0.033 .. 0.175 LSB | `full`, five corners, 4 seeds |
 | offset_full | +-2 mV | 0.58 mV (ff_hot, seed 1) | -0.29 .. 0.58 mV | `full`, five corners, 4 seeds |
-| logic_reset | 0 | 0 | - | `logic` (Icarus) |
-| model_settle, logic_bench, flow_* | | not measured | - | not built yet (signoff/pending) |
-| settle_*_70 (stretch) | <= 70 ns | 54.9 ns | - | as settle |
+| **model_settle** | <= 15 % | **18.72 % (ff_hot): missed** | 2.39 .. 18.72 % | `model`, five corners, nominal (pending: three attempts) |
+| logic_bench | 0 | 0 | - | `logic`: iselda_cal around the model (tt parameters, schematic core) |
+| logic_reset | 0 | 0 | - | `logic` (Icarus reset test) |
+| flow_violations | 0 | 0 | - | `flow`: stock OpenROAD flow, slow and fast Liberty |
+| flow_setup | >= 0 ns | 11.322 ns (slow) | 11.322 / 11.605 ns (slow / fast) | `flow`, 5 % derate |
+| flow_hold | >= 0 ns | 0.118 ns (fast) | 0.354 / 0.118 ns (slow / fast) | `flow`, 5 % derate |
+| settle_*_70 (stretch) | <= 70 ns | 54.8 ns | - | as settle |
 | offset_1mv (stretch) | +-1 mV | 0.71 mV | - | as offset |
 | offset_pretrim_sigma (reported) | - | 1.07 mV | 1.03 .. 1.07 mV | `trim`, sigma of 30 seeds a corner |
 | pm on the core alone (core.toml) | >= 55 deg | 64.8 deg (ff_cold) | 64.8 .. 78.5 deg | `loop`, five corners, signoff/core.toml |
+
+model_settle at each corner (model against transistors, rise / fall, ns): tt 44.73 / 38.63 against 44.14 /
+39.58 (2.39 %); ss_cold 46.79 / 39.71 against 51.15 / 45.00 (11.75 %); ss_hot 53.24 / 47.23 against 54.83 /
+51.02 (7.43 %); ff_cold 37.79 / 31.82 against 37.28 / 30.61 (3.95 %); ff_hot 42.86 / 37.88 against 36.10 /
+34.37 (18.72 %). At ff_hot the transistors' underdamped loop arrives earlier than a one-pole model can.
 
 The project's own rows (design review findings R1..R11, F1..F7 and cases C1..C3):
 
@@ -74,22 +97,36 @@ The project's own rows (design review findings R1..R11, F1..F7 and cases C1..C3)
 | dnl_systematic (R10) | <= 0.1 LSB | 0.081 LSB (ff_hot) | `dnl`, five corners, nominal |
 | shifter_flips (C2) | 1 | 1 | `shifter`, five corners x VDDA 3.0/3.6 V x VDDL 1.08/1.32 V |
 | shifter_worst_pair (C2) | 1 | 1 | `shifter`, ss_cold, VDDA 3.6 V, 10 seeds |
-| shift_drive_rise / _fall (R6) | <= 8 ns | 2.73 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips |
-| rtl_bench | 0 | 0 | `logic` (Icarus, behavioural comparator) |
+| shift_drive_rise (R6) | <= 8 ns | 2.73 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips (1.17 .. 2.73 ns) |
+| shift_drive_fall (R6) | <= 8 ns | 2.60 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips (1.10 .. 2.60 ns) |
 | trim_drift (C3) | +-2 mV | 0.87 mV (ss_cold, seed 12) | `trim`, five corners, 30 seeds |
 
+Planted faults, each a patch applied to a copy (tests/faults): core: trim_row_no_ties (the trim row's
+substrate ties left out: `make rules` exits 2 on LU.b) and scc_gate_on_cal (S_CC's gate on CAL: pm -60.9 to
+-57.6 deg); iselda: trim_unit_length_halved (the trim units' length halved: trim_step 1.65 .. 1.97 mV, over
+1.2 mV at every corner) and keep_inverted (the magnitude's keep decision inverted: logic_bench reads 56
+failures). All four caught.
+
 The core's configuration (signoff/core.toml, same CI run): DRC no violation, LVS 48 devices and 19 ports
-matched, area 14,770 um2, extraction done, pm met at five corners, both planted faults caught (the trim row's
-substrate ties left out, counted by `make rules` as LU.b violations; S_CC's gate on CAL, which reads -61 to
--58 deg and fails pm).
+matched, area 14,770 um2, extraction done (773 fF of wiring), pm met at five corners. The routed logic
+(`flow`, same run): 99 cells of which 16 flip-flops, 1,557 um2 of cells, die 101.6 um square, 36.6 %
+utilisation, no routing DRC, antenna or electrical violation (doc/flow.md).
 
 Runs outside CI, on the same circuit with the extracted core (2026-12-25):
 - `make mc SEEDS=30` (`full` with its logic, five corners, nominal and seeds 1-30, doc/runs/mc.md): 155 runs,
   every row met: largest settled error 0.235 LSB (ss_hot, seed 23), offset after the logic's calibration
-  -0.35 .. 0.68 mV, unknowns 0; `make corners` (doc/runs/corners.md): 0.019 .. 0.154 LSB.
+  -0.35 .. 0.68 mV, unknowns 0; `make corners` (doc/runs/corners.md): 0.019 .. 0.154 LSB. (Both at the
+  full deck's former 10 ns largest step; CI's 21 runs of it at 40 ns read the same figures to the digits
+  given here as the CI run of 0c133db at 10 ns.)
 - `make crossings` (doc/crossings.md): each block's shortest bench at six crossings beyond the locked corners;
   every row held; the crossings set the longest decision (1164 ns, slow MOS with fast passives at 105 C),
   the narrowest trim range (11.58 mV) and the largest trim step (0.992 mV).
+- `make calibration` (doc/runs/calibration.md): 1,000 offsets drawn with seed 2026 from the pre-trim offsets
+  of 30 transistor seeds at tt (sigma 1.055 mV), calibrated by iselda_cal on the model: residual -0.44 ..
+  0.44 mV, every latched code the rounded one. `make transfer` (doc/runs/transfer.md): the model's 256 codes
+  at each corner's parameters, settled error 0.010 .. 0.090 LSB.
+- `make datasheet` (doc/datasheet.md): the curves, and the noise (55.6 uV rms, 1 kHz .. 10 MHz) and PSRR
+  (64 dB, set by the ladder) estimates at tt.
 
 ### Drawn core
 
@@ -110,21 +147,35 @@ xschem/src (the ladder's subcircuit itself by tools/ladder_gen.py).
 ## Use
 
 ```
-make typ CODES=0,255,0,128    # whole circuit with its logic at typical: per-code output, trim code, offset
-make corners                  # that run at the five corners, no mismatch: table in doc/runs/corners.md
+make typ CODES=0,255,0,128    # whole circuit with its logic at typical: per-code output, trim code, offset;
+                              # draws build/typ.png (VOUT and the ladder level, CAL, DONE, the trim code)
+make logic                    # the calibration logic for d_cosim and its bench around the model (failures)
+make model                    # the real-number model's parameters and its settling against the transistors,
+                              # five corners (build/signoff/model/spec/model/CORNER/params.svh)
+make flow                     # iselda_cal through the kit's stock OpenROAD flow (build/flow; doc/flow.md)
+make test                     # pytest, then signoff run on each configuration in signoff/ (what CI runs)
+```
+
+Outside CI, each recorded under doc/runs or doc/:
+
+```
+make corners                  # bench full at the five corners, no mismatch: doc/runs/corners.md
 make mc SEEDS=30              # and over mismatch seeds 1-30 (CORNER=tt,ss_hot to choose corners, JOBS=2)
-make test                     # pytest, then signoff run on each configuration in signoff/
-make crossings                # each block's shortest bench at the crossings (crossings/crossings.toml), outside CI
+make calibration              # 1,000 offsets of the measured pre-trim sigma calibrated on the model
+make transfer                 # the model's 256-code transfer at each corner (after make model)
+make datasheet                # the datasheet's curves (doc/plots) from their runs (doc/datasheet.toml),
+                              # with the noise and PSRR estimates at tt
+make crossings                # each block's shortest bench at the crossings (crossings/crossings.toml)
 ```
 
 Other targets: `make layout`, `make lvs`, `make pex`, `make rules` (the drawn core: GDS, DRC and LVS,
-extraction, own rule counts), `make netlist` (schematics to build/), `make logic` (the calibration logic for d_cosim and
-its Icarus bench with the reset test), `make tables` (gm/ID tables, doc/plots/gmid_*.png).
+extraction, own rule counts), `make netlist` (schematics to build/), `make flow-plot` (doc/plots/flow_layout.png
+from the last flow run), `make tables` (gm/ID tables, doc/plots/gmid_*.png). `make help` lists them all.
 
-The project needs the sign-off tool `signoff` (installed on the machine, with ngspice 45, xschem, Icarus
-and the IHP SG13G2 kit under PDK_ROOT). The last line of `signoff run` is the verdict: only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`, each with its
-reason; it is not a sign-off.
+The project needs the sign-off tool `signoff` (installed on the machine, with ngspice 45, xschem, Icarus,
+Yosys, KLayout, Magic, Netgen, OpenROAD with its flow scripts in FLOW_HOME, and the IHP SG13G2 kit under
+PDK_ROOT). The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every item that failed stands in `signoff/pending`, each with its reason; it is not a sign-off.
 
 ## Layout of the repository
 
@@ -134,10 +185,12 @@ reason; it is not a sign-off.
 | xschem/src/*.cir | the subcircuits of the two regular arrays, with the reason for each size (iselda_ladder.cir is typed out by tools/ladder_gen.py, iselda_trimdac.cir is written by hand) |
 | spice/ | the SPICE levels: iselda_core (buffer + trim DAC), iselda_ana (the whole macro) |
 | rtl/iselda_cal.sv | calibration logic |
-| bench/ | ngspice benches (settle, loop, trimstep, headroom, idd, dnl, full, decide, shifter) |
-| iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), rtlmatch (the logic against the DC search on one die), fullpost (unknowns), typ, runtable (tables of make corners / make mc) |
-| tests/ | pytest tests, the logic's Icarus bench (tests/logic), test inputs (tests/cases), planted faults (tests/faults) |
+| model/ | iselda_rnm.sv, the real-number model of the analog macro, and its Icarus benches (settling, calibration, transfer) |
+| flow/ | iselda_cal through the kit's stock OpenROAD flow: config.mk, the SDC, the flow's hooks, sta.tcl, plot.py (doc/flow.md) |
+| bench/ | ngspice benches (settle, loop, trimstep, headroom, idd, dnl, full, decide, shifter; noise and psrr for the datasheet) |
+| iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), rtlmatch (the logic against the DC search on one die), fullpost (unknowns), typ, runtable (tables of make corners / make mc), model (bench model and the model's parameters), flowcheck (bench flow), records (make calibration, make transfer), plots (the datasheet's curves) |
+| tests/ | pytest tests, the logic's bench around the model (tests/logic), test inputs (tests/cases), planted faults (tests/faults) |
 | layout/ | core.py (the drawn core, KLayout with the kit's PCells), rules.py (own LU.b and wide-metal spacing counts) |
 | signoff/ | sign-off configurations (iselda.toml, core.toml for the drawn core), the locked limits, the pending list |
 | crossings/ | the crossing corners (a configuration outside signoff/, so CI does not run it), run by `make crossings` |
-| doc/ | sizing, review table (R1..R11, F1..F7), design review cases, crossings, failures, plots; runs/ holds the tables of make corners and make mc |
+| doc/ | datasheet, sizing, review table (R1..R11, F1..F7), design review cases, crossings, flow, failures, attempts (rows missed after three attempts), plots; runs/ holds the records of make corners, make mc, make calibration and make transfer |

@@ -180,3 +180,68 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     deck seeds 1 and 2 differ (0.84 and -2.67 mV before trim). A one-resistor deck draws different values
     for seeds 1 to 4, so ngspice's generator is not the cause by itself; not explained yet. Every row holds
     at every seed either way; the rtl_search_match row's two seeds at tt are therefore nearly one die.
+
+## Flow
+
+30. **The flow bench printed nothing when run by hand.** Cause: `python3 -m iselda.flowcheck` with no
+    SIGNOFF_DIR made its report folder under build/flow and then ran `make flow`, which empties build/flow
+    first; openroad could not write the timing report and the bench exited 1 (seen on the first run with the
+    pin sides; under signoff the report goes to the run's own folder and the bench had passed). Fix: the
+    report folder is made after the flow has run.
+31. **OpenROAD stopped with signal 11 in the flow's timing script.** Cause: `sta::max_fanout_violation_count`
+    crashes (in sta::CheckFanouts::check) when it is called after find_timing_paths in flow/sta.tcl on the
+    routed block. The same call in a session without the path search returned 0. Fix: the electrical
+    violations are counted from `report_check_types -max_slew -max_capacitance -max_fanout -violators`, one
+    "(VIOLATED)" a pin.
+
+## Datasheet benches and plots
+
+32. **The loop deck wrote no curve files.** Cause: in `wrdata loop_code$code.txt` ngspice reads the variable
+    name as `code.txt`, which does not exist, and the run failed (`signoff sim signoff/iselda.toml loop
+    --corner tt`). Fix: `loop_code{$code}.txt`.
+33. **The noise deck read its density from the wrong plot.** Cause: a swept `.noise` leaves two plots, the
+    density and then the integral, and makes the integral current; a single-frequency `.noise` leaves one.
+    `onoise_spectrum[0]` was then missing, and indexing the single point failed too (`signoff sim
+    doc/datasheet.toml noise --corner tt`). Fix: `setplot previous` after the swept run, the single points
+    read without an index, figures passed between plots as variables. Its input sources had no AC value at
+    first, which also voids a `.noise`: each got `ac 1`.
+34. **A plot reader refused a figure printed twice.** Cause: ngspice prints a `meas` result and later a `print`
+    of the same vector (`v_hi` in `settle`), and the reader asked for exactly one line. Fix: a figure printed
+    more than once must agree within 1e-6, else the reader fails (tests/test_plots.py).
+
+## Real-number model (model/iselda_rnm.sv, bench model)
+
+35. **The model's waveform ramped across its rests.** Cause: the model prints vout only when it changes, and
+    the bench interpolated linearly between the last update of one step and the first of the next, 2 us
+    later; the value read at 2.9 us, and so the band, moved. Fix: the held value is repeated just before a
+    change that follows a rest (iselda/model.py model_points, with a test); ss_hot model rise 47.9 -> 49.1 ns
+    (`model`, ss_hot, extracted core).
+36. **model_settle missed with the pole at the unity-gain frequency** (attempt 1): 22.6 % at ss_cold, 15.9 %
+    at ss_hot, 18.5 % at ff_hot, the model faster at the slow corners. Cause: the Rz-Cc zero lifts |T| near
+    the crossover, so the ugf lies up to 44 % above gm1 / (2 pi Cc) (ss_cold). Fix (attempt 2): GBW is |T| x f
+    a decade below the crossover, where the loop is a single pole; then 2.6 / 12.2 / 7.5 / 4.5 / 19.7 % at tt,
+    ss_cold, ss_hot, ff_cold, ff_hot (`signoff sim signoff/iselda.toml model --corner ... -j 2`, nominal,
+    extracted core). Open at ff_hot: the transistors' underdamped arrival there is faster than any one-pole
+    tail; a third attempt with the closed loop's small-step time constants (outside signoff) met the other
+    four corners within 3.1 % but read 23.1 % at ff_hot. Records and analysis: doc/attempts/model_settle.md.
+37. **`model params` found no device models.** Cause: the kit's .spiceinit loads its OSDI models from
+    $PDK_ROOT/$PDK, and PDK was not set outside signoff. Fix: the typical run sets PDK=ihp-sg13g2, as
+    iselda/typ.py does.
+
+## Logic bench and CI
+
+38. **The planted logic fault keep_inverted was not caught.** Cause: the bench around the model ended with
+    $fatal when a count was not 0, so under the fault `make -s logic` exited 2 and signoff read no value of
+    logic_bench ("1 of 1 runs gave no value"), which is not a row going from pass to fail (CI of a104178,
+    faults check). Fix: the bench always ends with $finish after printing its counts; bench logic runs
+    `make -s logic-run`, which fails only when the bench cannot run, and `make logic` fails on a count that is
+    not 0. On a copy with the patch: failures = 56, logic-run exit 0, logic exit 2.
+39. **CI took 32.7 minutes, over its 30.** Cause: the spec check is CPU-bound on 8 cores (about 15,000
+    core-seconds, the cores busy throughout), and bench model added 1,315 of them, 1,030 of which are
+    bench/settle.sp run once more inside it (CI of a104178: dnl 5,024, full 3,863, trim 1,844, model 1,315,
+    settle 1,033 core-seconds). Fix: the largest time step of the three transient decks that bear most of it
+    and whose figures do not need a finer one: bench/full.sp and iselda/rtlmatch.py's transient 10 -> 40 ns
+    (full at tt: every figure the same to 1e-6, 136 -> 111 s; ff_cold and ff_hot run, 0.0187 and 0.1543 LSB,
+    as make corners read), bench/settle.sp from its 0.25 ns default to 0.5 ns (settling times within 0.28 ns
+    of the finer step at tt, ss_hot and ff_hot, about half the time; bench model runs it too). Each was run
+    with `signoff sim` at the corners named, one run folder a corner.

@@ -1,0 +1,353 @@
+# ISELDA datasheet
+
+8-bit voltage-output DAC macro with power-up offset calibration, IHP SG13G2.
+
+## What it is
+
+ISELDA turns an 8-bit code into a voltage between two references for the analog subsystem of a
+microcontroller. An R-2R ladder of rppd units, switched by hv NMOS devices sized by bit weight, makes the
+level VLAD = VREFL + CODE x (VREFH - VREFL) / 256; a two-stage Miller buffer of sg13_hv devices follows it
+and drives the pin VOUT. With the references at 0.30 and 1.58 V one LSB is 5 mV and VOUT spans 0.300 to
+1.575 V, into 2 pF in parallel with 20 kohm. After reset the buffer trims its own input offset: its feedback
+and compensation open, both inputs sit on the mid-scale ladder level, the open-loop buffer is the comparator,
+and the calibration logic iselda_cal (SystemVerilog, at VDDL) runs a successive-approximation search over a
+signed 5-bit current trim DAC in the buffer's first-stage load. Then the loop closes and the ladder follows
+CODE through a combinational path, with no clock.
+
+The macro is the analog part iselda_ana (spice/iselda_ana.spice: ladder, 14 up-shifters, one down-shifter,
+bias, and the drawn core iselda_core = buffer + trim DAC, layout/core.py) and the logic iselda_cal
+(rtl/iselda_cal.sv). Core area 14,770 um2 (the drawn core alone; the other blocks are not drawn yet).
+
+## Key figures
+
+From the runs named under "Figures" below (the drawn core extracted, the other leaves from their schematics;
+five corners unless said).
+
+| | |
+|---|---|
+| resolution | 8 bits, LSB 5.00 mV with VREFH - VREFL = 1.28 V |
+| output range | 0.300 .. 1.575 V (VREFL .. VREFH - 1 LSB) into 2 pF in parallel with 20 kohm |
+| DNL | 0.035 LSB typical (tt, nominal); at most 0.327 LSB (30 seeds, five corners) |
+| full-scale settling to 2.5 mV | 44.1 ns rise, 39.6 ns fall typical; at most 54.8 ns (ss_hot) |
+| offset after calibration | -0.33 .. 0.71 mV (30 seeds, five corners, DC search); -0.35 .. 0.68 mV (logic in transient) |
+| offset before calibration | sigma 1.03 .. 1.07 mV a corner |
+| calibration time | 42 clocks of CLK (21 us at 2 MHz) from reset release |
+| loop | ugf >= 33.6 MHz, phase margin >= 64.8 deg |
+| analog supply current | 361 uA at tt, code 128, into 20 kohm (IBIAS and references excluded) |
+| output noise (estimate) | 55.6 uV rms, 1 kHz .. 10 MHz, tt |
+| PSRR from VDDA (estimate) | 64 dB at DC .. 1 MHz, tt |
+
+## Pins
+
+The user's pins are those of the macro as a whole; D, CAL, TRIM and CMP run between the logic and the analog
+part.
+
+| pin | block | dir | level | function |
+|---|---|---|---|---|
+| VDDA | iselda_ana | supply | 3.0 .. 3.6 V | analog supply (sg13_hv devices) |
+| VDDL | iselda_ana, iselda_cal | supply | 1.08 .. 1.32 V | logic supply; the shifters' input side |
+| VSS | both | ground | 0 V | |
+| VREFH | iselda_ana | in | 1.58 V | top reference of the ladder (benches: through 1 ohm) |
+| VREFL | iselda_ana | in | 0.30 V | bottom reference of the ladder (benches: through 1 ohm) |
+| IBIAS | iselda_ana | in | 10 uA into the pin | bias current, sunk by an NMOS diode; every branch hangs from it (no self-biased block) |
+| VOUT | iselda_ana | out | 0.300 .. 1.575 V | buffered output; FB is tied to OUT inside the macro |
+| CLK | iselda_cal (clk) | in | VDDL | 2 MHz calibration clock; may stop after DONE |
+| RST_N | iselda_cal (rst_n) | in | VDDL | active-low reset, asynchronous assert, released through two flops; starts a calibration |
+| CODE[7:0] | iselda_cal (code) | in | VDDL | the output code; reaches the ladder through a mux once DONE is high |
+| DONE | iselda_cal (done) | out | VDDL | high when the calibration is over and VOUT follows CODE |
+| D7..D0 | dac[7:0] -> iselda_ana | internal | VDDL | ladder code: 128 during calibration, CODE after |
+| CAL | cal -> iselda_ana | internal | VDDL | 1 during calibration (the buffer a comparator, the rounding half unit on) |
+| TRIM4..TRIM0 | trim[4:0] -> iselda_ana | internal | VDDL | trim code, sign-magnitude: TRIM4 the sign, TRIM3..0 the magnitude |
+| CMP | iselda_ana -> cmp | internal | VDDL | comparator decision (high: VOUT above its input); the down-shifter is enabled only while CAL = 1 |
+
+## Modes and start-up
+
+1. **Power-up.** Ramp VDDA, VDDL, the references and IBIAS with RST_N low. In reset: CAL = 1, the ladder
+   holds code 128, trim 0, DONE = 0.
+2. **Calibration** (CAL = 1), from the release of RST_N: two clocks of reset synchroniser, then five decisions
+   of 8 clocks each (4 us at 2 MHz, against a decision time of at most 0.83 us at the locked corners and
+   1.16 us at the crossings): the sign, then the magnitude bits 3, 2, 1, 0, MSB first. Cc and the feedback are
+   open, both inputs on VLAD; CMP passes a two-flop synchroniser. A half trim unit, on while CAL = 1 and
+   steered against the correction, makes the search end on the rounded code. DONE rises 42 clocks after the
+   first clock edge after release (23.13 us after time 0 in `full`, reset released at 2.2 us).
+3. **Normal mode** (CAL = 0, DONE = 1): the trim code is latched, Cc and the feedback close, and the ladder
+   follows CODE through a mux (no register in the code path): a code change settles without a clock.
+   A new calibration needs a reset.
+
+![make typ](plots/typ.png)
+
+`make typ CODES=0,255,0,128` (whole circuit with iselda_cal in d_cosim, tt, the core's schematic, nominal):
+VOUT during calibration swings between the rails as the comparator decides; the trim code shows each trial
+bit (8, 4, 2, 1) and is 0 at the end for this nominal die; then the codes 0, 255, 0, 128. Settled errors
+0.024, 0.032, 0.024, 0.046 LSB, offset 0.21 mV at code 128, unknowns 0.
+
+## Operating conditions
+
+The five locked corners (signoff/iselda.limits.toml). References 0.30 / 1.58 V and IBIAS 10 uA are bench
+sources, the same at every corner; load 2 pF || 20 kohm.
+
+| corner | MOS | res, cap, hbt | VDDA | VDDL | temperature |
+|---|---|---|---|---|---|
+| tt | tt | typical | 3.3 V | 1.2 V | 27 C |
+| ss_cold | ss | wcs | 3.0 V | 1.08 V | -40 C |
+| ss_hot | ss | wcs | 3.0 V | 1.08 V | 105 C |
+| ff_cold | ff | bcs | 3.6 V | 1.32 V | -40 C |
+| ff_hot | ff | bcs | 3.6 V | 1.32 V | 105 C |
+
+Six crossings beyond these (slow and cold at 3.6 V; fast and hot at 3.0 V; slow MOS with fast passives and the
+reverse, both temperature ends) ran each block's shortest bench once: every row held (doc/crossings.md).
+
+## Figures
+
+**Runs.** Three sources, each named in the last column:
+- **CI**: the CI run of commit CI_HASH (`.ci/run`: pytest, then `signoff run` on signoff/core.toml and
+  signoff/iselda.toml, clean clone, empty HOME, 2026-12-25, 27.5 minutes; README "Results"). Worst and spread
+  over the five corners. Its settling figures, like the DS run's, are bench/settle.sp at a 0.5 ns largest step
+  (doc/failures.md 39).
+- **DS**: `make datasheet` (doc/datasheet.toml, run folders in build/signoff/datasheet/SET), run as
+  `make netlist logic layout && make datasheet` in the worktree of commit 8654fc2 (no source changed from the
+  commit), 2026-12-25, two cores, 11.3 minutes beside other runs. The typical column: tt, nominal
+  unless seeds are named. Sets: dnl (tt, nominal and seeds 1-2), settle (tt, ss_hot), loop (five corners),
+  trimstep (tt, ss_hot, ff_cold), trim (tt, seeds 1-30), estimates (noise, psrr at tt), typical (headroom,
+  idd, decide, shifter, full at tt, nominal).
+- **mc**: `make mc SEEDS=30` and `make corners` (doc/runs/mc.md, doc/runs/corners.md).
+
+**View.** "ext." = the drawn core iselda_core extracted (Magic, capacitance only), every other leaf (ladder,
+shifters, bias) from its schematic with estimated wire loads (kit `cparasitic`) and kit devices; signoff marks
+such a row "met on the schematic", since not every leaf is drawn. "sch." = every leaf from its schematic.
+"RTL" = Icarus on rtl/iselda_cal.sv. "30 seeds" = mismatch seeds 1-30 at each named corner.
+
+### Locked rows (signoff/iselda.limits.toml)
+
+| row | limit | typical (tt) | worst | corner of the worst | view | runs |
+|---|---|---|---|---|---|---|
+| settle_rise: 0 -> 255 within 2.5 mV | <= 100 ns | 44.1 ns | 54.8 ns | ss_hot | ext. | CI (five corners, nominal: 36.1 .. 54.8 ns); DS settle (tt 44.1, ss_hot 54.8 ns) |
+| settle_fall: 255 -> 0 within 2.5 mV | <= 100 ns | 39.6 ns | 51.0 ns | ss_hot | ext. | CI (30.6 .. 51.0 ns); DS settle |
+| ugf (held at ss_cold, ss_hot) | >= 25 MHz | 46.2 MHz | 33.6 MHz | ss_hot | ext. | CI (33.6 .. 58.9 MHz); DS loop (five corners) |
+| pm, least of codes 0/128/255 | >= 55 deg | 72.4 deg | 64.8 deg | ff_cold | ext. | CI (64.8 .. 78.5 deg), also signoff/core.toml; DS loop |
+| offset after the DC search, code 128 | +-2 mV | -0.27 .. 0.58 mV (30 seeds) | 0.71 mV | ff_hot, seed 26 | ext. | CI (five corners, 30 seeds: -0.33 .. 0.71 mV); DS trim |
+| dnl, all 256 codes | <= 0.5 LSB | 0.093, 0.152 LSB (seeds 1, 2) | 0.327 LSB | ff_hot, seed 23 | ext. | CI (five corners, 30 seeds: 0.036 .. 0.327 LSB); DS dnl |
+| trim_step | <= 1.2 mV | 0.877 mV | 0.969 mV | ss_hot | ext. | CI (0.795 .. 0.969 mV); DS trimstep |
+| idd, code 128 into 20 kohm | <= 500 uA | 361.4 uA | 361.4 uA | tt (the row's only corner) | ext. | CI; DS typical |
+| load_triode | >= 0 mV | 387 mV | 184 mV | ss_cold | ext. | CI (184 .. 387 mV); DS typical |
+| input_range (top code) | >= 0 mV | 577 mV | 184 mV | ss_cold | ext. | CI (184 .. 988 mV); DS typical |
+| function_tt: whole circuit with its logic | <= 1 LSB | 0.046 LSB (nominal) | 0.145 LSB | tt, seed 4 | ext. | CI (tt, seeds 1-4); DS typical (nominal) |
+| function: at every corner | <= 1 LSB | 0.046 LSB | 0.175 LSB | ss_hot, seed 3 | ext. | CI (five corners, seeds 1-4); mc: 0.235 LSB (ss_hot, seed 23) over 30 seeds |
+| offset_full: after the logic's calibration | +-2 mV | 0.21 mV (nominal) | 0.58 mV | ff_hot, seed 1 | ext. | CI (-0.29 .. 0.58 mV); mc: -0.35 .. 0.68 mV over 30 seeds |
+| model_settle: the model's full-scale settling against the transistors' | <= 15 % | 2.39 % | **18.72 %: missed** | ff_hot | model against ext. | CI (five corners, nominal: 2.39 .. 18.72 %); signoff/pending, out of reach after three attempts (doc/attempts/model_settle.md) |
+| logic_bench: iselda_cal around the model | 0 | 0 | 0 | - | model + RTL | CI (`logic`, model parameters from the tt block runs of the schematic core) |
+| logic_reset | 0 | 0 | 0 | - | RTL | CI (`logic`, Icarus) |
+| flow_violations: routing DRC, antenna, slew, capacitance, fanout | 0 | 0 | 0 | - | routed logic | CI (`flow`) |
+| flow_setup (slow/fast Liberty, 5 % derate) | >= 0 ns | - | 11.322 ns | slow (fast 11.605 ns) | routed logic | CI (`flow`) |
+| flow_hold | >= 0 ns | - | 0.118 ns | fast (slow 0.354 ns) | routed logic | CI (`flow`) |
+| settle_rise_70, settle_fall_70 (stretch) | <= 70 ns | 44.1 / 39.6 ns | 54.8 / 51.0 ns | ss_hot | ext. | as settle: met |
+| offset_1mv (stretch) | +-1 mV | as offset | 0.71 mV | ff_hot, seed 26 | ext. | as offset: met |
+| offset_pretrim_sigma (reported) | - | 1.055 mV (30 seeds) | 1.07 mV | sigma of 30 seeds a corner | ext. | CI (1.03 .. 1.07 mV); DS trim |
+
+The drawn core's own configuration (signoff/core.toml, CI): DRC no violation, LVS matched (48 devices, 19
+ports), pm 64.8 .. 78.5 deg at the five corners extracted, both planted faults caught.
+
+### The project's own rows (signoff/iselda.toml)
+
+| row | limit | typical (tt) | worst | corner of the worst | view | runs |
+|---|---|---|---|---|---|---|
+| decide_time (R1, F2) | <= 2000 ns | 460 ns | 828 ns | ff_cold | ext. | CI (five corners); DS typical |
+| decide_against (F2) | <= 2000 ns | 0 ns (never flipped) | 280 ns | ff_cold | ext. | CI; DS typical |
+| decide_wrong (F2) | 0 | 0 | 0 | - | ext. | CI; DS typical |
+| stage2_triode (F3) | >= 0 mV | 42.6 mV | 28.5 mV | ss_hot | ext. | CI; DS typical |
+| full_unknowns (R9) | 0 | 0 | 0 | - | ext. | CI (five corners, seeds 1-4); mc (155 runs) |
+| rtl_search_match (R2, F4) | 0 | 0 | 0 | tt and ss_cold, seeds 1-2 | ext. | CI (seeds 1 and 2 are nearly one die: doc/failures.md 29) |
+| function_nominal | <= 1 LSB | 0.046 LSB | 0.154 LSB | ff_hot (make corners) | ext. | CI (tt); DS typical; mc (make corners) |
+| dnl_systematic (R10) | <= 0.1 LSB | 0.035 LSB | 0.081 LSB | ff_hot | ext. | CI (five corners, nominal); DS dnl |
+| shifter_flips (C2) | 1 | 1 | 1 | - | sch. | CI (five corners x VDDA 3.0/3.6 V x VDDL 1.08/1.32 V); DS typical (tt, the four pairs) |
+| shifter_worst_pair (C2) | 1 | - | 1 | ss_cold, VDDA 3.6 V, VDDL 1.08 V, 10 seeds | sch. | CI |
+| shift_drive_rise (R6) | <= 8 ns | 1.55 .. 1.99 ns | 2.73 ns | ss_hot, 3.0 V, 1.08 V | sch. | CI; DS typical (tt, the four supply pairs) |
+| shift_drive_fall (R6) | <= 8 ns | 1.48 .. 1.89 ns | 2.60 ns | ss_hot, 3.0 V, 1.08 V | sch. | CI; DS typical |
+| trim_drift (C3): trim found at the corner, read at the far temperature end | +-2 mV | -0.18 .. 0.79 mV (30 seeds) | 0.87 mV | ss_cold, seed 12 | ext. | CI (five corners, 30 seeds); DS trim |
+
+## Curves
+
+Each plot is drawn by iselda/plots.py from the run folders of `make datasheet`; its title names the bench,
+corner, seeds and the core's view.
+
+![transfer, DNL and INL](plots/transfer_dnl.png)
+
+Transfer, DNL and INL (endpoint fit) over the 256 codes: bench `dnl`, tt, extracted core, nominal and
+mismatch seed 1 (DS dnl). Nominal: |DNL| 0.035 LSB, |INL| 0.093 LSB; seed 1: 0.093 / 0.124 LSB, its largest
+steps at the 63/64 and 191/192 carries. Seed 2 (run, not drawn): 0.152 LSB at the 127/128 carry.
+
+![full-scale step](plots/settle.png)
+
+The full-scale step both ways, VOUT and the ladder level VLAD, from the code edge at the logic input (the code
+passes the kit buffer and the logic's mux): bench `settle`, tt and ss_hot, extracted core, nominal (DS
+settle). Within 2.5 mV after 44.1 / 39.6 ns (tt) and 54.8 / 51.0 ns (ss_hot), rise / fall.
+
+![loop gain](plots/loop_bode.png)
+
+Loop gain T of the follower (broken between OUT and FB for AC, 2 pF || 20 kohm, input through 10 kohm): bench
+`loop`, five corners, extracted core, nominal (DS loop). Each corner is drawn at the code of its least margin
+(code 255 at all five), with its unity-gain frequency and margin marked: tt 72.4 deg at 46.9 MHz, ss_cold
+72.6 deg at 58.9 MHz, ss_hot 78.5 deg at 36.2 MHz, ff_cold 64.8 deg at 57.9 MHz, ff_hot 66.8 deg at 39.1 MHz.
+The row ugf is the least over the codes (33.6 MHz at ss_hot, code 0). Loop gain at 10 Hz: 70 to 73 dB at
+code 255, 53 to 68 dB at code 0 (least at ss_hot), where the second-stage NMOS has 0.30 V across it.
+
+![trim step](plots/trimstep.png)
+
+The trim DAC, input-referred, closed loop at code 128, trim -15..+15: bench `trimstep`, tt, ss_hot and
+ff_cold, extracted core, nominal (DS trimstep). Largest step 0.877 / 0.969 / 0.795 mV; reach +-13.1 /
++-14.5 / +-11.9 mV; monotonic at all three.
+
+![offset histograms](plots/offset_hist.png)
+
+Offset at code 128 before trim and after the DC search in the logic's order: bench `trim`, tt, extracted
+core, mismatch seeds 1-30 (DS trim): before, sigma 1.06 mV (-2.85 .. 2.68 mV); after, -0.27 .. 0.58 mV.
+
+![layout](plots/core_layout.png)
+
+The drawn core iselda_core (layout/core.py, 116.9 um x 126.4 um): input pair ABBA over BAAB with dummies,
+mirror D A B B A D, trim units in one row under one gate bar with dummies, Rz and Cc beside the output.
+
+## Noise and PSRR (estimates)
+
+![noise and PSRR](plots/noise_psrr.png)
+
+Both are small-signal estimates at tt from the whole macro at code 128 in normal mode, extracted core, nominal
+(DS estimates: benches `noise` and `psrr`, doc/datasheet.toml). ngspice's devices are silent in transient and
+it has no periodic noise analysis, so no figure here comes from a clocked or a transient run; the calibration
+clock may stop after DONE, and these are the settled output's figures.
+
+| figure | value | bench |
+|---|---|---|
+| output noise, 1 kHz .. 10 MHz | 55.6 uV rms | `noise`, `.noise` estimate at tt |
+| output noise density at 1 kHz | 143 nV/sqrt(Hz) | `noise`, `.noise` estimate at tt |
+| output noise density at 100 kHz | 21.3 nV/sqrt(Hz) | `noise`, `.noise` estimate at tt |
+| PSRR, VDDA to VOUT, DC (1 Hz) | 64.0 dB | `psrr`, AC estimate at tt |
+| PSRR at 10 kHz | 64.0 dB | `psrr`, AC estimate at tt |
+| PSRR at 1 MHz | 63.7 dB | `psrr`, AC estimate at tt |
+
+**What the noise figure covers.** Every noisy element of the macro at that operating point: the buffer and
+the trim DAC's units (flicker and thermal noise of the PSP devices), the bias mirror, and the ladder's rppd
+units and on switches as the buffer's source impedance; plus the bench's 20 kohm load, the 1 ohm reference
+resistors and the bias source's 10 Mohm. The references' own noise is not in it (ideal bench sources), nor the
+logic's. Before trusting it, the deck checks its two kinds of source on side circuits: one ladder unit (rppd
+3.5 um x 86 um, 6.39 kohm) gives a noise density squared equal to 4kTR (ratio 1.000), and the ladder's largest
+switch (sg13_hv_nmos 128 um / 0.45 um) fully on at VREFH gives 1.01 x 4kT Ron (Ron 26.3 ohm): on this kit the
+hv NMOS switch makes its thermal noise and does not read negative, so the ladder's switches count as they
+should. The ladder's output resistance is about one unit, whose thermal noise alone is sqrt(4kT x 6.39
+kohm) = 10.3 nV/sqrt(Hz); the rest is the buffer's and the bias's, with flicker noise rising below about
+100 kHz (no breakdown by device was printed).
+
+**What sets the PSRR.** The core alone, fed from an ideal input, rejects VDDA by about 125 dB at DC (a check
+on the schematic outside the benches); in the macro the ladder's output VLAD carries the supply itself at
+64.0 dB (`psrr` prints psrr_vlad_dc_db): the switches' gates are driven to VDDA, so their Ron, and with it
+VLAD, follows the supply. The buffer passes that on at unity gain.
+
+## Real-number model
+
+model/iselda_rnm.sv is the macro's real-number model for a user's logic simulation (SystemVerilog, run here on Icarus
+13.0): the ladder level VREFL + CODE x (VREFH - VREFL) / 256; the follower as one pole at the loop's
+gain-bandwidth product GBW with a slew limit each way; the input offset OFFSET and the trim step STEP, the
+trim code counted as rtl/iselda_cal.sv counts it; in calibration the open-loop buffer as the comparator, whose
+output runs to the rail that the sign of (offset - trim x STEP + the half unit) picks. Its parameters are
+never typed in: bench `model` (iselda/model.py) measures them on the transistors at the corner (the core
+extracted) and writes them into params.svh, which a bench includes (`iselda_rnm `ISELDA_RNM_PARAMS u (...)`).
+`make model` runs it at the five corners; `python3 -m iselda.model params OUTDIR` makes the typical set from
+the schematic core (what `make logic` uses).
+
+The parameters that bench `model` measured in CI (commit CI_HASH, five corners, nominal, extracted core; `make
+model` in the worktree of 8654fc2 gave the same), and the model's full-scale settling against the transistors' in the same
+run (row model_settle: |model - transistors| / transistors, the larger of rise and fall):
+
+| corner | SLEW_UP / SLEW_DN V/us | GBW MHz (ugf) | OFFSET mV | STEP mV | model rise / fall ns | transistors rise / fall ns | settle_err_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 39.30 / 50.23 | 40.47 (47.84) | 0.210 | 0.875 | 44.73 / 38.63 | 44.14 / 39.58 | 2.39 |
+| ss_cold | 35.93 / 46.47 | 42.16 (60.81) | 0.246 | 0.928 | 46.79 / 39.71 | 51.15 / 45.00 | 11.75 |
+| ss_hot | 35.58 / 44.49 | 30.31 (37.19) | 0.516 | 0.967 | 53.24 / 47.23 | 54.83 / 51.02 | 7.43 |
+| ff_cold | 43.88 / 57.15 | 53.79 (58.80) | -0.052 | 0.792 | 37.79 / 31.82 | 37.28 / 30.61 | 3.95 |
+| ff_hot | 43.34 / 54.23 | 38.68 (39.64) | 0.152 | 0.820 | 42.86 / 37.88 | 36.10 / 34.37 | **18.72 (limit 15)** |
+
+The model misses the row at ff_hot: there the transistors' loop is underdamped and keeps slewing up to 97 % of
+the rising step, so it arrives 6.8 ns before the one-pole model. Three recorded attempts (one pole at the
+unity-gain frequency; at the gain-bandwidth product, as built; the closed loop's own small-step time constant)
+each fit one side of the corners (doc/attempts/model_settle.md); the row stays open in signoff/pending with
+this best figure. A user's timing from the model is within 11.8 % of the transistors' at the other four
+corners and 6.8 ns slow at ff_hot, on the safe side there.
+
+Records on the model (too long for CI):
+
+![model calibration](plots/cal_residual.png)
+
+`make calibration` (doc/runs/calibration.md, which names its commit; 2026-12-25): 1,000 offsets drawn with seed 2026
+from the pre-trim offsets that bench `trim` measured on 30 mismatch seeds at tt (mean 0.010 mV, sigma
+1.055 mV, extracted core), each calibrated by iselda_cal on the model with tt parameters: residual -0.437 ..
+0.436 mV (sigma 0.249 mV, within half a step of 0.875 mV), none beyond 1 mV, every latched code the rounded
+one.
+
+![model transfer](plots/model_transfer.png)
+
+`make transfer` (doc/runs/transfer.md, which names its commit, on the parameters of `make model` above): after its calibration the model
+steps through the 256 codes at each corner; the settled error from the ideal level is the residual offset,
+0.010 to 0.090 LSB (ss_hot, trim 1); full-scale settling 37.9 to 53.3 ns. The model's ladder is ideal, so its
+DNL and INL are zero by construction: the transistors' are under "Curves".
+
+## Calibration logic
+
+rtl/iselda_cal.sv (16 flip-flops) is checked by its bench around the model (tests/logic/tb_iselda_cal.sv,
+`make logic`, row logic_bench): offsets of 0 to +-40 trim steps, beyond the trim range both ways, each
+calibration ending on the rounded code (the model's own equation gives the expected output); a reset during
+calibration and after done; the code path after done with the clock stopped. Its Icarus reset test prints
+reset_unknowns (row logic_reset). `make flow` takes it through the kit's stock OpenROAD flow (doc/flow.md:
+slow 1.08 V 125 C and fast 1.32 V -40 C Liberty, 5 % derate, 0.1 ns hold margin; the code path
+combinational, at most 20 ns).
+
+![routed logic](plots/flow_layout.png)
+
+The routed block (`flow` in CI of CI_HASH; `make flow` on two cores takes about a minute): 99 cells, of which
+16 flip-flops, 1,557 um2 of cells in a die of 101.6 um x 101.6 um (36.6 % utilisation); setup slack 11.322 ns
+(slow) and 11.605 ns (fast) on the 500 ns clock, hold slack 0.354 ns (slow) and 0.118 ns (fast), with the
+5 % derate; no routing DRC, antenna or electrical violation. Not run: LVS of the routed block; the kit's
+KLayout deck on its GDS reports 15 density and fill errors of whole layers (doc/flow.md).
+
+## Choices that differ from the specification's wording
+
+- **Ladder switches are hv NMOS alone, not transmission gates** (doc/failures.md 11): an hv PMOS with its well
+  at VDDA has 3.5 to 17 times the NMOS resistance per width at 1.58 V and does not conduct at 0.30 V, so it
+  only added gate charge. Each bit has two NMOS switches sized by weight (Ron as 2^-k), with the VREFL switch
+  0.44 x the VREFH one (doc/failures.md 8, 9).
+- **The trim DAC has a rounding half unit** (design review R3): on while CAL = 1, steered against the
+  correction, so that the search rounds rather than truncates; off in normal mode.
+- **The trim unit current tracks gm1** (doc/failures.md 5, case C3): iselda_bias adds a replica of the input
+  pair that turns a fixed 72 mV across an rppd into the unit current, so the step is DV/80 at every
+  temperature. Every branch still hangs from IBIAS: the bias is a mirror of the bench current with a replica,
+  not a self-biased block.
+- **The trim DAC dumps unused units into a held node DMP** (doc/failures.md 22, 23): at the second-stage
+  NMOS's Vgs, so that a code change does not kick the first stage; 1 um steering switches. A sign change
+  still speeds one decision and is timed with the rest.
+- **A fifth switch S_CR** ties the compensation branch to VSS while CAL = 1 (doc/failures.md 7), beside the
+  specification's gates that open the feedback (S_FB, S_CAL, S_CC).
+- **The mirror load is 0.7 % unequal** (M4 20.14 um against M3 20 um, doc/failures.md 6, doc/sizing.md) so
+  that the comparator's trip sits at 0 mV at tt with the half unit off.
+- **The level shifters are cross-coupled stages with lv-driven pull-downs and keepers** (doc/failures.md 21):
+  both pull-downs switch at the first inverter's threshold and two small keepers always drive the latch nodes.
+- **The unity-gain frequency row holds at both slow corners**, ss_cold and ss_hot, where the specification
+  names "the slow corner".
+- **No start-up row**: no block is self-biased (the bias runs from IBIAS), so there is no start-up to show;
+  the shifters' latches start from driven inputs and `full` starts from ramped supplies with reset held.
+- **Settling is timed from the code edge at the logic input** (design review C1), through the kit buffer and
+  the logic's mux, not from the ladder.
+- **Only the core is drawn**; the ladder, shifters and bias are simulated from their schematics with
+  estimated wire loads, which is why signoff marks the rows "met on the schematic".
+- Bench choices that are not the IP: `option rshunt=1e12` (1 pA a volt) in `dnl` and in the trim search
+  (doc/failures.md 10, 20); the headroom bench estimates Vdsat from node voltages and a replica's Vth, 3 Ut
+  above Vgs - Vth (doc/failures.md 3, 4).
+
+## Open
+
+- **model_settle** misses at ff_hot (18.72 % in CI of CI_HASH against 15 %), after three recorded attempts
+  (doc/attempts/model_settle.md); it is the one row of signoff/pending. The macro is therefore SIGNOFF OPEN,
+  not signed off.
+- Only the core is drawn and extracted; the ladder, the shifters and the bias are simulated from their
+  schematics. The logic is routed by the stock flow (doc/flow.md) but its routed block has no LVS here, and
+  the kit's KLayout deck finds 15 density and fill errors on the routed block (block-level fill), outside
+  the flow rows.
+- The noise and PSRR figures are tt estimates only; no corner or mismatch run was made for them.
