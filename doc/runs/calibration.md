@@ -1,6 +1,6 @@
 # Calibration of 1000 offsets on the real-number model
 
-Command: `make calibration`, 2026-12-25, commit 8654fc2 with uncommitted changes. Model parameters: build/signoff/calibration/model/spec/model/tt/params.svh (STEP 0.8749 mV). Offsets drawn with numpy's default generator, seed 2026, from a normal distribution of the measured pre-trim offset: mean 0.010 mV, sigma 1.055 mV over 30 transistor samples (build/signoff/calibration/trim/spec/trim).
+Command: `make calibration`, 2026-12-25, commit e4a239e. Model parameters: build/signoff/calibration/model/spec/model/tt/params.svh (STEP 0.8749 mV). Offsets drawn with numpy's default generator, seed 2026, from a normal distribution of the measured pre-trim offset: mean 0.010 mV, sigma 1.055 mV over 30 transistor samples (build/signoff/calibration/trim/spec/trim).
 
 | figure | value |
 |---|---|
