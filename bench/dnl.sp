@@ -44,6 +44,8 @@ xdut vdda vddl 0 vrefh vrefl ibias d7 d6 d5 d4 d3 d2 d1 d0 cal trim4 trim3 trim2
 .meas dc vout_255 find v(vout) at=255
 .control
 set num_threads=1
+* KLU (ngspice's other sparse solver): this deck's figures the same in about 15 % less time (doc/failures.md 40)
+option klu
 set wr_singlescale
 set wr_vecnames=false
 option numdgt=9

@@ -238,10 +238,26 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     not 0. On a copy with the patch: failures = 56, logic-run exit 0, logic exit 2.
 39. **CI took 32.7 minutes, over its 30.** Cause: the spec check is CPU-bound on 8 cores (about 15,000
     core-seconds, the cores busy throughout), and bench model added 1,315 of them, 1,030 of which are
-    bench/settle.sp run once more inside it (CI of a104178: dnl 5,024, full 3,863, trim 1,844, model 1,315,
+    bench/settle.sp run once more inside it (CI of a104178, a commit of an earlier session's work that did
+    not land and is not in this history: dnl 5,024, full 3,863, trim 1,844, model 1,315,
     settle 1,033 core-seconds). Fix: the largest time step of the three transient decks that bear most of it
     and whose figures do not need a finer one: bench/full.sp and iselda/rtlmatch.py's transient 10 -> 40 ns
     (full at tt: every figure the same to 1e-6, 136 -> 111 s; ff_cold and ff_hot run, 0.0187 and 0.1543 LSB,
     as make corners read), bench/settle.sp from its 0.25 ns default to 0.5 ns (settling times within 0.28 ns
     of the finer step at tt, ss_hot and ff_hot, about half the time; bench model runs it too). Each was run
     with `signoff sim` at the corners named, one run folder a corner.
+40. **CI took 38.3 minutes on this session's machine, over its 30.** Cause: the sources and runs that took
+    27.5 minutes in CI before (failure 39's fix) take longer here: the spec check read 2,204 s against 1,570 s
+    (CI of 4fe6b01, same figures to the last digit). Bench full at tt alone takes 151 s here against 111 s
+    before (1.36x). Eight parallel runs also slow each other: dnl at tt takes 20 s alone and 29 s in CI.
+    The spec check's core-seconds, from its run folders: dnl 6,572, full 4,346, trim 2,281, model 1,138,
+    decide 941, settle 759, rtlmatch 732, shifter 517, the rest 271 (17,547 in all, 8.0 cores busy).
+    Fix: ngspice's KLU solver in the two decks that bear most of it. bench/dnl.sp: all 155 runs (five
+    corners, nominal and seeds 1-30) read the same figures as CI of 4fe6b01, in about 15 % less time.
+    bench/full.sp: its 25 runs (five corners, nominal and seeds 1-4) read the same figures, two of them
+    1e-8 mV apart, in about 17 % less time (`signoff sim` into build/signoff/klu_dnl and klu_full, eight
+    runs at a time). KLU is not used elsewhere. In bench/settle.sp at tt it took 172,433 Newton iterations
+    against 21,695 (632 s against 96 s), and bench shifter was slower with it too. A remaining lever,
+    shorter holds in bench/settle.sp (it runs 5 us at a 0.5 ns largest step, and bench model runs it
+    again), would change what the bench calls the final value and was not taken. CI time after the fix:
+    see the README's Results.
