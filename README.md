@@ -37,8 +37,10 @@ combinational path. Over -40 to 105 C, mismatch included, the offset after calib
 ## Results
 
 Every figure below is from one run: CI (`.ci/run`, which runs `make test`: pytest, then `signoff run` on
-signoff/core.toml and signoff/iselda.toml) on a clean clone of commit CI_HASH with an empty HOME, on
-2026-12-25, 8 cores: 27.5 minutes in all (`make test` 27 min 27 s, the iselda spec check 1570 s). The drawn
+signoff/core.toml and signoff/iselda.toml) on a clean clone of commit 5c6a620 with an empty HOME, on
+2026-12-26, 8 cores: 33.7 minutes in all (`make test` 33 min 40 s, the iselda spec check 1924 s). That is
+over the 30 minutes that CI should take. This machine runs the same benches about 1.36 times slower than the
+machine where CI took 27.5 minutes (doc/failures.md 40). The drawn
 core iselda_core (the buffer with its trim DAC, layout/core.py) is simulated extracted (Magic, capacitance
 only) in every bench that holds it; the other leaves (ladder, shifters, bias) are their schematics with
 estimated wire loads (kit `cparasitic`) and kit devices, which is why signoff marks each row "met on the

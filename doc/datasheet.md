@@ -100,8 +100,8 @@ reverse, both temperature ends) ran each block's shortest bench once: every row 
 ## Figures
 
 **Runs.** Three sources, each named in the last column:
-- **CI**: the CI run of commit CI_HASH (`.ci/run`: pytest, then `signoff run` on signoff/core.toml and
-  signoff/iselda.toml, clean clone, empty HOME, 2026-12-25, 27.5 minutes; README "Results"). Worst and spread
+- **CI**: the CI run of commit 5c6a620 (`.ci/run`: pytest, then `signoff run` on signoff/core.toml and
+  signoff/iselda.toml, clean clone, empty HOME, 2026-12-26, 33.7 minutes; README "Results"). Worst and spread
   over the five corners. Its settling figures, like the DS run's, are bench/settle.sp at a 0.5 ns largest step
   (doc/failures.md 39).
 - **DS**: `make datasheet` (doc/datasheet.toml, run folders in build/signoff/datasheet/SET), run as
@@ -254,7 +254,7 @@ extracted) and writes them into params.svh, which a bench includes (`iselda_rnm 
 `make model` runs it at the five corners; `python3 -m iselda.model params OUTDIR` makes the typical set from
 the schematic core (what `make logic` uses).
 
-The parameters that bench `model` measured in CI (commit CI_HASH, five corners, nominal, extracted core; `make
+The parameters that bench `model` measured in CI (commit 5c6a620, five corners, nominal, extracted core; `make
 model` in the worktree of 8654fc2 gave the same), and the model's full-scale settling against the transistors' in the same
 run (row model_settle: |model - transistors| / transistors, the larger of rise and fall):
 
@@ -302,7 +302,7 @@ combinational, at most 20 ns).
 
 ![routed logic](plots/flow_layout.png)
 
-The routed block (`flow` in CI of CI_HASH; `make flow` on two cores takes about a minute): 99 cells, of which
+The routed block (`flow` in CI of 5c6a620; `make flow` on two cores takes about a minute): 99 cells, of which
 16 flip-flops, 1,557 um2 of cells in a die of 101.6 um x 101.6 um (36.6 % utilisation); setup slack 11.322 ns
 (slow) and 11.605 ns (fast) on the 500 ns clock, hold slack 0.354 ns (slow) and 0.118 ns (fast), with the
 5 % derate; no routing DRC, antenna or electrical violation. Not run: LVS of the routed block; the kit's
@@ -343,7 +343,7 @@ KLayout deck on its GDS reports 15 density and fill errors of whole layers (doc/
 
 ## Open
 
-- **model_settle** misses at ff_hot (18.72 % in CI of CI_HASH against 15 %), after three recorded attempts
+- **model_settle** misses at ff_hot (18.72 % in CI of 5c6a620 against 15 %), after three recorded attempts
   (doc/attempts/model_settle.md); it is the one row of signoff/pending. The macro is therefore SIGNOFF OPEN,
   not signed off.
 - Only the core is drawn and extracted; the ladder, the shifters and the bias are simulated from their

@@ -259,5 +259,5 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     runs at a time). KLU is not used elsewhere. In bench/settle.sp at tt it took 172,433 Newton iterations
     against 21,695 (632 s against 96 s), and bench shifter was slower with it too. A remaining lever,
     shorter holds in bench/settle.sp (it runs 5 us at a 0.5 ns largest step, and bench model runs it
-    again), would change what the bench calls the final value and was not taken. CI time after the fix:
-    see the README's Results.
+    again), would change what the bench calls the final value and was not taken. CI of 5c6a620 after the
+    fix: 33.7 minutes (spec check 1,924 s), every figure as before: still over 30 minutes on this machine.

@@ -89,7 +89,8 @@ parasitics.
 ## Figures
 
 Run: `signoff sim signoff/iselda.toml flow --out build/signoff/flow` in the worktree of commit 8654fc2 (no
-source changed from the commit), on 2026-12-25; the bench ran `make flow` itself, on two cores. CI_FLOW_NOTE
+source changed from the commit), on 2026-12-25; the bench ran `make flow` itself, on two cores. The bench in the CI run of 5c6a620 (clean clone, empty HOME) gave the same
+figures to the last digit.
 
 | figure | value |
 |---|---|

@@ -100,5 +100,5 @@ The transistors' step is not a slew followed by a one-pole tail:
 bench/settle.sp, which bench `model` runs for the transistors, now sets its largest time step to 0.5 ns (it
 was ngspice's default, the 0.25 ns print step), to bring CI within 30 minutes (doc/failures.md 39). The
 transistors' times move by 0.03 to 0.28 ns; at ff_hot the rise reads 36.10 ns for 35.82 ns, so attempt 2's
-model (42.86 ns, unchanged: its parameters come from the block runs) reads 18.72 % there (CI of CI_HASH and `make model` on 8654fc2;
+model (42.86 ns, unchanged: its parameters come from the block runs) reads 18.72 % there (CI of 5c6a620 and `make model` on 8654fc2;
 tt 2.39, ss_cold 11.75, ss_hot 7.43, ff_cold 3.95 %). The row stays missed at ff_hot.
