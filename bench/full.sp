@@ -128,7 +128,7 @@ xdut vdda vddl 0 vrefh vrefl ibias d7 d6 d5 d4 d3 d2 d1 d0 cal trim4 trim3 trim2
 .tran 1n {tc0+ncodes*thold} 0 40n
 .control
 set num_threads=1
-* KLU (ngspice's other sparse solver): this deck's figures the same in about 11 % less time (doc/failures.md 40)
+* KLU (ngspice's other sparse solver): this deck's figures the same in 11 % (tt alone) to 17 % less time (doc/failures.md 40)
 option klu
 save v(vout) v(xdut.vlad) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 run
