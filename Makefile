@@ -2,7 +2,15 @@
 # Build from source, run the benches, sign off. `make help` lists the targets.
 
 SHELL := /bin/bash
-PYTHON ?= python3
+# The Python packages that the project imports (requirements.txt) live in a virtual environment under build/,
+# made by the first target that needs it: on a machine with the EDA tools and the kit, `make typ` and `make test`
+# are the whole set-up. Its bin/ comes first on PATH, so the sign-off's command benches (python3 -m iselda.X) run
+# in it too. BASE_PYTHON is the python3 found before that; the environment sees its packages and adds what is
+# missing.
+BASE_PYTHON := $(shell command -v python3)
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 
@@ -13,8 +21,9 @@ CODES ?= 0,255,0,128
 # each sign-off configuration; a NAME.limits.toml is the locked table that a configuration includes, not one itself
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help all netlist schematics tables logic typ corners mc test clean layout lvs pex rules
+.PHONY: help all venv netlist schematics tables logic typ corners mc test clean layout lvs pex rules
 help:
+	@echo "make venv      the Python packages of requirements.txt in build/venv (made by every target that needs them)"
 	@echo "make netlist   xschem schematics (the ladder's and the trim DAC's typed out from xschem/src) netlisted into build/"
 	@echo "make tables    sg13_hv gm/ID tables (build/tables/*.csv, doc/plots/gmid_*.png)"
 	@echo "make logic     the calibration logic for d_cosim (build/iselda_cal.vvp) and its Icarus bench around the model"
@@ -38,18 +47,26 @@ help:
 
 all: netlist logic
 
+$(VENV)/ready: requirements.txt
+	@test -n "$(BASE_PYTHON)" || { echo "no python3 on PATH"; exit 1; }
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+venv: $(VENV)/ready
+
 schematics: $(SCHEMATICS)
-netlist: $(NETLISTS) build/iselda_core.spice
+netlist: $(VENV)/ready $(NETLISTS) build/iselda_core.spice
 
 # The ladder is regular: its subcircuit is typed out by tools/ladder_gen.py.
-xschem/src/iselda_ladder.cir: tools/ladder_gen.py
+xschem/src/iselda_ladder.cir: tools/ladder_gen.py | $(VENV)/ready
 	$(PYTHON) tools/ladder_gen.py $@
 
 # The irregular leaves (iselda_buf, iselda_bias, iselda_lsup, iselda_lsdn) are drawn by hand in xschem:
 # xschem/CELL.sch is their source. The two regular arrays, the ladder and the trim DAC, are typed out by
 # tools/spice2sch.py from their subcircuits in xschem/src; their schematics are generated.
 TYPED := iselda_ladder iselda_trimdac
-$(TYPED:%=xschem/%.sch): xschem/%.sch: xschem/src/%.cir tools/spice2sch.py
+$(TYPED:%=xschem/%.sch): xschem/%.sch: xschem/src/%.cir tools/spice2sch.py | $(VENV)/ready
 	$(PYTHON) tools/spice2sch.py $< $@
 
 build/%.spice: xschem/%.sch
@@ -63,7 +80,7 @@ build/%.spice: xschem/%.sch
 # parameters come from block runs of the transistors at the typical corner (iselda/model.py params: the
 # schematic core, 27 C, 3.3 V), remade when a netlist or the model's bench changes.
 MODEL_TT := build/model/tt/params.svh
-$(MODEL_TT): iselda/model.py $(NETLISTS) build/iselda_core.spice spice/iselda_ana.spice bench/macro.inc bench/fixture.inc
+$(MODEL_TT): iselda/model.py $(NETLISTS) build/iselda_core.spice spice/iselda_ana.spice bench/macro.inc bench/fixture.inc | $(VENV)/ready
 	$(PYTHON) -m iselda.model params $(dir $@)
 
 # logic-run prints the bench's counts and fails only when the bench cannot run (bench logic reads the counts);
@@ -81,7 +98,7 @@ logic: logic-run
 	  || { echo "logic: the bench around the model failed (build/logic/tb_iselda_cal.log)"; exit 1; }
 
 # The whole circuit with its logic at typical (bench/full.sp outside sign-off), the codes from CODES.
-typ: netlist logic
+typ: $(VENV)/ready netlist logic
 	$(PYTHON) -m iselda.typ $(CODES)
 
 # Recorded whole-circuit runs (the specification's make corners and make mc SEEDS=30): bench full
@@ -111,7 +128,7 @@ mc: netlist logic layout
 
 # The project's tests, then the sign-off of each configuration. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
 # means that all that failed stands in signoff/pending.
-test: netlist logic layout
+test: $(VENV)/ready netlist logic layout
 	$(PYTHON) -m pytest -q
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
@@ -119,7 +136,7 @@ clean:
 	rm -rf build
 
 # gm/ID tables of the sg13_hv devices (tools/tables.py): CSV in build/tables, one PNG a device in doc/plots.
-tables:
+tables: $(VENV)/ready
 	$(PYTHON) tools/tables.py build/tables doc/plots
 
 # The drawn core: its schematic for LVS is iselda_core with its two leaves in one netlist.
@@ -138,7 +155,7 @@ lvs: layout build/iselda_core.spice
 pex: layout build/iselda_core.spice
 	signoff extract signoff/core.toml iselda_core
 
-rules: layout
+rules: $(VENV)/ready layout
 	$(PYTHON) layout/rules.py build/gds/iselda_core.gds
 # The crossings (crossings/crossings.toml, outside signoff/ so that CI does not run it): each block's shortest
 # bench once, nominal (no mismatch), at the crossing corners x1..x4 and at the other temperature end of x3 and
@@ -211,7 +228,7 @@ model: netlist layout
 MODEL_RUN := build/signoff/model/spec/model
 CAL_RUN := build/signoff/calibration
 .PHONY: transfer calibration
-transfer:
+transfer: $(VENV)/ready
 	@for c in $(subst $(comma), ,$(ALL_CORNERS)); do test -f $(MODEL_RUN)/$$c/params.svh || \
 	  { echo "no $(MODEL_RUN)/$$c/params.svh: run make model first"; exit 1; }; done
 	$(PYTHON) -m iselda.records transfer doc/runs/transfer.md doc/plots/model_transfer.png \

@@ -3,10 +3,13 @@
 Usage: python3 -m iselda.typ CODES [FOLDER]    (CODES as 0,255,0,128: one to eight codes)
 
 Writes FOLDER/typ.sp (default build/typ): the kit's typical models at 27 C, VDDA 3.3 V, VDDL 1.2 V, the
-code list as parameters, then bench/full.sp with the project's root in place of $ROOT; runs ngspice on it
-in FOLDER, then iselda.fullpost on the waveform of the digital nodes. Prints each code's settled output,
-the latched trim code, the time of done, the offset at the last code and the count of unknowns. Exits
-non-zero when ngspice or the post-processor fails or a figure is missing. Then draws FOLDER.png (default
+simulator options of the sign-off configuration (signoff/iselda.toml [spice] options: the one place that
+holds them, so this deck runs as the `full` bench does), the code list as parameters, then bench/full.sp
+with the project's root in place of $ROOT; runs ngspice on it in FOLDER, then iselda.fullpost on the
+waveform of the digital nodes. Prints each code's settled output, the latched trim code, the time of done,
+the offset at the last code and the count of unknowns. Exits non-zero when ngspice or the post-processor
+fails, a figure is missing, the largest settled error passes the function_tt row's limit (read from
+signoff/iselda.limits.toml, 1 LSB) or an unknown was seen. Then draws FOLDER.png (default
 build/typ.png) from FOLDER/typ.txt (iselda.plots.plot_typ): VOUT and the ladder level over the run, CAL, done
 and the signed trim code on the TRIM pins. bench/full.sp itself is not changed: the deck written here adds
 v(cal) to its saved nodes and one wrdata line.
@@ -17,6 +20,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from iselda.plots import PlotError, plot_typ
@@ -42,6 +46,41 @@ def parse_codes(text):
     return codes
 
 
+def spice_options(root=ROOT):
+    """The simulator options of the sign-off configuration (signoff/iselda.toml, [spice] options)."""
+    options = tomllib.loads((root / "signoff/iselda.toml").read_text()).get("spice", {}).get("options", "")
+    if not options.strip():
+        raise ValueError("signoff/iselda.toml has no [spice] options")
+    return options
+
+
+def function_limit(root=ROOT):
+    """The largest settled error that the locked row function_tt allows (LSB)."""
+    rows = tomllib.loads((root / "signoff/iselda.limits.toml").read_text()).get("spec", [])
+    row = next((row for row in rows if row.get("name") == "function_tt"), None)
+    if row is None or "max" not in row:
+        raise ValueError("signoff/iselda.limits.toml has no row function_tt with a max")
+    return float(row["max"])
+
+
+def judge(found, unknowns, limit):
+    """The reasons that a run fails: settled error over the limit, unknowns seen (empty when it passes)."""
+    failed = []
+    if float(found["code_err_lsb"]) > limit:
+        failed.append(f"largest settled error {float(found['code_err_lsb']):g} LSB over {limit:g} LSB")
+    if unknowns != 0:
+        failed.append(f"{unknowns} unknown values on cmp and trim")
+    return failed
+
+
+def unknown_count(text):
+    """The count that iselda.fullpost prints (unknowns = N)."""
+    match = re.search(r"(?m)^unknowns\s*=\s*(\d+)\s*$", text)
+    if not match:
+        raise ValueError(f"the post-processor printed no unknown count: {text.strip()!r}")
+    return int(match[1])
+
+
 def deck(codes, root=ROOT):
     bench = (root / "bench/full.sp").read_text().replace("$ROOT", str(root))
     bench = re.sub(r"(?m)^\.include (\S+)", lambda m: f".include {root / 'bench' / m[1]}", bench)
@@ -49,7 +88,7 @@ def deck(codes, root=ROOT):
     padded = codes + [codes[-1]] * (MAX_CODES - len(codes))
     lines = ["* typ: the whole circuit with its logic at the typical corner (make typ)"]
     lines += [f".lib {os.path.expandvars(MODELS)}/{name} {section}" for name, section in SECTIONS]
-    lines += [f".include {os.path.expandvars(STDCELLS)}", ".temp 27", bench]
+    lines += [f".include {os.path.expandvars(STDCELLS)}", f".option {spice_options(root)}", ".temp 27", bench]
     # ngspice keeps the last definition of a parameter: these follow the bench's defaults
     lines += [".param vdd=3.3 vddl=1.2", f".param ncodes={len(codes)} " + " ".join(f"code{i}={code}" for i, code in enumerate(padded))]
     return plot_lines("\n".join(lines).replace("\n.end\n", "\n") + "\n.end\n")
@@ -71,6 +110,7 @@ def main():
         sys.exit(__doc__.split("\n\n")[1])
     try:
         codes = parse_codes(sys.argv[1])
+        limit = function_limit()
     except ValueError as error:
         sys.exit(f"typ: {error}")
     folder = Path(sys.argv[2] if len(sys.argv) == 3 else ROOT / "build/typ")
@@ -92,6 +132,10 @@ def main():
     for name in ("done_us", "trim_code", "offset_mv", "code_err_lsb"):
         print(f"{name} = {float(found[name]):g}")
     print(post.stdout.strip())
+    try:
+        failed = judge(found, unknown_count(post.stdout), limit)
+    except ValueError as error:
+        sys.exit(f"typ: {error}")
     # the deck includes build/iselda_core.spice through bench/macro.inc: the core's schematic, not its extraction
     title = (f"make typ: whole circuit with iselda_cal, tt (3.3 V, 1.2 V, 27 C), schematic core, nominal; "
              f"codes {','.join(map(str, codes))}\ntrim code {float(found['trim_code']):g}, done at "
@@ -100,6 +144,8 @@ def main():
         plot_typ(folder / "typ.txt", png, title)
     except PlotError as error:
         sys.exit(f"typ: {error}")
+    if failed:
+        sys.exit("typ: " + "; ".join(failed))
 
 
 if __name__ == "__main__":
