@@ -17,7 +17,8 @@ repeats the logic's successive approximation in DC operating points:
    power-up must still hold the offset when the part warms, and the reverse.
 
 Prints pretrim_mv, offset_mv, offset_drift_mv and trim_code (signed: a set sign bit counts negative); trim.log keeps every decision.
-Exits non-zero when ngspice fails or any figure is missing.
+Exits non-zero when ngspice fails, its output holds an error line (as iselda/model.py reads it: a failed
+operating point or analysis can leave earlier values printed as figures) or any figure is missing.
 """
 
 import os
@@ -89,6 +90,11 @@ print pretrim_mv
 """
 
 
+def error_lines(text):
+    """ngspice's error lines in a run's output (lines that start with 'error', any case)."""
+    return re.findall(r"(?mi)^\s*error.*$", text)
+
+
 def other_temp(temp):
     """The far end of the temperature range from the one the trim was found at (-40 to 105 C)."""
     return -40.0 if temp > 32.5 else 105.0
@@ -104,6 +110,9 @@ def main():
     (folder / "trim.log").write_text(done.stdout + done.stderr)
     found = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout))
     wanted = ["pretrim_mv", "offset_mv", "trim_code", "offset_drift_mv"]
+    errors = error_lines(done.stdout + done.stderr)
+    if errors:
+        sys.exit(f"trim: ngspice printed {len(errors)} error line(s), the first: {errors[0].strip()!r}; see {folder}/trim.log")
     if done.returncode != 0 or any(name not in found for name in wanted):
         sys.exit(f"trim: ngspice failed or printed no {', '.join(n for n in wanted if n not in found)}; see {folder}/trim.log")
     for name in wanted:

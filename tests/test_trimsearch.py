@@ -63,3 +63,31 @@ def test_trim_deck_runs_the_shared_search():
     lines = trimsearch.search_lines(1.2)
     assert "\n".join(lines) in trimsearch.deck("h.spice", "n.spice", 1.2, 105.0)
     assert lines[-2:] == ["let search_code = $mag * (1 - 2 * $sign)", "print search_code"]
+
+
+def test_error_lines():
+    text = "Circuit: trim\npretrim_mv = 0.5\nError: no convergence in op\n  error on line 3\nno errors here\n"
+    assert len(trimsearch.error_lines(text)) == 2
+    assert trimsearch.error_lines("pretrim_mv = 0.5\nwarning: something\n") == []
+
+
+def test_an_error_line_fails_though_figures_are_printed(tmp_path):
+    """ngspice that exits 0 and prints every figure, but also an error line (a failed operating point whose
+    vectors keep the earlier values): the bench must exit non-zero and print no figure."""
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'pretrim_mv = 0.5'\necho 'Error: op failed'\necho 'offset_mv = 0.1'\n"
+                                  "echo 'trim_code = 2'\necho 'offset_drift_mv = 0.2'\nexit 0\n")
+    (fake / "ngspice").chmod(0o755)
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDDL": "1.2", "SIGNOFF_TEMP": "27",
+           "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "PATH": f"{fake}:/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, "-m", "iselda.trimsearch"], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "error line" in done.stderr
+    assert "offset_mv" not in done.stdout
+    # the same run without the error line passes and prints the four figures
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'pretrim_mv = 0.5'\necho 'offset_mv = 0.1'\n"
+                                  "echo 'trim_code = 2'\necho 'offset_drift_mv = 0.2'\nexit 0\n")
+    done = subprocess.run([sys.executable, "-m", "iselda.trimsearch"], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "offset_mv = 0.1" in done.stdout

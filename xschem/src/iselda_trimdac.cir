@@ -10,55 +10,39 @@
 * step = I_unit/gm1 = 0.88 mV at tt, 0.80-0.97 mV over the corners (bench trimstep).
 * pins: T3=in T2=in T1=in T0=in T3B=in T2B=in T1B=in T0B=in TS=in TSB=in CAL=in CALB=in VBN=in VBP=in
 .subckt iselda_trimdac T3 T2 T1 T0 T3B T2B T1B T0B TS TSB CAL CALB TRP TRN VBN VBP VDDA VSS
-* unit sink of bit 0: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
+* Unit sinks: bit k has 2^k units, each its own instance (copies made with m share one mismatch draw).
+* Each unit is 1 um x 12 um, one finger of the bias diode (0.25 uA at tt); 12 um2 at gm/ID ~7 (nmos L=4
+* table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %.
 XMU0_0 N0 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 1: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU1_0 N1 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 1: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU1_1 N1 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 2: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU2_0 N2 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 2: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU2_1 N2 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 2: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU2_2 N2 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 2: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU2_3 N2 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU3_0 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU3_1 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU3_2 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU3_3 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU3_4 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU3_5 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU3_6 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* unit sink of bit 3: 1 um x 12 um, one finger of the bias diode (0.25 uA); 12 um2 at gm/ID ~7 (nmos L=4 table point scaled by L) gives sigma(I) = 7 x 7 mV um/sqrt(12 um2) = 1.4 %
 XMU3_7 N3 VBN VSS VSS sg13_hv_nmos w=1u l=12u ng=1
-* bit 0 switch to SUM: 1 um x 0.45 um, gate at VDDA, source near 0.8 V: 1 unit(s) (at most 2 uA) drop < 10 mV, and the units
-* only need saturation (0.7 V across them against Vdsat 0.2 V); least width, so least junction on SUM
+* Bit switches, one to SUM and one to DMP a bit: 1 um x 0.45 um, gate at VDDA, source near 0.8 V: up to 8 units
+* (at most 2 uA) drop < 10 mV, and the units only need saturation (0.7 V across them against Vdsat 0.2 V);
+* least width, so least junction on SUM. The dump switch takes the bit's units to DMP while the bit is 0
+* (keeps them in saturation, their drain node near SUM's voltage).
+* bit 0: to SUM when T0=1, to DMP when T0B=1
 XMS0 SUM T0 N0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* bit 0 dump to DMP while the bit is 0 (keeps the units in saturation, the drain node near SUM's voltage)
 XMD0 DMP T0B N0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* bit 1 switch to SUM: 1 um x 0.45 um, gate at VDDA, source near 0.8 V: 2 unit(s) (at most 2 uA) drop < 10 mV, and the units
-* only need saturation (0.7 V across them against Vdsat 0.2 V); least width, so least junction on SUM
+* bit 1: to SUM when T1=1, to DMP when T1B=1
 XMS1 SUM T1 N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* bit 1 dump to DMP while the bit is 0 (keeps the units in saturation, the drain node near SUM's voltage)
 XMD1 DMP T1B N1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* bit 2 switch to SUM: 1 um x 0.45 um, gate at VDDA, source near 0.8 V: 4 unit(s) (at most 2 uA) drop < 10 mV, and the units
-* only need saturation (0.7 V across them against Vdsat 0.2 V); least width, so least junction on SUM
+* bit 2: to SUM when T2=1, to DMP when T2B=1
 XMS2 SUM T2 N2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* bit 2 dump to DMP while the bit is 0 (keeps the units in saturation, the drain node near SUM's voltage)
 XMD2 DMP T2B N2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* bit 3 switch to SUM: 1 um x 0.45 um, gate at VDDA, source near 0.8 V: 8 unit(s) (at most 2 uA) drop < 10 mV, and the units
-* only need saturation (0.7 V across them against Vdsat 0.2 V); least width, so least junction on SUM
+* bit 3: to SUM when T3=1, to DMP when T3B=1
 XMS3 SUM T3 N3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* bit 3 dump to DMP while the bit is 0 (keeps the units in saturation, the drain node near SUM's voltage)
 XMD3 DMP T3B N3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * sign switch: SUM to TRP when TS=1; 1 um: 3.75 uA at most drops < 20 mV, and the least junction on SUM keeps the charge that a
 * sign change carries between TRN and TRP (0.04-0.18 V apart in comparator mode) small: 4 um switches doubled SUM's capacitance
