@@ -50,7 +50,7 @@ part.
 | VREFH | iselda_ana | in | 1.58 V | top reference of the ladder (benches: through 1 ohm) |
 | VREFL | iselda_ana | in | 0.30 V | bottom reference of the ladder (benches: through 1 ohm) |
 | IBIAS | iselda_ana | in | 10 uA into the pin | bias current, sunk by an NMOS diode; every branch hangs from it (no self-biased block) |
-| VOUT | iselda_ana | out | 0.300 .. 1.575 V | buffered output; FB is tied to OUT inside the macro |
+| VOUT | iselda_ana | out | 0.300 .. 1.575 V in normal mode; **VSS to VDDA during calibration** | buffered output; FB is tied to OUT inside the macro. For about 21 us after every reset release (until DONE rises) the open-loop buffer drives the pin towards VSS or VDDA (up to 3.6 V) as each comparison decides: a load on VOUT sees a rail-to-rail swing. The macro has no mode yet that holds the pin (high impedance or a defined level) during calibration or power-down |
 | CLK | iselda_cal (clk) | in | VDDL | 2 MHz calibration clock; may stop after DONE |
 | RST_N | iselda_cal (rst_n) | in | VDDL | active-low reset, asynchronous assert, released through two flops; starts a calibration |
 | CODE[7:0] | iselda_cal (code) | in | VDDL | the output code; reaches the ladder through a mux once DONE is high |
@@ -70,6 +70,8 @@ part.
    open, both inputs on VLAD; CMP passes a two-flop synchroniser. A half trim unit, on while CAL = 1 and
    steered against the correction, makes the search end on the rounded code. DONE rises 42 clocks after the
    first clock edge after release (23.13 us after time 0 in `full`, reset released at 2.2 us).
+   The pin VOUT is not held meanwhile: the open-loop buffer drives it towards VSS or VDDA at each decision
+   (see the pin table), so a load that cannot take a rail-to-rail swing must wait for DONE.
 3. **Normal mode** (CAL = 0, DONE = 1): the trim code is latched, Cc and the feedback close, and the ladder
    follows CODE through a mux (no register in the code path): a code change settles without a clock.
    A new calibration needs a reset.
