@@ -25,7 +25,7 @@ help:
 	@echo "make layout    the drawn core iselda_core (layout/core.py) into build/gds/iselda_core.gds"
 	@echo "make lvs       DRC and LVS of the drawn core (signoff/core.toml)"
 	@echo "make pex       the drawn core extracted into build/extracted/iselda_core.spice"
-	@echo "make rules     the project's own LU.b and wide-metal spacing counts on the drawn core (layout/rules.py)"
+	@echo "make rules     the project's own LU.b, wide-metal spacing and net-aware NW.b1 counts on the drawn core (layout/rules.py)"
 	@echo "make datasheet the datasheet's curves (doc/plots) from its runs (doc/datasheet.toml, build/signoff/datasheet), outside CI"
 	@echo "make crossings each block's shortest bench at the crossings x1..x4 (crossings/crossings.toml), outside CI"
 	@echo "make model     the real-number model's bench at the five corners (two jobs); each corner's parameters in"
