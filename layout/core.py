@@ -276,7 +276,11 @@ for order in ["ABBAABBA", "BAABBAAB"]:
 y_next = r4.close()
 
 # ---- R5: the VDDA n-well: M7, M5 (fingers of one size), the dump node's PMOS, the PMOS switches ----
-r5 = Row(y_next + M + 3.0, "VDDA", well=True)
+# p-substrate between the TAIL well and the VDDA well: NW.b1 asks 1.80 um between wells on different nets
+# (the kit's deck joins TAIL to VDDA through M5's active and does not see it; layout/rules.py counts it)
+WELL_GAP = 2.2
+# R4's ring, its well's 0.8 um, the gap, R5's well's 0.8 um, R5's ring (0.6 um) and margin M to its devices
+r5 = Row(y_next + 0.8 + WELL_GAP + 0.8 + 0.6 + M, "VDDA", well=True)
 x = X0
 x = r5.mos("p", x, 175, 1, 25, "OUT", "VBP", "VDDA") + 0.8      # M7, 25 fingers of 7 um
 x = r5.mos("p", x, 35, 1, 5, "TAIL", "VBP", "VDDA") + 0.8       # M5, 5 fingers of 7 um
