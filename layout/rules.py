@@ -11,13 +11,13 @@ Usage: python3 layout/rules.py FILE.gds
 - nw_b1: pairs of n-wells on different nets closer than 1.80 um (Euclidean). A well's net is found from its
   n+ taps (Activ in NWell without pSD, less GatPoly) up through Cont, Metal1, Via1, ..., TopMetal2, named by
   the text labels on those metals (and on NWell); no net is ever joined through p+ Activ, a transistor's
-  channel or poly. Nets that carry one label name are one net (joined where the labels are, as LVS takes
+  channel, poly, a metal resistor (the metal's res mark) or a TopVia1 on MIM. Nets that carry one label name are one net (joined where the labels are, as LVS takes
   them); an unlabelled net is a net of its own, and so is a well with no tap: neither passes by being
   unnamed.
 - nw_untapped: n-wells with no n+ tap at all (a floating well).
-Each spacing count but nw_b1's (pairs of wells) is of edge pairs (one a side of a wide line). Prints `name = value` lines, then
-`violations: NAME ...` when a count is not zero; exits 0 when every count is zero, 1 on a violation, 2 on a
-missing or unreadable file.
+The metal spacing counts are of edge pairs (one a side of a wide line), nw_b1's of pairs of wells. Prints
+`name = value` lines, then `violations: NAME ...` when a count is not zero; exits 0 when every count is zero,
+1 on a violation, 2 on a missing or unreadable file.
 """
 import os
 import sys
@@ -29,13 +29,16 @@ import klayout.db as db
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "NWell": (31, 0), "Cont": (6, 0),
           "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
           "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-          "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
+          "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "MIM": (36, 0)}
 # the conductors from an n-well's tap upwards, each touching the next
 STACK = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
          "TopMetal1", "TopVia2", "TopMetal2"]
 # layers whose text labels name a net (GDS datatype 25, the kit's .text purpose, as its LVS deck reads them)
 LABELLED = ["NWell", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 TEXT_DATATYPE = 25
+# a metal under its layer's resistor mark (datatype 29, the kit's .res purpose) is a resistor, not a wire;
+# a TopVia1 on MIM reaches the capacitor's top plate, not Metal5 (as the kit's decks take them)
+RES_DATATYPE = 29
 # SG13G2 layout rules, section 5.1 NWell: NW.b1, least PWell width between NWell regions on different nets,
 # 1.80 um (NW.b, 0.62 um, is the space between wells on one net; the kit's DRC deck checks both on its own
 # nets, which join a PMOS's source and drain through its Activ)
@@ -93,14 +96,22 @@ def well_nets(layout):
         index = flat.find_layer(*ld)
         if index is None:
             index = flat.layer(*ld)          # an empty layer
-        if datatype is None:
-            return l2n.make_layer(index, name)
-        return l2n.make_text_layer(index, f"{name}_text")
+        if datatype == TEXT_DATATYPE:
+            return l2n.make_text_layer(index, f"{name}_text")
+        return l2n.make_layer(index, name if datatype is None else f"{name}_{datatype}")
 
     nwell, activ, psd, poly = layer("NWell"), layer("Activ"), layer("pSD"), layer("GatPoly")
     tap = (activ & nwell) - psd - poly
     l2n.register(tap, "tap")
-    stack = {name: layer(name) for name in STACK}
+    stack = {}
+    for name in STACK:
+        stack[name] = layer(name)
+        if name.startswith(("Metal", "TopMetal")):
+            stack[name] = stack[name] - layer(name, RES_DATATYPE)
+            l2n.register(stack[name], f"{name}_conductor")
+        elif name == "TopVia1":
+            stack[name] = stack[name] - layer("MIM")
+            l2n.register(stack[name], f"{name}_conductor")
     l2n.connect(nwell)
     l2n.connect(tap)
     l2n.connect(nwell, tap)

@@ -22,8 +22,9 @@ def gds(tmp_path, shapes, name="case.gds", labels=(), child=(), places=()):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("top")
-    for layer, x1, y1, x2, y2 in shapes:
-        top.shapes(layout.layer(*rules.LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+    for layer, x1, y1, x2, y2 in shapes:       # a layer by its name, or as (layer, datatype)
+        ld = rules.LAYERS[layer] if isinstance(layer, str) else layer
+        top.shapes(layout.layer(*ld)).insert(db.DBox(x1, y1, x2, y2))
     for layer, text, x, y in labels:
         top.shapes(layout.layer(rules.LAYERS[layer][0], 25)).insert(db.DText(text, db.DTrans(x, y)))
     if child:
@@ -43,6 +44,11 @@ def test_layers_are_the_kits():
         match = re.search(rf"<name>{name}\.drawing</name>\s*<source>(\d+)/(\d+)</source>", lyp)
         assert match, name
         assert (int(match[1]), int(match[2])) == (layer, datatype), name
+    for purpose, datatype in [("text", rules.TEXT_DATATYPE), ("res", rules.RES_DATATYPE)]:
+        for name in [n for n in rules.STACK if "Metal" in n] + (["NWell"] if purpose == "text" else []):
+            match = re.search(rf"<name>{name}\.{purpose}</name>\s*<source>(\d+)/(\d+)</source>", lyp)
+            assert match, (name, purpose)
+            assert (int(match[1]), int(match[2])) == (rules.LAYERS[name][0], datatype), (name, purpose)
 
 
 def tie_and_nplus(gap):
@@ -190,6 +196,33 @@ def pmos_joining(gap):
         ("Metal1", x + 2.3, 4, x + 2.8, 8), ("Metal1", x + 2.3, 4, x + 5, 4.5),      # source to the VDDA tap
         ("Metal1", x + 7.2, 7.2, x + 7.7, 9), ("Metal1", 4, 8.5, x + 7.7, 9),        # drain to the TAIL tap
         ("Metal1", 4, 4, 4.5, 9)]
+
+
+def test_nw_b1_a_metal_resistor_is_no_wire(tmp_path):
+    """One Metal1 bar across both taps, labelled once; a Metal1 resistor mark across its middle splits it."""
+    shapes = two_wells(0.8) + [("Metal1", 4, 4.2, 15.8, 4.8)]
+    mark = [((rules.LAYERS["Metal1"][0], rules.RES_DATATYPE), 9, 4, 11, 5)]
+    labels = [("Metal1", "VDDA", 4.5, 4.5)]
+    assert nw_counts(tmp_path, shapes, labels) == (0, 0)
+    assert nw_counts(tmp_path, shapes + mark, labels) == (1, 0)
+
+
+def test_nw_b1_topvia1_on_mim_is_no_wire(tmp_path):
+    """The left tap goes up to Metal5 (a line to x = 30 at y = 8.5), the right tap to TopMetal1 (a plate
+    over x = 15..30); a TopVia1 joins them at x = 29.8, unless it stands on MIM (a capacitor's top plate)."""
+    def stack(x, y, upto):
+        names = STACK_UP[:STACK_UP.index(upto) + 1]
+        return [(name, x - 0.1, y - 0.1, x + 0.1, y + 0.1) if name.startswith(("Via", "TopVia"))
+                else (name, x - 0.5, y - 0.5, x + 0.5, y + 0.5) for name in names]
+    shapes = (two_wells(0.8) + stack(4.5, 4.5, "Metal5") + stack(15.3, 4.5, "TopMetal1")
+              + [("Metal5", 4, 4, 5, 9), ("Metal5", 4, 8, 30.2, 9), ("TopMetal1", 15, 4, 30.2, 9),
+                 ("TopVia1", 29.7, 8.4, 29.9, 8.6)])
+    labels = [("Metal1", "VDDA", 4.5, 4.5)]
+    assert nw_counts(tmp_path, shapes, labels) == (0, 0)
+    assert nw_counts(tmp_path, shapes + [("MIM", 27, 7, 31, 10)], labels) == (1, 0)
+
+
+STACK_UP = ["Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
 
 
 def test_nw_b1_never_joins_through_a_pmos(tmp_path):
