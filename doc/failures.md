@@ -261,3 +261,27 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     shorter holds in bench/settle.sp (it runs 5 us at a 0.5 ns largest step, and bench model runs it
     again), would change what the bench calls the final value and was not taken. CI of 5c6a620 after the
     fix: 33.7 minutes (spec check 1,924 s), every figure as before: still over 30 minutes on this machine.
+
+## Review of the built macro (G1..G9)
+
+41. **`make typ` stopped on a clean clone with "timestep too small" (design review G1).** Cause: iselda/typ.py
+    wrote its own deck from bench/full.sp, which sets ngspice's KLU solver (failure 40), without the sign-off
+    configuration's simulator options (gear integration, reltol 1e-4) that every `full` run in CI gets; KLU
+    with ngspice's defaults stopped at 0.56 us. CI never ran `make typ`, so nothing saw it. Fix: typ.py takes
+    the options from signoff/iselda.toml's [spice] options, the one place that holds them, and judges its
+    figures (largest settled error against function_tt's 1 LSB, unknowns 0); `.ci/run` runs
+    `make typ CODES=0,255,0,128` after `make test`; the Python packages are installed by make into build/venv,
+    so `make typ` is the whole set-up. On a clean clone with an empty HOME: 2 min 53 s including the venv,
+    code_err_lsb 0.0456, offset 0.210 mV, unknowns 0 (clean clone of commit 92b143d).
+42. **NW.b1 broken between the pair's well and the VDDA well, unseen by the kit's deck (design review G2).**
+    Cause: the VDDA n-well was drawn 0.80 um from the TAIL n-well over 27.8 um, where NW.b1 asks 1.80 um
+    between wells on different nets. The kit's KLayout deck joins each PMOS's whole p+ active to its
+    contacts, so TAIL and VDDA were one net to it through M5, only NW.b (0.62 um) was checked, and DRC
+    passed. Fix: the VDDA row moved up, wells 2.20 um apart (`WELL_GAP` in layout/core.py); layout/rules.py
+    counts NW.b1 from each well's own tap nets (`nw_b1 = 0` on the core; 1 with fault well_gap_narrowed).
+    The kit deck's blind spot stands in signoff/pending as a 'tool:' row.
+43. **The trim bench did not read ngspice's error lines (design review G9).** Cause: iselda/trimsearch.py took
+    its figures from the printed lines and the exit code alone; a failed operating point can leave the
+    earlier values in place and still print every figure. Fix: the bench fails on any output line that
+    starts with "error", as iselda/model.py does (tests/test_trimsearch.py: an ngspice stand-in that prints
+    every figure and one error line must fail the bench).
