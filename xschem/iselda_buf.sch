@@ -35,7 +35,7 @@ C {lab_wire.sym} 220 -250 0 0 {name=l1 lab=TAIL}
 T {tail: 5 fingers of the bias PMOS diode
 (7u x 1u, pmos L=1 gm/ID 6 at tt): 50 uA,
 slew 50 V/us into 1 pF} 400 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -180 0 1 {name=M1 l=1u w=72u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -180 0 1 {name=M1[7:0] l=1u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 480 -250 480 -210 {lab=TAIL}
 N 480 -180 450 -180 {lab=TAIL}
 N 450 -180 450 -250 {lab=TAIL}
@@ -43,16 +43,18 @@ N 520 -180 560 -180 {lab=INP}
 C {lab_pin.sym} 560 -180 0 1 {name=l2 lab=INP}
 T {input pair half on INP: pmos L=1 gm/ID 11 at tt
 (0.34 uA/um) at 25 uA, so W 72u; gm1 ~275 uS;
-72 um2 > 20 um2 for matching} 640 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -180 0 0 {name=M2 l=1u w=72u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+72 um2 > 20 um2 for matching. Eight single 9u
+fingers M1[7:0], the instances the layout draws:
+the kit draws L and W errors once an instance} 640 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -180 0 0 {name=M2[7:0] l=1u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 120 -250 120 -210 {lab=TAIL}
 N 120 -180 150 -180 {lab=TAIL}
 N 150 -180 150 -250 {lab=TAIL}
 N -170 -180 80 -180 {lab=INN}
 C {lab_wire.sym} 0 -180 0 0 {name=l3 lab=INN}
-T {input pair half on INN: as M1,
-its own instance (own mismatch draw)} -120 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 220 0 1 {name=M3 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair half on INN: as M1, eight
+single 9u fingers M2[7:0] (own draws)} -120 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 220 0 1 {name=M3[1:0] l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 120 -150 120 190 {lab=TRN}
 N 120 140 200 140 {lab=TRN}
 N 200 140 200 220 {lab=TRN}
@@ -64,17 +66,19 @@ N 40 60 120 60 {lab=TRN}
 T {mirror diode: nmos L=2 gm/ID 8 at tt
 (1.22 uA/um) at 25 uA, W 20u; 40 um2 > 30 um2;
 low gm/ID keeps its offset share
-at 0.73 of its dVt} -120 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 220 0 0 {name=M4 l=2u w=20.14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+at 0.73 of its dVt; two single 10u
+fingers M3[1:0], as drawn (D A B B A D)} -120 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 220 0 0 {name=M4[1:0] l=2u w=10.07u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 480 -150 480 190 {lab=TRP}
 N 480 250 480 540 {lab=VSS}
 N 480 220 510 220 {lab=VSS}
 N 510 220 510 540 {lab=VSS}
 N 480 90 580 90 {lab=TRP}
-T {mirror output: as M3 (its own instance), 0.7 % wider:
+T {mirror output: as M3 (its own instances), 0.7 % wider:
 its Vds (Vgs6, 0.72 V) sits 0.1 V below M3's, and
 20.14u brings the comparator-mode trip (half unit off)
-to 0 mV at tt (20u: -0.63 mV)} 560 260 0 0 0.2 0.2 {}
+to 0 mV at tt (20u: -0.63 mV); two single 10.07u
+fingers M4[1:0], as drawn} 560 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1580 140 0 0 {name=M6 l=0.45u w=72u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 480 140 1560 140 {lab=TRP}
 N 1600 170 1600 540 {lab=VSS}
