@@ -35,6 +35,8 @@ help:
 	@echo "               draws doc/plots/flow_layout.png from its 6_final.gds"
 	@echo "make transfer  the model's 256-code transfer at each corner's parameters (doc/runs/transfer.md), outside CI"
 	@echo "make calibration  1,000 offsets of the measured pre-trim sigma calibrated on the model (doc/runs/calibration.md), outside CI"
+	@echo "make spread    the pre-trim offset's sigma over 200 dice at tt and at the corner of the largest spread, with its"
+	@echo "               95 % interval (doc/runs/spread.md; its sigma_upper_mv is SIGMA_UPPER_MV), outside CI"
 
 all: netlist logic
 
@@ -221,3 +223,29 @@ calibration: netlist layout
 	signoff sim signoff/iselda.toml model --corner tt -j 1 --out $(CAL_RUN)/model
 	$(PYTHON) -m iselda.records calibration $(CAL_RUN)/trim/spec/trim $(CAL_RUN)/model/spec/model/tt \
 	  doc/runs/calibration.md doc/plots/cal_residual.png --count 1000 --seed 2026 --command "make calibration"
+
+# The pre-trim offset's spread (iselda/spread.py, doc/runs/spread.md), outside CI: about 550 runs of bench trim
+# (the extracted core, about 12 s a die), some 40 minutes on three cores. First a screen, seeds 1-SPREAD_SCREEN at
+# the five corners: a seed's offset moves little between corners, so the ratio of the corners' sigmas over the
+# same seeds is close, and the corner of the largest sigma is picked. Then seeds 1-SPREAD_SEEDS at tt and at that
+# corner (once when it is tt). The record is written also when a run fails a row, and the target then exits
+# with signoff's status; it fails when a run printed no pre-trim offset.
+# SIGMA_UPPER_MV: the record's sigma_upper_mv, the larger upper end of the two 95 % intervals of sigma (empty,
+# with the reason on stderr, when the record is missing or garbled).
+SPREAD := build/signoff/spread
+SPREAD_SEEDS ?= 200
+SPREAD_SCREEN ?= 30
+SPREAD_SIM := signoff sim signoff/iselda.toml trim -j 3
+SIGMA_UPPER_MV = $(shell $(PYTHON) -m iselda.spread upper doc/runs/spread.md)
+.PHONY: spread
+spread: netlist layout
+	rm -rf $(SPREAD)
+	status=0; $(SPREAD_SIM) --corner $(ALL_CORNERS) --samples $(SPREAD_SCREEN) --out $(SPREAD)/screen || status=$$?; \
+	$(SPREAD_SIM) --corner tt --samples $(SPREAD_SEEDS) --out $(SPREAD)/tt || status=$$?; \
+	corner=$$($(PYTHON) -m iselda.spread pick $(SPREAD)/screen/spec/trim) || exit 1; runs=$(SPREAD)/tt/spec/trim; \
+	if [ "$$corner" != tt ]; then \
+	  $(SPREAD_SIM) --corner $$corner --samples $(SPREAD_SEEDS) --out $(SPREAD)/wide || status=$$?; \
+	  runs="$$runs $(SPREAD)/wide/spec/trim"; fi; \
+	$(PYTHON) -m iselda.spread record doc/runs/spread.md --screen $(SPREAD)/screen/spec/trim --runs $$runs \
+	  --min-count $(SPREAD_SEEDS) --command "make spread SPREAD_SEEDS=$(SPREAD_SEEDS) SPREAD_SCREEN=$(SPREAD_SCREEN)" \
+	  && exit $$status

@@ -1,0 +1,3 @@
+* The cells of bench trim
+.subckt iselda_core A B
+.ends
