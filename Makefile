@@ -224,10 +224,10 @@ calibration: netlist layout
 	$(PYTHON) -m iselda.records calibration $(CAL_RUN)/trim/spec/trim $(CAL_RUN)/model/spec/model/tt \
 	  doc/runs/calibration.md doc/plots/cal_residual.png --count 1000 --seed 2026 --command "make calibration"
 
-# The pre-trim offset's spread (iselda/spread.py, doc/runs/spread.md), outside CI: about 550 runs of bench trim
-# (the extracted core, about 12 s a die): 52 minutes on three cores of a shared machine (2026-12-26). First a screen, seeds 1-SPREAD_SCREEN at
-# the five corners: a seed's offset moves little between corners, so the ratio of the corners' sigmas over the
-# same seeds is close, and the corner of the largest sigma is picked. Then seeds 1-SPREAD_SEEDS at tt and at that
+# The pre-trim offset's spread (iselda/spread.py, doc/runs/spread.md), outside CI: 550 runs of bench trim (the
+# extracted core, about 12 s a die), 36 minutes on three cores of a shared machine (2026-12-26). First a screen,
+# seeds 1-SPREAD_SCREEN at the five corners: a seed's offset moves little between corners, so the ratio of the
+# corners' sigmas over the same seeds is close, and the corner of the largest sigma is picked. Then seeds 1-SPREAD_SEEDS at tt and at that
 # corner (once when it is tt). The record is written also when a run fails a row, and the target then exits
 # with signoff's status; it fails when a run printed no pre-trim offset.
 # SIGMA_UPPER_MV: the record's sigma_upper_mv, the larger upper end of the two 95 % intervals of sigma (empty,
