@@ -18,8 +18,8 @@ second-stage current from p2 then +25 %, gm/ID chosen per role, then W = ID/(ID/
 
 | device | role | table point (device, L, gm/ID at tt) | ID/W | current | size |
 |---|---|---|---|---|---|
-| M1, M2 | input pair | pmos, L 1, gm/ID 11 | 0.34 uA/um | 25 uA | 72/1 um (72 um2 > 20) |
-| M3, M4 | mirror load (TRN, TRP) | nmos, L 2, gm/ID 8 | 1.22 uA/um | 25 uA | 20/2 um, M4 20.14/2 um (40 um2 > 30) |
+| M1, M2 | input pair | pmos, L 1, gm/ID 11 | 0.34 uA/um | 25 uA | 72/1 um (72 um2 > 20): eight single 9/1 um instances each |
+| M3, M4 | mirror load (TRN, TRP) | nmos, L 2, gm/ID 8 | 1.22 uA/um | 25 uA | 20/2 um, M4 20.14/2 um (40 um2 > 30): two single 10/2 (10.07/2) um instances each |
 | M6 | second stage | nmos, L 0.45, gm/ID 12 | 2.9 uA/um | 215 uA (code 128) | 72/0.45 um |
 | M5 | tail | pmos, L 1, gm/ID 6 | 1.43 uA/um | 50 uA | 5 fingers of 7/1 um |
 | M7 | second-stage source | pmos, L 1, gm/ID 6 | 1.43 uA/um | 250 uA | 25 fingers of 7/1 um |
@@ -39,9 +39,19 @@ Why these points:
   tt: the calibration's half-unit overdrive is then symmetric (+-0.44 mV). The closed-loop offset at
   trim 0 is then -0.05 to +0.52 mV over the five corners; the difference between trip and closed loop
   (the finite open-loop gain with 20 kohm, about 0.2 mV at tt) is what calibration leaves.
-  Estimated pre-trim sigma sqrt(0.75^2 + 1.1^2) = 1.33 mV; measured 1.26 mV (mean -0.99 mV) over 20 seeds
-  at tt (`signoff sim ... trimstep --samples 20`, offset at trim 0 in each run's log, M4 = 20 um then),
-  inside the 1.8 mV budget; the trim step over those seeds was 0.87-1.05 mV.
+  Estimated pre-trim sigma sqrt(0.75^2 + 1.1^2) = 1.33 mV. A first check gave 1.26 mV (mean -0.99 mV) over 20
+  seeds at tt (`signoff sim ... trimstep --samples 20`, offset at trim 0 in each run's log, M4 = 20 um then);
+  the trim step over those seeds was 0.87-1.05 mV. Measured over 200 dice, see the trim-range budget below.
+- Pair and mirror as single-finger instances: the kit's mismatch library draws delvto and factuo with a
+  sigma over sqrt(m l w) (w the total width, any ng) but the length and width errors (an absolute 3 nm) once
+  an instance. One 8-finger instance therefore shares one length error that eight drawn fingers average, and
+  a schematic written with ng = 8 draws more length mismatch than the drawn core. The schematic
+  (xschem/iselda_buf.sch) writes M1 and M2 as eight single 9/1 um instances each (M1[7:0], M2[7:0]) and M3
+  and M4 as two single fingers each (M3[1:0] 10/2 um, M4[1:0] 10.07/2 um), the devices that layout/core.py
+  draws; `make lvs` (signoff/core.toml, DRC and LVS) matches 64 devices and 19 ports (48 before, with the
+  multi-finger instances). M5, M6 and M7 stay multi-finger instances in the schematic (the extraction splits
+  them into fingers): the tail's error is common to both halves and the second stage's is divided by the
+  first stage's gain.
 - M6 and M7: with Cc = 1 pF, C2 ~ 2.1 pF and C1 ~ 0.2 pF, p2 = 2.5 x GBW (44 MHz at tt) needs
   gm2 = 2 pi 110 MHz x (C1 C2/Cc + C1 + C2) = 1.9 mS, 160 uA at gm/ID 12; +25 % for parasitics and the 47 uA
   of the 20 kohm load at code 128 give I2 = 250 uA (the 25-finger copy of the 10 uA VBP diode; 266 uA
@@ -103,8 +113,35 @@ pair estimate at ss_hot (0.17 V) was below vdss (0.18 V), so 3 Ut is used.
 | ff_hot | 38.5 | 72.9 | 0.82 | 12.3 | 264 | 988 |
 
 ugf and pm are the least over codes 0, 128 and 255 (0.3, 0.94, 1.575 V); the UGF sits above gm1/(2 pi Cc)
-because the left-half-plane zero lifts the loop gain near crossover. The range at ff_cold (+-11.9 mV)
-covers 4.5 sigma + 1 mV = 7.4 mV of pre-trim offset.
+because the left-half-plane zero lifts the loop gain near crossover. For the range against the pre-trim
+spread, see the trim-range budget below.
+
+## Trim-range budget
+
+The trim DAC's reach each way (trimstep's range_mv: half the span from code -15 to +15) must cover 4.5 sigma
+of pre-trim offset plus 1 mV of systematic offset at the narrowest corner, with sigma taken at the upper end
+of its 95 % interval.
+
+Pre-trim sigma (`make spread` on commit 1eba5b5, 2026-12-26, doc/runs/spread.md; bench trim's pretrim_mv,
+the closed-loop offset at code 128, trim 0, extracted core):
+- screen, seeds 1-30 at the five corners: sigma 1.027 (ss_cold) to 1.071 mV (ff_hot), each corner's offsets
+  correlating 0.9995 or more with tt's; ff_hot is the corner of the largest spread (ss_hot, 1.067 mV, is
+  within 0.4 % of it: the two hot corners are not told apart by 30 seeds, and both lie 1-1.5 % above tt).
+  Seeds 1-30 are a low sample: seeds 31-200 at tt read 1.365 mV.
+- seeds 1-200 at tt: sigma 1.328 mV, 95 % interval 1.209-1.473 mV (mean +0.333 mV);
+- seeds 1-200 at ff_hot: sigma 1.356 mV, 95 % interval 1.235-1.503 mV (mean +0.277 mV).
+
+Upper end: sigma = 1.503 mV (the record's sigma_upper_mv). 4.5 x 1.503 + 1 = 7.76 mV.
+
+Range (commit a6dc668, the record's circuit; `signoff sim signoff/iselda.toml trimstep --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`, nominal): 13.12 (tt), 13.92 (ss_cold), 14.50 (ss_hot), 11.88
+(ff_cold), 12.29 mV (ff_hot); narrowest at ff_cold. Over seeds 1-30 at ff_cold (`trimstep --corner ff_cold
+--samples 30`: the bias replica's mismatch moves the step) 11.30-12.86 mV, sigma 0.39 mV.
+
+Budget met: the least range over those seeds, 11.30 mV, exceeds 7.76 mV by 3.5 mV; it covers
+(11.30 - 1)/1.503 = 6.9 upper-end sigmas. The narrowest crossing beyond the locked corners (x3c, nominal,
+doc/crossings.md) reads 11.58 mV. The pre-trim sigma that the narrowest nominal range allows is
+(11.88 - 1)/4.5 = 2.4 mV.
 
 Hand runs outside signoff (tt unless said; not benches of the project):
 - Analog supply current, core + bias at code 128 into 20 kohm, tt: 355 uA from VDDA without IBIAS (second
