@@ -51,7 +51,18 @@ Why these points:
   draws; `make lvs` (signoff/core.toml, DRC and LVS) matches 64 devices and 19 ports (48 before, with the
   multi-finger instances). M5, M6 and M7 stay multi-finger instances in the schematic (the extraction splits
   them into fingers): the tail's error is common to both halves and the second stage's is divided by the
-  first stage's gain.
+  first stage's gain. Bench trim's pretrim_mv over seeds 1-30 at tt (commit 5f04f76, `signoff sim
+  signoff/iselda.toml trim --corner tt --samples 30 -j 3`, with and without `--schematic`): 1.138 mV on the
+  schematic, 1.055 mV on the extracted core; over seeds 1-200 at tt (schematic: the same command with
+  `--samples 200`, commit 8f62b2c; extracted: doc/runs/spread.md) 1.488 mV (95 % interval 1.355-1.650 mV)
+  against 1.328 mV (1.209-1.473 mV). The two views draw their devices in different orders, so a seed is not
+  the same die in both, and the sigmas of two samples of 200 differ by up to 15 % by chance (95 %). A hand
+  analysis of those 400 dice (each run's deck again with ngspice's `listing runnable`, which prints every
+  instance's drawn w, l, delvto and factuo; not a bench of the project) fitted each die's pretrim_mv by least squares
+  on the summed normalised draws of M1, M2, M3 and M4 (16 terms): residual 0.012 mV (extracted) and
+  0.017 mV (schematic), the same sensitivities in both views to 2 % (delvto: 0.19 mV a finger-sigma in
+  the pair, 0.57 mV in the mirror), and so one population sigma, 1.394 mV in both views (pair 0.56 mV a
+  half, mirror 0.81 mV a half). Schematic and drawn core now carry the same mismatch.
 - M6 and M7: with Cc = 1 pF, C2 ~ 2.1 pF and C1 ~ 0.2 pF, p2 = 2.5 x GBW (44 MHz at tt) needs
   gm2 = 2 pi 110 MHz x (C1 C2/Cc + C1 + C2) = 1.9 mS, 160 uA at gm/ID 12; +25 % for parasitics and the 47 uA
   of the 20 kohm load at code 128 give I2 = 250 uA (the 25-finger copy of the 10 uA VBP diode; 266 uA
@@ -131,7 +142,8 @@ the closed-loop offset at code 128, trim 0, extracted core):
 - seeds 1-200 at tt: sigma 1.328 mV, 95 % interval 1.209-1.473 mV (mean +0.333 mV);
 - seeds 1-200 at ff_hot: sigma 1.356 mV, 95 % interval 1.235-1.503 mV (mean +0.277 mV).
 
-Upper end: sigma = 1.503 mV (the record's sigma_upper_mv). 4.5 x 1.503 + 1 = 7.76 mV.
+Upper end: sigma = 1.503 mV (the record's sigma_upper_mv). 4.5 x 1.503 + 1 = 7.76 mV. (The fit of the
+pair's and mirror's draws above gives the population sigma at tt, 1.394 mV, inside both intervals.)
 
 Range (commit a6dc668, the record's circuit; `signoff sim signoff/iselda.toml trimstep --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`, nominal): 13.12 (tt), 13.92 (ss_cold), 14.50 (ss_hot), 11.88
