@@ -173,13 +173,21 @@ Figures name the run that showed them (bench, corner, schematic unless said).
 28. **The run tables called the extracted core a schematic.** Cause: iselda/runtable.py read the core's view
     from values.csv's netlist column, which says 'schematic' as soon as any leaf of a run is one. Fix: each
     run folder's cells.spice, where signoff names the extracted core in a comment line.
-29. **Seeds 1 and 2 gave nearly one die in the whole-circuit decks (open, noticed).** In `make mc SEEDS=30`
-    (`full`, extracted core) seeds 1 and 2 latched the same trim code at each of the five corners (-2, -2,
-    -2, -3, -3) and ended within 0.05 mV of each other; in `rtlmatch` (the same deck's instance order) their
-    pre-trim offsets at tt were -1.820 and -1.810 mV. Seeds 3 to 30 spread as expected, and in the `trim`
-    deck seeds 1 and 2 differ (0.84 and -2.67 mV before trim). A one-resistor deck draws different values
-    for seeds 1 to 4, so ngspice's generator is not the cause by itself; not explained yet. Every row holds
-    at every seed either way; the rtl_search_match row's two seeds at tt are therefore nearly one die.
+29. **Seeds 1 and 2 gave nearly one die in the whole-circuit decks (closed: two dice with one offset).** In
+    `make mc SEEDS=30` seeds 1 and 2 latched the same code at each corner, and in `rtlmatch` their pre-trim
+    offsets at tt were -1.820 and -1.810 mV. Cause: chance in one figure, not a repeated draw. The `rtlmatch`
+    deck cut to its trim-0 operating point (same netlist and instance order) gives -1.8195 and -1.8097 mV,
+    and seed 3 -0.528 mV. With ngspice's `listing runnable` it prints every instance's drawn w, l, delvto
+    and factuo: over the 471 MOS instances (1,884 draws, each over the kit's sigma) seeds 1 and 2 correlate
+    -0.01, and no shift of one sequence against the other within +-400 draws correlates beyond 0.09, the
+    noise level. Their VBN, VBP and tail nodes differ by 2.1, 3.0 and 2.5 mV; the pair's mean delvto
+    difference is -1.03 and -0.64 mV and the mirror's +1.44 and +1.72 mV: two dice whose sums give one
+    offset. Two offsets within 0.01 mV is about 1 chance in 250 for a named pair (sigma 1.39 mV); about 2
+    such pairs are expected among the 435 pairs of 30 seeds, and this one was seen because seeds 1 and 2
+    are the two of rtl_search_match. signoff writes `.option seed=N` in each run's header. Fix: none needed;
+    `rtl_search_match` and the 4-seed rows of `full` run distinct dice (hand runs of the cut deck on the
+    sources of 53093dc, tt, seeds 1-12: -1.820, -1.810, -0.528, -0.281, 0.594, 0.099, 0.334, 1.049, -1.271,
+    2.629, -0.414, 0.652 mV).
 
 ## Flow
 
@@ -285,3 +293,11 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     earlier values in place and still print every figure. Fix: the bench fails on any output line that
     starts with "error", as iselda/model.py does (tests/test_trimsearch.py: an ngspice stand-in that prints
     every figure and one error line must fail the bench).
+44. **The printed pre-trim spread rested on one low sample (design review G4).** Cause: the five per-corner
+    sigmas (1.03-1.07 mV) were seeds 1-30 seen at five corners (a seed's offset correlates 0.9995 with its tt
+    value), a low draw; and the schematic wrote the pair and the mirror as multi-finger instances, whose one
+    length and width error a drawn core of single fingers averages. Fix: the schematic writes M1[7:0], M2[7:0]
+    (9/1 um), M3[1:0] and M4[1:0] (10/2 and 10.07/2 um) as the layout draws them (LVS 64 devices matched);
+    `make spread` measures 200 dice at tt and at the corner of the largest 30-seed spread (ff_hot): 1.328 and
+    1.356 mV, 95 % upper end 1.503 mV (doc/runs/spread.md), which the trim-range budget (doc/sizing.md) and
+    `make calibration` use.
