@@ -61,9 +61,11 @@ build/%.spice: xschem/%.sch
 # sets the Icarus tick); then its self-checking bench around the real-number model with the reset test
 # (tests/logic/tb_iselda_cal.sv: prints failures and reset_unknowns, exits non-zero on a failure). The model's
 # parameters come from block runs of the transistors at the typical corner (iselda/model.py params: the
-# schematic core, 27 C, 3.3 V), remade when a netlist or the model's bench changes.
+# schematic core, 27 C, 3.3 V), its decision time from the decision run at each of the five locked corners
+# (the longest), remade when a netlist, the model's bench or the corners change.
 MODEL_TT := build/model/tt/params.svh
-$(MODEL_TT): iselda/model.py $(NETLISTS) build/iselda_core.spice spice/iselda_ana.spice bench/macro.inc bench/fixture.inc
+$(MODEL_TT): iselda/model.py $(NETLISTS) build/iselda_core.spice bench/fixture.inc signoff/iselda.limits.toml \
+  signoff/iselda.toml
 	$(PYTHON) -m iselda.model params $(dir $@)
 
 # logic-run prints the bench's counts and fails only when the bench cannot run (bench logic reads the counts);
@@ -95,6 +97,8 @@ typ: netlist logic
 # nominal run of each corner.
 ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 comma := ,
+empty :=
+space := $(empty) $(empty)
 SEEDS ?= 30
 CORNER ?= $(ALL_CORNERS)
 JOBS ?= 2
@@ -202,14 +206,19 @@ model: netlist layout
 	signoff sim signoff/iselda.toml model --corner $(ALL_CORNERS) -j 2 --out build/signoff/model
 
 # Records on the real-number model, too long for CI (iselda/records.py), each under doc/runs with its plot in
-# doc/plots. make transfer, after make model (whose five corners' parameters it reads; make model exits 1 while
-# the row model_settle misses, and its parameters are the block runs' all the same): at each corner the model
-# with that corner's parameters calibrated and stepped through the 256 codes (model/tb_transfer.sv). make calibration: the
-# pre-trim offsets of 30 mismatch seeds of the transistors at tt (bench trim, extracted core) and the model's
-# parameters from a nominal tt run of bench model, then 1,000 offsets drawn with seed 2026 from the measured
-# mean and sigma, each calibrated by iselda_cal on the model (model/tb_calibration.sv).
+# doc/plots. make transfer, after make model (whose five corners' parameters it reads): at each corner the model
+# with that corner's parameters calibrated and stepped through the 256 codes (model/tb_transfer.sv).
+# make calibration, at tt and ff_hot (CAL_CORNERS): the pre-trim offsets and the offsets after the trim bench's
+# search of 30 mismatch seeds of the transistors (bench trim, extracted core) and the model's parameters from a
+# nominal run of bench model at each corner; then 1,000 offsets a corner drawn with seed 2026 from the measured
+# mean and the sigma SIGMA_MV, each calibrated by iselda_cal on the model (model/tb_calibration.sv), the model's
+# residual beside the trim bench's. SIGMA_MV is the pre-trim sigma in mV: until the record of the sigma on 200
+# dice sets it, the sigma of the 30 seeds' pretrim_mv at tt that bench trim printed in make calibration of
+# e4a239e (doc/runs/calibration.md of that commit: 1.055 mV).
 MODEL_RUN := build/signoff/model/spec/model
 CAL_RUN := build/signoff/calibration
+CAL_CORNERS := tt ff_hot
+SIGMA_MV ?= 1.055
 .PHONY: transfer calibration
 transfer:
 	@for c in $(subst $(comma), ,$(ALL_CORNERS)); do test -f $(MODEL_RUN)/$$c/params.svh || \
@@ -217,7 +226,9 @@ transfer:
 	$(PYTHON) -m iselda.records transfer doc/runs/transfer.md doc/plots/model_transfer.png \
 	  $(foreach c,$(subst $(comma), ,$(ALL_CORNERS)),$(c)=$(MODEL_RUN)/$(c)) --command "make transfer"
 calibration: netlist layout
-	signoff sim signoff/iselda.toml trim --corner tt --samples 30 -j 2 --out $(CAL_RUN)/trim
-	signoff sim signoff/iselda.toml model --corner tt -j 1 --out $(CAL_RUN)/model
-	$(PYTHON) -m iselda.records calibration $(CAL_RUN)/trim/spec/trim $(CAL_RUN)/model/spec/model/tt \
-	  doc/runs/calibration.md doc/plots/cal_residual.png --count 1000 --seed 2026 --command "make calibration"
+	signoff sim signoff/iselda.toml trim --corner $(subst $(space),$(comma),$(CAL_CORNERS)) --samples 30 -j 2 \
+	  --out $(CAL_RUN)/trim
+	signoff sim signoff/iselda.toml model --corner $(subst $(space),$(comma),$(CAL_CORNERS)) -j 2 --out $(CAL_RUN)/model
+	$(PYTHON) -m iselda.records calibration doc/runs/calibration.md doc/plots/cal_residual.png --sigma-mv $(SIGMA_MV) \
+	  $(foreach c,$(CAL_CORNERS),$(c)=$(CAL_RUN)/trim/spec/trim:$(CAL_RUN)/model/spec/model/$(c)) --count 1000 \
+	  --seed 2026 --command "make calibration SIGMA_MV=$(SIGMA_MV)"

@@ -1,14 +1,18 @@
 """Records on the real-number model that are too long for CI: `make calibration` and `make transfer`.
 
-    python3 -m iselda.records calibration TRIM_RUNS PARAMS_DIR OUT.md PLOT.png [--count 1000] [--seed 2026]
+    python3 -m iselda.records calibration OUT.md PLOT.png --sigma-mv S CORNER=TRIM_RUNS:PARAMS_DIR ...
+                                          [--count 1000] [--seed 2026]
     python3 -m iselda.records transfer OUT.md PLOT.png CORNER=PARAMS_DIR ...
 
-calibration: the die offsets are drawn, with a fixed seed, from a normal distribution whose mean and sigma are
-those of the pre-trim offsets that a transistor run measured (TRIM_RUNS: the folder spec/trim of `signoff sim
-signoff/iselda.toml trim --samples N`, each sample's pretrim_mv, the figure of the row offset_pretrim_sigma). Each offset is
-calibrated by iselda_cal on the model (model/tb_calibration.sv with PARAMS_DIR/params.svh); the record gives
-the residual offset's histogram, its sigma and extremes, the count beyond 1 and 2 mV, and the count whose
-latched code is not the rounded one, m = min(15, round(|offset| / STEP)) with the offset's sign.
+calibration: at each corner, die offsets are drawn, with a fixed seed, from a normal distribution whose mean is
+that of the pre-trim offsets that a transistor run measured at that corner (TRIM_RUNS: the folder spec/trim of
+`signoff sim signoff/iselda.toml trim --corner ... --samples N`, each CORNER_sample_K's pretrim_mv) and whose
+sigma S (mV) is given. Each offset is calibrated by iselda_cal on the model with that corner's parameters
+(model/tb_calibration.sv with PARAMS_DIR/params.svh, bench model's run at the corner); the record sets the
+model's residual offset (its mean, least and largest) beside the same figures of the transistor samples'
+offset_mv (the residual after the trim bench's search) and their differences, and gives the residual's
+histogram and sigma, the count beyond 1 and 2 mV, and the count whose latched code is not the rounded one,
+m = min(15, round(|c| / STEP)) with c's sign, c the comparator's offset (the die's offset + TRIP - OFFSET).
 
 transfer: at each corner, the model with that corner's parameters is calibrated and stepped through the
 256 codes (model/tb_transfer.sv); the record gives the largest settled error from the ideal level
@@ -50,15 +54,16 @@ class RecordError(ValueError):
     """An input or a simulation cannot give the record."""
 
 
-def read_pretrim(folder):
-    """The pre-trim offsets (mV) of the sampled runs of bench trim in a signoff run folder (its spec/trim), one
-    CORNER_sample_N/command.log a run, each with exactly one line `pretrim_mv = VALUE`; at least two runs."""
-    logs = sorted(Path(folder).glob("*_sample_*/command.log"))
+def read_figure(folder, name, corner=None):
+    """The values of the figure `name` of the sampled runs of a bench in a signoff run folder (its spec/BENCH),
+    one CORNER_sample_K/command.log a run (of the given corner, or of any), each with exactly one line
+    `name = VALUE`; at least two runs."""
+    logs = sorted(Path(folder).glob(f"{corner or '*'}_sample_*/command.log"))
     values = []
     for log in logs:
-        found = [line for line in log.read_text().splitlines() if line.split("=")[0].strip() == PRETRIM]
+        found = [line for line in log.read_text().splitlines() if line.split("=")[0].strip() == name]
         if len(found) != 1:
-            raise RecordError(f"{log}: {len(found)} lines of {PRETRIM}, want one")
+            raise RecordError(f"{log}: {len(found)} lines of {name}, want one")
         try:
             value = float(found[0].split("=", 1)[1])
         except ValueError:
@@ -67,8 +72,14 @@ def read_pretrim(folder):
             raise RecordError(f"{log}: {found[0]!r} is not finite")
         values.append(value)
     if len(values) < 2:
-        raise RecordError(f"{folder} holds {len(values)} sampled runs of bench trim, want 2 or more")
+        raise RecordError(f"{folder} holds {len(values)} sampled runs{' at ' + corner if corner else ''}, want 2 or more")
     return values
+
+
+def read_pretrim(folder, corner=None):
+    """The pre-trim offsets (mV) of the sampled runs of bench trim (pretrim_mv, the figure of the row
+    offset_pretrim_sigma)."""
+    return read_figure(folder, PRETRIM, corner)
 
 
 def mean_sigma(values):
@@ -77,15 +88,16 @@ def mean_sigma(values):
     return mean, math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
 
 
-def read_params(params_dir):
-    """The model's parameters {NAME: value} from PARAMS_DIR/params.svh (its ISELDA_RNM_PARAMS line)."""
+def read_params(params_dir, needed=("VREFL", "VREFH", "STEP")):
+    """The model's parameters {NAME: value} from PARAMS_DIR/params.svh (its ISELDA_RNM_PARAMS line); each
+    name in `needed` must be there."""
     path = Path(params_dir) / "params.svh"
     try:
         text = path.read_text()
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error}") from None
     found = dict(re.findall(r"\.(\w+)\(\s*([-+0-9.eE]+)\s*\)", text))
-    for name in ("VREFL", "VREFH", "STEP"):
+    for name in needed:
         if name not in found:
             raise RecordError(f"{path} has no {name}")
     return {name: float(value) for name, value in found.items()}
@@ -133,48 +145,78 @@ def parse_transfer(text):
     return int(trim[1]), [(v, l, s) for _, v, l, s in codes], steps
 
 
+def stats(values):
+    """Mean, least and largest."""
+    return sum(values) / len(values), min(values), max(values)
+
+
+def corner_item(text):
+    """CORNER=TRIM_RUNS:PARAMS_DIR."""
+    corner, _, rest = text.partition("=")
+    runs, _, params = rest.partition(":")
+    if not corner or not runs or not params:
+        raise RecordError(f"{text!r} is not CORNER=TRIM_RUNS:PARAMS_DIR")
+    return corner, runs, params
+
+
 def calibration(args):
-    values = read_pretrim(args.values)
-    mean, sigma = mean_sigma(values)
-    params = read_params(args.params)
-    step_mv = params["STEP"] * 1e3
+    if not args.sigma_mv > 0:
+        raise RecordError(f"--sigma-mv {args.sigma_mv} is not a positive sigma")
     import numpy
-    offsets = numpy.random.default_rng(args.seed).normal(mean, sigma, args.count)
-    with tempfile.TemporaryDirectory() as folder:
-        (Path(folder) / "offsets.txt").write_text("".join(f"{o * 1e-3:.9e}\n" for o in offsets))
-        results = parse_calibrations(simulate("tb_calibration.sv", Path(args.params).resolve(), folder), args.count)
-    residuals = [r for _, _, r, _ in results]
-    wrong = [(o, c) for o, c, _, _ in results if c != expected_code(o, step_mv) and abs(o) >= step_mv / 2]
-    r_mean, r_sigma = mean_sigma(residuals)
-    lines = [f"# Calibration of {args.count} offsets on the real-number model", "",
-             f"Command: `{args.command}`, {datetime.date.today()}, {source_commit()}. Model parameters: {args.params}/params.svh "
-             f"(STEP {step_mv:.4f} mV). Offsets drawn with numpy's default generator, seed {args.seed}, from a normal "
-             f"distribution of the measured pre-trim offset: mean {mean:.3f} mV, sigma {sigma:.3f} mV over "
-             f"{len(values)} transistor samples ({args.values}).", "",
-             "| figure | value |", "|---|---|",
-             f"| drawn offsets, least and largest | {min(offsets):.3f} .. {max(offsets):.3f} mV |",
-             f"| residual after calibration, mean and sigma | {r_mean:.4f} mV, {r_sigma:.4f} mV |",
-             f"| residual, least and largest | {min(residuals):.4f} .. {max(residuals):.4f} mV |",
-             f"| beyond +-1 mV (stretch row) | {sum(abs(r) > 1 for r in residuals)} |",
-             f"| beyond +-2 mV (offset row) | {sum(abs(r) > 2 for r in residuals)} |",
-             f"| latched code not the rounded one | {len(wrong)} |",
-             f"| clocks to done, largest | {max(c for *_, c in results)} |", "",
-             f"Histogram: {args.plot}. The residual is the model's closed-loop output less the ladder level, 2 us "
-             "after done at code 128."]
-    for offset, code in wrong[:10]:
-        lines.append(f"- offset {offset:.4f} mV latched {code}, rounded {expected_code(offset, step_mv)}")
+    rows, notes, hists = [], [], {}
+    for item in args.corners:
+        corner, runs, params_dir = corner_item(item)
+        pretrim = read_pretrim(runs, corner)
+        residual_tr = read_figure(runs, "offset_mv", corner)
+        mean, seeds_sigma = mean_sigma(pretrim)
+        params = read_params(params_dir, ("VREFL", "VREFH", "STEP", "OFFSET", "TRIP"))
+        step_mv = params["STEP"] * 1e3
+        apart_mv = (params["TRIP"] - params["OFFSET"]) * 1e3
+        offsets = numpy.random.default_rng(args.seed).normal(mean, args.sigma_mv, args.count)
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "offsets.txt").write_text("".join(f"{o * 1e-3:.9e}\n" for o in offsets))
+            results = parse_calibrations(simulate("tb_calibration.sv", Path(params_dir).resolve(), folder), args.count)
+        residuals = [r for _, _, r, _ in results]
+        wrong = [(o, c) for o, c, _, _ in results
+                 if c != expected_code(o + apart_mv, step_mv) and abs(o + apart_mv) >= step_mv / 2]
+        model_s, trans_s = stats(residuals), stats(residual_tr)
+        diff = [m - t for m, t in zip(model_s, trans_s)]
+        r_mean, r_sigma = mean_sigma(residuals)
+        rows.append(f"| {corner} | {model_s[0]:+.3f} / {model_s[1]:+.3f} / {model_s[2]:+.3f} | "
+                    f"{trans_s[0]:+.3f} / {trans_s[1]:+.3f} / {trans_s[2]:+.3f} ({len(residual_tr)}) | "
+                    f"{diff[0]:+.3f} / {diff[1]:+.3f} / {diff[2]:+.3f} | {'yes' if max(map(abs, diff)) <= 0.1 else 'no'} |")
+        notes.append(f"- {corner}: pre-trim mean {mean:.3f} mV over {len(pretrim)} samples (their sigma {seeds_sigma:.3f} mV); "
+                     f"model STEP {step_mv:.4f} mV, OFFSET {params['OFFSET'] * 1e3:.4f} mV, TRIP {params['TRIP'] * 1e3:.4f} mV "
+                     f"(the comparator trips {apart_mv:+.4f} mV from the follower's offset); drawn offsets "
+                     f"{min(offsets):.3f} .. {max(offsets):.3f} mV; residual sigma {r_sigma:.4f} mV; beyond +-1 mV "
+                     f"{sum(abs(r) > 1 for r in residuals)}, beyond +-2 mV {sum(abs(r) > 2 for r in residuals)}; latched "
+                     f"code not the rounded one {len(wrong)}; clocks to done, largest {max(c for *_, c in results)}")
+        for offset, code in wrong[:5]:
+            notes.append(f"  - offset {offset:.4f} mV latched {code}, rounded {expected_code(offset + apart_mv, step_mv)}")
+        hists[corner] = (residuals, residual_tr)
+    lines = [f"# Calibration of {args.count} offsets a corner on the real-number model", "",
+             f"Command: `{args.command}`, {datetime.date.today()}, {source_commit()}. At each corner, offsets drawn with "
+             f"numpy's default generator, seed {args.seed}, from a normal distribution with the mean of that corner's "
+             f"pre-trim offsets (bench trim, extracted core) and sigma {args.sigma_mv:g} mV (SIGMA_MV), calibrated by "
+             "iselda_cal on the model with the parameters of bench model's nominal run at the corner; beside them the "
+             "transistor samples' offset after the trim bench's search (offset_mv).", "",
+             "| corner | model residual: mean / least / largest (mV) | trim bench offset_mv: mean / least / largest (mV) (samples) "
+             "| model - trim bench (mV) | within 0.1 mV |", "|---|---|---|---|---|"] + rows + [""] + notes + [""]
+    lines += [f"Histograms: {args.plot}. The model's residual is its closed-loop output less the ladder level, 2 us "
+              "after done at code 128."]
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(1, 2, figsize=(8, 3), dpi=90)
-    ax[0].hist(offsets, bins=40, color="tab:gray")
-    ax[0].set(xlabel="offset before trim (mV)", ylabel="dies", title=f"drawn: sigma {sigma:.2f} mV")
-    ax[1].hist(residuals, bins=40, color="tab:blue")
-    ax[1].set(xlabel="offset after calibration (mV)", title=f"model, {args.count} dies, seed {args.seed}")
+    fig, axes = plt.subplots(1, len(hists), figsize=(4 * len(hists), 3), dpi=90, squeeze=False)
+    for ax, (corner, (model_r, trans_r)) in zip(axes[0], hists.items()):
+        ax.hist(model_r, bins=40, color="tab:blue", density=True, label=f"model, {args.count} dies")
+        ax.hist(trans_r, bins=12, color="tab:orange", density=True, alpha=0.6, label=f"transistors, {len(trans_r)} seeds")
+        ax.set(xlabel="offset after calibration (mV)", title=corner)
+        ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(args.plot)
     Path(args.out).write_text("\n".join(lines) + "\n")
-    print("\n".join(lines[4:12]))
+    print("\n".join(lines[4:]))
 
 
 def transfer(args):
@@ -222,10 +264,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m iselda.records")
     sub = parser.add_subparsers(dest="what", required=True)
     cal = sub.add_parser("calibration")
-    cal.add_argument("values", help="bench trim's sampled runs: RUN/spec/trim")
-    cal.add_argument("params")
     cal.add_argument("out")
     cal.add_argument("plot")
+    cal.add_argument("corners", nargs="+", help="CORNER=TRIM_RUNS:PARAMS_DIR, TRIM_RUNS a run's spec/trim")
+    cal.add_argument("--sigma-mv", type=float, required=True)
     cal.add_argument("--count", type=int, default=1000)
     cal.add_argument("--seed", type=int, default=2026)
     cal.add_argument("--command", default="make calibration")

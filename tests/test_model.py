@@ -3,7 +3,6 @@
 
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -27,6 +26,23 @@ def step_response(tau, slew, v0, v1, edge, t_end, dt=0.05e-9):
             x += max(-slew * dt, min(slew * dt, move))
         now += dt
     return t, v
+
+
+def miller_loop(vin, gbw, tau, slew_up, slew_dn, t_end, dt=0.01e-9):
+    """The model's closed loop without lead or kick, in Python: u' = (2 pi gbw (vin(t) - x) - u) / tau,
+    s = u limited, x' = s. Returns t, x, err = vin - x."""
+    t, xs, errs = [], [], []
+    x, u, now = vin(0.0), 0.0, 0.0
+    a = 1 - math.exp(-dt / tau)
+    while now <= t_end:
+        e = vin(now) - x
+        t.append(now)
+        xs.append(x)
+        errs.append(e)
+        u += (2 * math.pi * gbw * e - u) * a
+        x += max(-slew_dn, min(slew_up, u)) * dt
+        now += dt
+    return t, xs, errs
 
 
 # ---- settling time ----
@@ -58,21 +74,133 @@ def test_settle_time_fails_on_a_waveform_that_never_starts():
         model.settle_time(t, [0.0] * 10, 2e-9, 20e-9)
 
 
-# ---- slew and unity-gain frequency ----
+# ---- the integrator, its slope and the output's lead ----
 
-def test_slew_rate_both_ways():
-    """Slew-limited steps at 40 V/us up and 55 V/us down read back within 1 %, each on its own edge."""
-    t_up, v_up = step_response(4e-9, 40e6, 0.3, 1.575, 100e-9, 500e-9)
-    t_dn, v_dn = step_response(4e-9, 55e6, 1.575, 0.3, 100e-9, 500e-9)
-    assert model.slew_rate(t_up, v_up, 100e-9, 490e-9) == pytest.approx(40e6, rel=0.01)
-    assert model.slew_rate(t_dn, v_dn, 100e-9, 490e-9) == pytest.approx(55e6, rel=0.01)
+def ramp_with_lead(slope, lead, ratio, v0=0.3, v1=1.575, edge=100.05e-9, t_end=200e-9, dt=0.1e-9):
+    """x ramps from v0 to v1 at `slope` from `edge`; OUT = x + lead x slope while it ramps; the voltage
+    across Cc is x / ratio (+ 1 V); the plate is OUT less that."""
+    t, vout, plate, xs = [], [], [], []
+    for k in range(int(t_end / dt) + 1):
+        now = k * dt
+        x = v0 + slope * min(max(now - edge, 0.0), (v1 - v0) / slope)
+        moving = edge < now < edge + (v1 - v0) / slope
+        out = x + (lead * slope if moving else 0.0)
+        t.append(now)
+        xs.append(x)
+        vout.append(out)
+        plate.append(out - (1.0 + x / ratio))
+    return t, vout, plate, xs
 
 
-def test_slew_rate_fails_without_a_step():
+def test_integrator_slope_and_lead_rising():
+    """Integrator at 40 V/us with OUT 2 ns ahead of it, Cc's voltage 1/0.95 of OUT's: 40 V/us and 2 ns."""
+    t, vout, plate, xs = ramp_with_lead(40e6, 2e-9, 0.95)
+    x = model.integrator(t, vout, plate, 100e-9, 190e-9)
+    assert model.value_at(t, x, 120e-9) == pytest.approx(model.value_at(t, xs, 120e-9), abs=1e-6)
+    slope, lead = model.slew_and_lead(t, vout, x, 100e-9, 190e-9)
+    assert slope == pytest.approx(40e6, rel=0.01)
+    assert lead == pytest.approx(2e-9, rel=0.02)
+
+
+def test_integrator_slope_and_lead_falling_keep_their_signs():
+    """Falling at 50 V/us with OUT 3 ns ahead (below): slope -50 V/us, lead +3 ns."""
+    t, vout, plate, _ = ramp_with_lead(-50e6, 3e-9, 0.95, v0=1.575, v1=0.3)
+    x = model.integrator(t, vout, plate, 100e-9, 190e-9)
+    slope, lead = model.slew_and_lead(t, vout, x, 100e-9, 190e-9)
+    assert slope == pytest.approx(-50e6, rel=0.01)
+    assert lead == pytest.approx(3e-9, rel=0.02)
+
+
+def test_integrator_fails_without_a_step():
     t = [k * 1e-9 for k in range(100)]
     with pytest.raises(ValueError):
-        model.slew_rate(t, [0.5] * 100, 10e-9, 90e-9)
+        model.integrator(t, [0.5] * 100, [0.1] * 100, 10e-9, 90e-9)
 
+
+# ---- the first stage's lag ----
+
+@pytest.mark.parametrize("tau", [1e-9, 2e-9, 3e-9])
+def test_first_stage_lag_reads_back_its_time_constant(tau):
+    """The model's own loop (GBW 40 MHz, limits 40 and 50 V/us) stepped by 1.275 V: the lag reads back."""
+    def vin(now):
+        return 1.575 if now >= 100e-9 else 0.3
+    t, x, err = miller_loop(vin, 40e6, tau, 40e6, 50e6, 250e-9)
+    found = model.first_stage_lag(t, x, err, 100e-9, 240e-9, 40e6, 40e6, 50e6)
+    assert found == pytest.approx(tau, abs=0.06e-9)
+
+
+def test_first_stage_lag_falling():
+    def vin(now):
+        return 0.3 if now >= 100e-9 else 1.575
+    t, x, err = miller_loop(vin, 40e6, 2.5e-9, 40e6, 50e6, 250e-9)
+    assert model.first_stage_lag(t, x, err, 100e-9, 240e-9, 40e6, 40e6, 50e6) == pytest.approx(2.5e-9, abs=0.06e-9)
+
+
+def test_first_stage_lag_fails_when_the_slope_never_leaves_its_plateau():
+    t = [k * 0.1e-9 for k in range(2001)]
+    x = [0.3 + 40e6 * max(0.0, a - 10e-9) for a in t]          # a ramp that never arrives
+    with pytest.raises(ValueError):
+        model.first_stage_lag(t, x, [1.0] * len(t), 10e-9, 200e-9, 40e6, 40e6, 50e6)
+
+
+# ---- the ladder's delay, the input's kick, the trip and the decision ----
+
+def test_ladder_delay():
+    """Code input crossing 0.6 V at 100.1 ns, the ladder level half-way at 102.6 ns: 2.5 ns."""
+    t = [k * 0.1e-9 for k in range(3001)]
+    code = [0.0 if a < 100e-9 else min(1.2, (a - 100e-9) / 0.2e-9 * 1.2) for a in t]
+    vlad = [0.3 if a < 101e-9 else min(1.575, 0.3 + (a - 101e-9) / 3.2e-9 * 1.275) for a in t]
+    assert model.ladder_delay(t, code, vlad, 99e-9, 290e-9, 0.6) == pytest.approx(2.5e-9, abs=0.02e-9)
+    with pytest.raises(ValueError):
+        model.ladder_delay(t, code, [0.3] * len(t), 99e-9, 290e-9, 0.6)
+
+
+def test_input_kick():
+    """OUT rising at 40 V/us while the ladder level sits 40 mV above its final value: 1 ns."""
+    t = [k * 0.1e-9 for k in range(3001)]
+    vout = [min(1.575, 0.3 + 40e6 * max(0.0, a - 10e-9)) for a in t]
+    rising = [10e-9 < a < 10e-9 + 1.275 / 40e6 for a in t]
+    vlad = [1.575 + (0.04 if r else 0.0) for r in rising]
+    assert model.input_kick(t, vlad, vout, 5e-9, 290e-9) == pytest.approx(1e-9, rel=0.01)
+    # the ladder level below its final value while OUT rises is a negative kick, not a positive one
+    assert model.input_kick(t, [1.575 - (0.04 if r else 0.0) for r in rising], vout, 5e-9, 290e-9) < 0
+
+
+def test_trip_point_reads_the_closed_loop_at_the_crossing():
+    """CMP falls through 0.6 V at d = 0.013 V; the closed loop is 0.2 - 10 x d mV there: 0.07 mV."""
+    d = [k * 0.002 for k in range(-10, 11)]
+    cmp = [1.2 if x < 0.012 else (0.0 if x > 0.014 else 1.2 - (x - 0.012) / 0.002 * 1.2) for x in d]
+    closed = [0.2e-3 - 10e-3 * x for x in d]
+    at, value = model.trip_point(d, cmp, closed, 0.6)
+    assert at == pytest.approx(0.013, abs=1e-6)
+    assert value == pytest.approx(0.07e-3, abs=1e-9)
+
+
+def test_trip_point_fails_on_none_or_two_crossings():
+    d = [k * 0.01 for k in range(10)]
+    with pytest.raises(ValueError):
+        model.trip_point(d, [1.2] * 10, [0.0] * 10, 0.6)
+    with pytest.raises(ValueError):
+        model.trip_point(d, [0, 0, 1.2, 1.2, 0, 0, 0, 0, 0, 0], [0.0] * 10, 0.6)
+
+
+def test_decision_time_both_ways():
+    """CMP wrong for 300 ns after the window's start (rising), or for 500 ns (falling)."""
+    t = [k * 1e-9 for k in range(3001)]
+    up = [0.0 if a < 1.3e-6 else 1.2 for a in t]
+    assert model.decision_time(t, up, 1e-6, 2.5e-6, 0.6, True) == pytest.approx(300e-9, abs=1.5e-9)
+    down = [1.2 if a < 1.5e-6 else 0.0 for a in t]
+    assert model.decision_time(t, down, 1e-6, 2.5e-6, 0.6, False) == pytest.approx(500e-9, abs=1.5e-9)
+    assert model.decision_time(t, [1.2] * len(t), 1e-6, 2.5e-6, 0.6, True) == 0.0
+
+
+def test_decision_time_fails_without_a_decision():
+    t = [k * 1e-9 for k in range(3001)]
+    with pytest.raises(ValueError):
+        model.decision_time(t, [0.0] * len(t), 1e-6, 2.5e-6, 0.6, True)
+
+
+# ---- unity-gain frequency and gain-bandwidth product ----
 
 def test_unity_frequency_of_a_single_pole_loop():
     """T = A0 / (1 + j f / fp) with A0 = 1000, fp = 40 kHz: |T| = 1 at 40 MHz (GBW)."""
@@ -132,7 +260,7 @@ def test_settle_error_fails_on_missing_figures():
         model.settle_error_pct((40.0, 40.0), (0.0, 40.0))
 
 
-# ---- inputs read from files ----
+# ---- inputs read from files and netlists ----
 
 def test_model_points_hold_the_value_while_the_model_rests():
     """Printed changes at 1, 1.02 ns and after a rest at 5 ns: the rest holds 0.2 V until just before 5 ns."""
@@ -159,6 +287,25 @@ def test_read_columns_fails_on_short_and_garbled_files():
         model.read_columns(CASES / "model_wrdata_garbled.txt", 2)
 
 
+def test_mean_between():
+    t = [0.0, 1.0, 2.0, 3.0]
+    assert model.mean_between(t, [0.0, 1.0, 2.0, 3.0], 0.5, 2.5) == pytest.approx(1.5)
+    assert model.mean_between(t, [1.0, 1.0, 3.0, 3.0], 1.0, 3.0) == pytest.approx(2.5)
+
+
+def test_cc_node_extracted_and_schematic():
+    """Cc's plate other than OUT: flat in the extracted core, under xbuf in the schematic."""
+    assert model.cc_node((CASES / "model_core_extracted.spice").read_text()) == "xbuf_ccb"
+    assert model.cc_node((CASES / "model_core_schematic.spice").read_text()) == "xbuf.ccb"
+
+
+def test_cc_node_fails_without_cc_or_core():
+    with pytest.raises(ValueError):
+        model.cc_node(".subckt iselda_core INP FB OUT\nX0 OUT a VSS VSS sg13_hv_nmos w=1u l=1u\n.ends\n")
+    with pytest.raises(ValueError):
+        model.cc_node(".subckt other A B\n.ends\n")
+
+
 def test_fixture_values_are_the_decks_own():
     found = model.fixture_values((ROOT / "bench/fixture.inc").read_text())
     assert found["VRL"] == pytest.approx(0.3) and found["VRH"] == pytest.approx(1.58)
@@ -182,12 +329,33 @@ def test_trim_levels_follow_the_logic_convention():
         model.trim_levels(3.3, 0, 16)
 
 
+def test_corner_header_takes_the_corners_sections_and_supplies():
+    corner = {"name": "ss_hot", "process": "ss", "vdd": 3.0, "temp": 105, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+              "params": {"vddl": 1.08}}
+    text = model.corner_header(corner, "reltol=1e-4 method=gear")
+    for part in ("cornerMOShv.lib mos_ss", "cornerMOSlv.lib mos_ss", "cornerRES.lib res_wcs", "cornerCAP.lib cap_wcs",
+                 "cornerDIO.lib dio_ss", ".temp 105", ".param vdd=3 vddl=1.08", ".option reltol=1e-4 method=gear"):
+        assert part in text
+    typical = model.corner_header({"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27, "params": {"vddl": 1.2}}, "x=1")
+    assert "cornerRES.lib res_typ" in typical and "cornerCAP.lib cap_typ" in typical
+
+
+def test_decide_deck_follows_bench_decides_windows():
+    """Seven windows: sign 1, 0, 1, 0, 0, 1, 1 and magnitude bit 0 on in the fourth and the sixth."""
+    fixture = model.fixture_values((ROOT / "bench/fixture.inc").read_text())
+    text = model.decide_deck("h.spice", ["c.spice"], fixture, Path("/tmp"))
+    w = model.WINDOW
+    assert f"VETS sets 0 PWL(0 {{vdd}} {w:g} {{vdd}} {w + 0.2e-9:g} 0 " in text
+    assert f"VET0 set0 0 PWL(0 0 {3 * w:g} 0 {3 * w + 0.2e-9:g} {{vdd}} {4 * w:g} {{vdd}} {4 * w + 0.2e-9:g} 0 " in text
+    assert [name for *_, name in model.DECIDE_WINDOWS if name] == ["decide_up_ns", "decide_dn_ns", "mag_up_ns", "mag_dn_ns"]
+
+
 def test_a_failed_run_fails(tmp_path):
     """A header that ngspice cannot read gives no figures, and the bench must exit non-zero."""
     header = tmp_path / "header.spice"
     header.write_text(".include /nonexistent/models.lib\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* nothing\n")
+    netlist.write_text((CASES / "model_core_extracted.spice").read_text())
     env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt",
            "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "PATH": os.environ["PATH"]}
     done = subprocess.run([sys.executable, "-m", "iselda.model"], cwd=ROOT, env=env, capture_output=True, text=True)
@@ -197,10 +365,15 @@ def test_a_failed_run_fails(tmp_path):
 
 # ---- the model's equations in Icarus ----
 
+PARAMS = dict(VREFL=0.3, VREFH=1.58, VDD=3.3, TD_UP=0.0, TD_DN=0.0, SLEW_UP=40e6, SLEW_DN=50e6, GBW=40e6,
+              P2_UP=1e12, P2_DN=1e12, LEAD_UP=0.0, LEAD_DN=0.0, KICK=0.0, OFFSET=0.0, STEP=1e-3, TRIP=0.0,
+              DECIDE=400e-9)
+
+
 def run_model(tmp_path, bench, **params):
     """The model in Icarus with the given parameters; bench is a file under tests/cases or, with its folder, one
     of the project's own benches (model/tb_rnm_settle.sv)."""
-    values = dict(VREFL=0.3, VREFH=1.58, VDD=3.3, SLEW_UP=40e6, SLEW_DN=50e6, GBW=40e6, OFFSET=0.0, STEP=1e-3)
+    values = dict(PARAMS)
     values.update(params)
     listed = ", ".join(f".{name}({value!r})" for name, value in values.items() if value is not None)
     (tmp_path / "params.svh").write_text(f"`define ISELDA_RNM_PARAMS #({listed})\n")
@@ -212,13 +385,16 @@ def run_model(tmp_path, bench, **params):
     return subprocess.run(["vvp", "-n", str(vvp)], cwd=tmp_path, capture_output=True, text=True)
 
 
+def settle_waveform(tmp_path, **params):
+    done = run_model(tmp_path, "model/tb_rnm_settle.sv", **params)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return model.model_points(done.stdout)
+
 
 def test_model_settles_as_its_equations(tmp_path):
-    """Full-scale step in the model: slew 1.275 V at 40 V/us up to SR x tau from the goal, then the pole:
+    """No lag, lead, kick or delay: the slew of 1.275 V at 40 V/us up to SR x tau from the goal, then the pole:
     t = (1.275 - SR tau) / SR + tau ln(SR tau / 2.5 mV); falling at 50 V/us likewise."""
-    done = run_model(tmp_path, "model/tb_rnm_settle.sv")
-    assert done.returncode == 0, done.stdout + done.stderr
-    t, v = model.model_points(done.stdout)
+    t, v = settle_waveform(tmp_path)
     tau = 1 / (2 * math.pi * 40e6)
     dv = 255 * 1.28 / 256
     for edge, hold, sr in ((1e-6, 2.9e-6, 40e6), (3e-6, 4.9e-6, 50e6)):
@@ -227,20 +403,71 @@ def test_model_settles_as_its_equations(tmp_path):
     assert model.value_at(t, v, 2.9e-6) == pytest.approx(0.3 + dv, abs=5e-6)
 
 
-def test_model_comparator_polarity_and_trim(tmp_path):
-    """With OFFSET = +2.6 mV and STEP = 1 mV: trim 0 gives cmp = 1 (OUT above INP); T = +2 leaves
-    r = 2.6 - 2 + 0.5 > 0, cmp = 1; T = +3: r = -0.4 + 0.5 > 0, cmp = 1; T = +4: r = -1.4 + 0.5 < 0, cmp = 0;
-    in closed loop at T = +3 the output is vlad + 2.6 mV - 3 mV."""
-    done = run_model(tmp_path, "model_tb_cal.sv", OFFSET=2.6e-3)
+def test_model_ladder_delay_each_way(tmp_path):
+    """TD_UP = 5 ns and TD_DN = 2 ns shift each edge's settling by that much and no more."""
+    t0, v0 = settle_waveform(tmp_path)
+    t1, v1 = settle_waveform(tmp_path, TD_UP=5e-9, TD_DN=2e-9)
+    for edge, hold, td in ((1e-6, 2.9e-6, 5e-9), (3e-6, 4.9e-6, 2e-9)):
+        assert model.settle_time(t1, v1, edge, hold) - model.settle_time(t0, v0, edge, hold) == pytest.approx(td, abs=0.05e-9)
+
+
+def test_model_lead_puts_the_output_ahead_while_it_slews(tmp_path):
+    """LEAD_UP = 2 ns at 40 V/us: 80 mV ahead in the middle of the rise; LEAD_DN = 3 ns at 50 V/us: 150 mV
+    ahead (below) in the middle of the fall; the settled levels are the same."""
+    t0, v0 = settle_waveform(tmp_path)
+    t1, v1 = settle_waveform(tmp_path, LEAD_UP=2e-9, LEAD_DN=3e-9)
+    assert model.value_at(t1, v1, 1.015e-6) - model.value_at(t0, v0, 1.015e-6) == pytest.approx(0.08, abs=1e-3)
+    assert model.value_at(t1, v1, 3.012e-6) - model.value_at(t0, v0, 3.012e-6) == pytest.approx(-0.15, abs=1e-3)
+    assert model.value_at(t1, v1, 2.9e-6) == pytest.approx(model.value_at(t0, v0, 2.9e-6), abs=5e-6)
+
+
+def test_model_second_pole_rings_as_a_two_pole_loop(tmp_path):
+    """A small step without the slew limit: with P2 = GBW the closed loop is second order with damping 0.5,
+    16.3 % overshoot; with P2 = 4 GBW, damping 1: none."""
+    def overshoot(**params):
+        done = run_model(tmp_path, "model_tb_small.sv", **params)
+        assert done.returncode == 0, done.stdout + done.stderr
+        found = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+        return float(found["peak"]) / float(found["step"]) - 1.0
+    assert overshoot(P2_UP=40e6, P2_DN=40e6) == pytest.approx(math.exp(-math.pi * 0.5 / math.sqrt(0.75)), abs=0.005)
+    assert overshoot(P2_UP=160e6, P2_DN=160e6) == pytest.approx(0.0, abs=0.002)
+
+
+def test_model_kick_acts_while_the_current_rises(tmp_path):
+    """KICK lifts the ladder level while the first stage's current is positive: in a loop without lag it
+    speeds the rising arrival (the linear tail's time constant becomes (1 - 2 pi GBW KICK) / (2 pi GBW)); the
+    falling edge, where the current is never positive, is unchanged."""
+    t0, v0 = settle_waveform(tmp_path)
+    t1, v1 = settle_waveform(tmp_path, KICK=1e-9)
+    assert model.settle_time(t1, v1, 1e-6, 2.9e-6) < model.settle_time(t0, v0, 1e-6, 2.9e-6) - 1e-9
+    assert model.settle_time(t1, v1, 3e-6, 4.9e-6) == pytest.approx(model.settle_time(t0, v0, 3e-6, 4.9e-6), abs=1e-12)
+
+
+def test_model_comparator_trips_at_trip_not_at_the_follower_offset(tmp_path):
+    """OFFSET = +2.6 mV, TRIP = +1.6 mV, STEP = 1 mV: the comparator sees 1.6 mV at trim 0. T = 0 and +1:
+    r > 0, cmp = 1; T = +2: r = 1.6 - 2 + 0.5 > 0, cmp = 1; T = +3: r = 1.6 - 3 + 0.5 < 0, cmp = 0 (on the
+    follower's offset it would still be 1); the offset negated: cmp = 0; in closed loop at T = +3 the output
+    is the follower's offset less 3 mV."""
+    done = run_model(tmp_path, "model_tb_cal.sv", OFFSET=2.6e-3, TRIP=1.6e-3)
     assert done.returncode == 0, done.stdout + done.stderr
     found = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    assert [found[f"cmp_t{k}"] for k in (0, 2, 3, 4)] == ["1", "1", "1", "0"]
+    assert [found[f"cmp_t{k}"] for k in (0, 2, 3, 4)] == ["1", "1", "0", "0"]
     assert found["cmp_neg"] == "0"              # offset -2.6 mV set by hierarchical reference, trim 0
     assert float(found["closed_err"]) == pytest.approx(-0.4e-3, abs=5e-6)
     assert found["cmp_closed"] == "0"           # cmp gated off while cal = 0
 
 
+def test_model_comparator_decides_in_decide(tmp_path):
+    """From the low rail, a trim change that makes r > 0 raises cmp DECIDE later (300 ns and 900 ns)."""
+    for decide in (300e-9, 900e-9):
+        done = run_model(tmp_path, "model_tb_decide.sv", DECIDE=decide, OFFSET=0.0, TRIP=0.0)
+        assert done.returncode == 0, done.stdout + done.stderr
+        found = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+        assert float(found["rise_after_s"]) == pytest.approx(decide, abs=2e-9)
+
+
 def test_model_stops_on_an_unset_parameter(tmp_path):
-    done = run_model(tmp_path, "model/tb_rnm_settle.sv", GBW=None)
-    assert done.returncode != 0 or "unset" in done.stdout + done.stderr
-    assert "GBW unset" in done.stdout + done.stderr
+    for name in ("GBW", "TRIP", "DECIDE", "P2_UP", "KICK"):
+        done = run_model(tmp_path, "model/tb_rnm_settle.sv", **{name: None})
+        assert done.returncode != 0 or "unset" in done.stdout + done.stderr
+        assert f"{name} unset" in done.stdout + done.stderr

@@ -10,9 +10,28 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_pretrim_values_of_the_sampled_runs_only():
-    # records_trim: four sampled runs of bench trim and a nominal run (tt/, 9.0), which is not a sample
-    values = records.read_pretrim(CASES / "records_trim")
+    # records_trim: four sampled runs of bench trim at tt, two at ff_hot and a nominal run (tt/, 9.0), which is
+    # not a sample
+    values = records.read_pretrim(CASES / "records_trim", "tt")
     assert sorted(values) == [-3.0, -1.0, 1.0, 3.0]
+    assert sorted(records.read_pretrim(CASES / "records_trim", "ff_hot")) == [-0.5, 2.5]
+    assert len(records.read_pretrim(CASES / "records_trim")) == 6
+
+
+def test_any_figure_of_the_sampled_runs_by_corner():
+    assert sorted(records.read_figure(CASES / "records_trim", "offset_mv", "ff_hot")) == [-0.2, 0.4]
+    with pytest.raises(records.RecordError):
+        records.read_figure(CASES / "records_trim", "offset_mv", "ss_cold")       # no samples there
+    with pytest.raises(records.RecordError):
+        records.read_figure(CASES / "records_trim", "no_such_figure", "tt")
+
+
+def test_stats_and_corner_items():
+    assert records.stats([0.1, -0.3, 0.5]) == (pytest.approx(0.1), -0.3, 0.5)
+    assert records.corner_item("ff_hot=a/spec/trim:b/ff_hot") == ("ff_hot", "a/spec/trim", "b/ff_hot")
+    for bad in ("ff_hot", "ff_hot=a/spec/trim", "=a:b", "tt=:b"):
+        with pytest.raises(records.RecordError):
+            records.corner_item(bad)
 
 
 def test_mean_and_sample_sigma():
@@ -45,6 +64,9 @@ def test_params_read_by_name(tmp_path):
 def test_params_missing_step_or_file_fail(tmp_path):
     with pytest.raises(records.RecordError):
         records.read_params(tmp_path)
+    (tmp_path / "params.svh").write_text((CASES / "records_params.svh").read_text())
+    with pytest.raises(records.RecordError):                  # the calibration record needs TRIP
+        records.read_params(tmp_path, ("STEP", "OFFSET", "TRIP"))
     (tmp_path / "params.svh").write_text("`define ISELDA_RNM_PARAMS .VREFL(0.3), .VREFH(1.58)\n")
     with pytest.raises(records.RecordError):
         records.read_params(tmp_path)

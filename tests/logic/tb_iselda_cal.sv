@@ -3,15 +3,18 @@
 // The analog side is model/iselda_rnm.sv, instantiated with the parameters that block runs of the transistors
 // gave (ISELDA_RNM_PARAMS from the params.svh on the include path: `make logic` writes it from the typical
 // corner's block runs). The logic drives the model's dac, cal and trim; the model's cmp comes back to the
-// logic's comparator input. The die's offset is the model's offset_v, set here before each calibration, in
-// units of the model's trim step STEP.
+// logic's comparator input. The die's offset is set here before each calibration: each case names the
+// comparator's offset c (the offset the search nulls: the model's comparator trips at the follower offset
+// offset_v plus TRIP - OFFSET, the distance the block runs measured) in units of the model's trim step STEP,
+// and offset_v = c - (TRIP - OFFSET).
 //
 // Checked for each offset (over the whole trim range, and beyond it both ways):
 //   - done rises within 64 clocks of reset release; cal and dac hold 1 and 128 until done;
-//   - the latched magnitude is the rounded code, m = min(15, round(|offset| / STEP)), with the offset's sign
-//     (trim[4] = 1 for a negative offset; below half a step m = 0 and either sign);
-//   - in the closed loop after done, the model's output lies within half a step (plus 0.1 mV for its pole's
-//     tail) of the ladder level, or, beyond the range, on the offset's side with the full correction applied.
+//   - the latched magnitude is the rounded code, m = min(15, round(|c| / STEP)), with c's sign
+//     (trim[4] = 1 for a negative c; below half a step m = 0 and either sign);
+//   - in the closed loop after done, the model's output less the ladder level is the follower's residual
+//     offset_v - T * STEP (within 0.1 mV for its settling tail), and c - T * STEP lies within half a step,
+//     or, beyond the range, on c's side with the full correction applied.
 // Reset during calibration: reset asserted between clock edges in the middle of the magnitude search puts every
 // output back to its reset value at once (cal 1, dac 128, trim 0, done 0); a calibration after its release ends
 // on the rounded code again. Reset after done brings calibration mode back the same way.
@@ -84,11 +87,16 @@ module tb_iselda_cal;
         $display("FAIL at %t: %s", $realtime, what);
     endtask
 
-    // Expected rounded magnitude for an offset; below half a step either sign is right with m = 0.
-    function automatic int expected_m(input real off);
+    // The comparator's offset for a follower offset: the model's comparator trips TRIP - OFFSET away from it.
+    function automatic real comparator(input real off);
+        return off + (ana.TRIP - ana.OFFSET);
+    endfunction
+
+    // Expected rounded magnitude for a comparator offset; below half a step either sign is right with m = 0.
+    function automatic int expected_m(input real c);
         real a;
         int m;
-        a = (off < 0.0 ? -off : off) / step;
+        a = (c < 0.0 ? -c : c) / step;
         m = int'($floor(a + 0.5));
         return (m > 15) ? 15 : m;
     endfunction
@@ -123,11 +131,12 @@ module tb_iselda_cal;
         end
     endtask
 
-    // Checks the calibration that just ended for the offset off (volts).
+    // Checks the calibration that just ended for the follower offset off (volts).
     task automatic check_result(input real off, input int clks, input string name);
         int m_exp;
-        real err, res, full;
-        m_exp = expected_m(off);
+        real c, err, res, full;
+        c = comparator(off);
+        m_exp = expected_m(c);
         if (!done)
             fail($sformatf("%s: no done after %0d clocks", name, clks));
         else if (clks > MAX_CLKS)
@@ -135,40 +144,52 @@ module tb_iselda_cal;
         if (cal !== 1'b0) fail($sformatf("%s: cal not 0 after done", name));
         if (int'(trim[3:0]) != m_exp)
             fail($sformatf("%s: magnitude %0d, want %0d", name, trim[3:0], m_exp));
-        if (m_exp != 0 && trim[4] !== (off < 0.0))
-            fail($sformatf("%s: sign %b, want %b", name, trim[4], off < 0.0));
+        if (m_exp != 0 && trim[4] !== (c < 0.0))
+            fail($sformatf("%s: sign %b, want %b", name, trim[4], c < 0.0));
         // the closed loop at the code that the logic now passes through
         #(SETTLE);
         err = vout - vlad;                            // offset left after calibration, from the model's output
         res = off - signed_trim() * step;             // the same from the model's equation
+        if (err - res > TAIL_V || res - err > TAIL_V)
+            fail($sformatf("%s: output %.3f mV from the ladder level, the equation %.3f mV", name, err * 1e3,
+                           res * 1e3));
         if (m_exp < 15) begin
-            if (err > 0.5 * step + TAIL_V || err < -0.5 * step - TAIL_V)
-                fail($sformatf("%s: output %.3f mV from the ladder level, beyond half a step", name, err * 1e3));
-        end else begin                                // beyond the range: the full correction, on the offset's side
-            full = off - (off > 0.0 ? 15.0 : -15.0) * step;
+            if (c - signed_trim() * step > 0.5 * step || c - signed_trim() * step < -0.5 * step)
+                fail($sformatf("%s: the comparator's offset %.3f mV is left beyond half a step", name,
+                               (c - signed_trim() * step) * 1e3));
+        end else begin                                // beyond the range: the full correction, on c's side
+            full = off - (c > 0.0 ? 15.0 : -15.0) * step;
             if (err - full > TAIL_V || full - err > TAIL_V)
                 fail($sformatf("%s: beyond the range, output %.3f mV from the ladder level, want %.3f mV", name,
                                err * 1e3, full * 1e3));
         end
-        $display("%s: offset %8.3f mV (%7.3f steps): trim %b (signed %0d), output - ladder %7.3f mV (equation %7.3f mV), done after %0d clocks",
-                 name, off * 1e3, off / step, trim, signed_trim(), err * 1e3, res * 1e3, clks);
+        $display("%s: offset %8.3f mV (comparator %7.3f steps): trim %b (signed %0d), output - ladder %7.3f mV (equation %7.3f mV), done after %0d clocks",
+                 name, off * 1e3, c / step, trim, signed_trim(), err * 1e3, res * 1e3, clks);
     endtask
 
-    task automatic run_case(input real off_steps);
+    // One case: the comparator's offset in steps; the follower's offset_v is TRIP - OFFSET below it.
+    task automatic run_case(input real c_steps);
         int clks;
-        calibrate(off_steps * step, clks);
-        check_result(off_steps * step, clks, $sformatf("case %7.3f", off_steps));
+        real off;
+        off = c_steps * step - (ana.TRIP - ana.OFFSET);
+        calibrate(off, clks);
+        check_result(off, clks, $sformatf("case %7.3f", c_steps));
     endtask
 
     // Reset asserted in the middle of the magnitude search, then released: the calibration starts again.
-    task automatic reset_during_calibration(input real off_steps);
+    task automatic reset_during_calibration(input real c_steps);
         int clks;
-        ana.offset_v = off_steps * step;
+        real off;
+        off = c_steps * step - (ana.TRIP - ana.OFFSET);
+        ana.offset_v = off;
         assert_reset("before calibration");
         repeat (3) @(posedge clk);
         #(TCLK / 4.0) rst_n = 1'b1;
-        repeat (25) @(posedge clk);                   // in the window of magnitude bit 2
-        if (done !== 1'b0 || cal !== 1'b1) fail("reset during calibration: calibration not under way");
+        // into the window of magnitude bit 2 (its trial set), however long the logic's windows are
+        for (int k = 0; k < MAX_CLKS && trim[2] !== 1'b1 && done !== 1'b1; k++) @(posedge clk);
+        @(posedge clk);
+        if (done !== 1'b0 || cal !== 1'b1 || trim[2] !== 1'b1)
+            fail("reset during calibration: calibration not under way in magnitude bit 2's window");
         assert_reset("during calibration");
         repeat (2) @(posedge clk);
         #1 if (cal !== 1'b1 || dac !== 8'd128 || trim !== 5'b00000 || done !== 1'b0)
@@ -180,7 +201,7 @@ module tb_iselda_cal;
             clks++;
             #1;
         end
-        check_result(off_steps * step, clks, $sformatf("reset during calibration, then %7.3f", off_steps));
+        check_result(off, clks, $sformatf("reset during calibration, then %7.3f", c_steps));
         assert_reset("after done");                   // back to calibration mode at once
         #(TCLK / 4.0) rst_n = 1'b1;
         repeat (3) @(posedge clk);
@@ -224,10 +245,11 @@ module tb_iselda_cal;
         repeat (3) @(posedge clk);
         code = 8'd0;
         cmp_force_x = 1'b0;
-        $display("model: STEP %.4f mV, LSB %.4f mV, OFFSET %.4f mV", step * 1e3, lsb * 1e3, ana.OFFSET * 1e3);
+        $display("model: STEP %.4f mV, LSB %.4f mV, OFFSET %.4f mV, TRIP %.4f mV, DECIDE %.1f ns", step * 1e3,
+                 lsb * 1e3, ana.OFFSET * 1e3, ana.TRIP * 1e3, ana.DECIDE * 1e9);
 
-        // Offsets in steps: both signs, just under and just over half a step, carries, the range's ends and
-        // beyond them both ways.
+        // Comparator offsets in steps: both signs, just under and just over half a step, carries, the range's
+        // ends and beyond them both ways.
         run_case( 0.00);
         run_case( 0.30);
         run_case(-0.30);
@@ -252,7 +274,7 @@ module tb_iselda_cal;
         run_case( 40.0);
         run_case(-40.0);
         // the die's own offset from the block runs
-        run_case(ana.OFFSET / step);
+        run_case(ana.TRIP / step);
         reset_during_calibration(-5.3);
         run_case(6.2);                                // a calibration after the reset test's last one
         check_code_path();
