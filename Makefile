@@ -30,11 +30,13 @@ help:
 	@echo "make crossings each block's shortest bench at the crossings x1..x4 (crossings/crossings.toml), outside CI"
 	@echo "make model     the real-number model's bench at the five corners (two jobs); each corner's parameters in"
 	@echo "               build/signoff/model/spec/model/CORNER/params.svh (and params.txt)"
-	@echo "               (python3 -m iselda.model params OUTDIR: the same block runs at typical, schematic core)"
+	@echo "               (python3 -m iselda.model params OUTDIR: the same block runs at typical, schematic core, and the"
+	@echo "               comparator's decision at the five corners, the longest kept: what make logic uses)"
 	@echo "make flow      iselda_cal through the kit's stock OpenROAD flow into build/flow (doc/flow.md); make flow-plot"
 	@echo "               draws doc/plots/flow_layout.png from its 6_final.gds"
 	@echo "make transfer  the model's 256-code transfer at each corner's parameters (doc/runs/transfer.md), outside CI"
-	@echo "make calibration  1,000 offsets of the measured pre-trim sigma calibrated on the model (doc/runs/calibration.md), outside CI"
+	@echo "make calibration [SIGMA_MV=..]  at tt and ff_hot, 1,000 offsets of pre-trim sigma SIGMA_MV calibrated on the model beside"
+	@echo "               the trim bench's 30 seeds (doc/runs/calibration.md), outside CI"
 
 all: netlist logic
 
@@ -198,8 +200,8 @@ datasheet: netlist logic layout
 	cp build/typ.png doc/plots/typ.png
 
 # The real-number model (model/iselda_rnm.sv) and its bench `model` (iselda/model.py) at the five corners: block
-# runs of the core give the model's parameters, the model and the transistors settle bench/settle.sp's step,
-# and settle_err_pct compares them. One run folder, two jobs; each corner's parameters stay in
+# runs (the code path to the ladder level, the core's loop, step, trip and decision) give the model's
+# parameters, the model and the transistors settle bench/settle.sp's step, and settle_err_pct compares them. One run folder, two jobs; each corner's parameters stay in
 # build/signoff/model/spec/model/CORNER/params.svh (and params.txt) for a later target to include.
 .PHONY: model
 model: netlist layout

@@ -2,7 +2,7 @@
 
 Run by signoff as a command bench (`python3 -m iselda.model`), once for each corner and sample, in
 $SIGNOFF_DIR, with the corner's $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST (iselda_core extracted).
-Four ngspice runs of blocks give the model's parameters; each parameter is printed with what it was measured
+Ngspice runs of blocks give the model's parameters; each parameter is printed with what it was measured
 from (params.txt), and the model (model/iselda_rnm.sv) reads like these equations:
 
 1. Ladder run (model_ladder.sp): the code path as bench/settle.sp drives it (the bench source through the
@@ -33,30 +33,35 @@ from (params.txt), and the model (model/iselda_rnm.sv) reads like these equation
      through Rz less 1/gm2 (the loop's zero), net of the second stage's lag;
    - P2_UP, P2_DN: the loop's second pole, 1 / (2 pi tau): the integrator's slope follows 2 pi GBW x
      (INP - OUT) with the lag tau, fitted by least squares over the 15 ns after the slope falls below 80 %
-     of SLEW on the arrival (the mirror and the output node make the first stage's current late).
-   Copies C and D measure the comparator's trip (TRIP): C in calibration mode (CAL = 1, CMP through
-   iselda_lsdn), D the closed-loop follower (CAL = 0), both at the code-128 level with the same trim drive:
-   the sign from OFFSET's, magnitude bits 3, 2, 0 off, and bit 1's two units steered in part between the
-   sum and the dump node by T1 = 1 V + d/2, T1B = 1 V - d/2 (d swept, a fine sweep around the coarse
-   crossing). At d*, where CMP crosses VDDL/2, the comparator is balanced: TRIP = OFFSET - (VOUT - VINP of
-   copy D at d*) - s x STEP/2 (s = +1 for sign 0): the comparator-mode offset at trim 0 less the half unit,
-   in the closed loop's own units, as the model's comparator equation reads it.
-3. Decision run (model_decide.sp): copy E in calibration mode with CMP through iselda_lsdn; the trim drive
+     of SLEW on the arrival (the current into Cc follows the pair's input late: the loop's non-dominant
+     poles, among them the mirror's node, lumped in one).
+3. Trip run (model_trip.sp): copies C and D measure the comparator's trip (TRIP). C is in calibration mode
+   (CAL = 1, CMP through iselda_lsdn), D the closed-loop follower (CAL = 0), both at the code-128 level
+   through 10 kohm with the same trim drive: magnitude bits 3, 2, 0 off, bit 1's two units steered in part
+   between the sum and the dump node by T1 = 1 V + d/2, T1B = 1 V - d/2, and the sign bit s from the
+   follower offset's sign (sign 0 reaches a trip from -0.5 to 1.5 steps, sign 1 from -1.5 to 0.5; the other
+   sign is tried when CMP does not cross on the first). d is swept from -0.6 to 0.6 V (the closed loop must
+   move by two steps across it), then in 0.2 mV steps about the crossing. At d*, where CMP crosses VDDL/2,
+   the comparator is balanced: TRIP = OFFSET - (VOUT - VINP of copy D at d*) - s x STEP/2 (s = +1 for sign
+   0, -1 for sign 1): the comparator-mode offset at trim 0 less the half unit, in the closed loop's own
+   units, as the model's comparator equation reads it.
+4. Decision run (model_decide.sp): copy E in calibration mode with CMP through iselda_lsdn; the trim drive
    as bench/decide.sp's windows (1.5 us each here): start on the low rail, the half unit alone up, down, a
    magnitude change up and one down, each from the opposite rail; DECIDE is the longest time from the trim
    edge to CMP's last crossing of VDDL/2 in its window (decide_ns; the four are printed).
-4. The model (model/iselda_rnm.sv) in Icarus through bench/settle.sp's codes (model/tb_rnm_settle.sv):
+5. The model (model/iselda_rnm.sv) in Icarus through bench/settle.sp's codes (model/tb_rnm_settle.sv):
    model_rise_ns and model_fall_ns, with bench/settle.sp's definition: from the code edge to the last exit
    from +-2.5 mV of the value reached 1.9 us after the edge.
-5. The transistors in the same run: bench/settle.sp itself (the whole macro from the logic's kit cells, the
+6. The transistors in the same run: bench/settle.sp itself (the whole macro from the logic's kit cells, the
    core extracted), its includes pointed at the header, the cells and the levels above them: rise_ns,
    fall_ns as it prints them.
 Prints the parameters, both pairs of times and settle_err_pct = the larger over rise and fall of
 |model - transistors| / transistors x 100. Exits non-zero when a simulation fails or a figure is missing.
-VDD and VDDL are the corner's supplies ($SIGNOFF_VDD, $SIGNOFF_VDDL); VREFL and VREFH are the fixture's
-reference sources (bench/fixture.inc VRL and VRH), read from that file, as the decks use it.
+VDD is the corner's supply ($SIGNOFF_VDD), VDDL the level of the fixture's VDDL source as the runs read it;
+VREFL and VREFH are the fixture's reference sources (bench/fixture.inc VRL and VRH), read from that file, as
+the decks use it.
 
-`python3 -m iselda.model params OUTDIR` runs the ladder run, the block runs and the decision run outside
+`python3 -m iselda.model params OUTDIR` runs the ladder, block, trip and decision runs outside
 signoff at the typical corner (the kit's typical sections and the tt corner of signoff/iselda.limits.toml)
 on the schematic core build/iselda_core.spice (make netlist), and the decision run alone at the four other
 locked corners (their sections, temperature and supplies from the same file); DECIDE is the longest of the
