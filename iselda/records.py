@@ -245,7 +245,8 @@ def transfer(args):
              "| corner | trim | largest error from ideal (LSB) | DNL (LSB) | INL (LSB) | longest one-code settling (ns) "
              "| full-scale rise (ns) | full-scale fall (ns) |", "|---|---|---|---|---|---|---|---|"] + rows
     lines += ["", f"Plot: {args.plot} (the settled error from the ideal level by code at each corner: the residual "
-              "offset after calibration; the model's ladder is ideal, so its DNL and INL are zero by construction)."]
+              "offset after calibration; the model's ladder is ideal, so its DNL and INL are zero but for the 2 uV within "
+              "which the model's output comes to rest)."]
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

@@ -1,4 +1,4 @@
-# Row model_settle: three attempts
+# Row model_settle: three attempts that missed it, and the fourth that met it
 
 The locked row model_settle asks the real-number model (model/iselda_rnm.sv) to settle bench/settle.sp's
 full-scale step within 15 % of the transistors (settle_err_pct = the larger over rise and fall of
@@ -34,7 +34,7 @@ crossover (|T| x f constant within 1 %, phase -90 deg) and then lifts: the zero 
 to 44 % (ss_cold) above the dominant pole's gain-bandwidth product gm1 / (2 pi Cc). The closed loop's slow
 pole follows the product, not the crossover.
 
-## Attempt 2: one pole at the gain-bandwidth product (the model as committed)
+## Attempt 2: one pole at the gain-bandwidth product (the model committed until attempt 4)
 
 GBW = |T(f)| x f at a tenth of the unity-gain frequency, where the phase is -90 deg +- 5 deg (checked);
 no parameter added. Run: `signoff sim signoff/iselda.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
@@ -102,3 +102,61 @@ was ngspice's default, the 0.25 ns print step), to bring CI within 30 minutes (d
 transistors' times move by 0.03 to 0.28 ns; at ff_hot the rise reads 36.10 ns for 35.82 ns, so attempt 2's
 model (42.86 ns, unchanged: its parameters come from the block runs) reads 18.72 % there (CI of 5c6a620 and `make model` on 8654fc2;
 tt 2.39, ss_cold 11.75, ss_hot 7.43, ff_cold 3.95 %). The row stays missed at ff_hot.
+
+## Attempt 4: the Miller amplifier's equations, each part measured (met at the five corners)
+
+The model (model/iselda_rnm.sv) now writes the buffer's step as its equations, and bench `model`
+(iselda/model.py) measures each part in a block run of the extracted core at the corner (params.txt of each
+run says what each parameter was measured from):
+- the ladder level reaches the buffer TD_UP / TD_DN after the code edge (ladder run: the code path as
+  bench/settle.sp drives it, loaded by the core as the follower; code edge at the logic input to the ladder
+  level's half-way point);
+- the first stage's current, limited to SLEW_UP / SLEW_DN each way, integrates on the Miller integrator (the
+  voltage across Cc, OUT less Cc's other plate found by its nets, referred to OUT by the ratio of the two
+  changes between the settled levels; its 20-80 % slope in block run B);
+- OUT leads the integrator by LEAD_UP / LEAD_DN x that current (OUT's mean lead over the integrator while it
+  slews, over the slope: the current through Rz less 1/gm2, net of the output node's lag);
+- the current follows 2 pi GBW x the pair's input with the loop's second pole P2_UP / P2_DN (the time constant
+  of least squares between the integrator's slope and that equation fed with block run B's own INP - OUT,
+  over the 15 ns of the arrival);
+- while OUT rises, the pair's tail follows it and its charge current lifts the ladder level by KICK x the
+  current (ladder run: the level's rise above its final value over OUT's slope, 30-70 % of the step).
+
+What the parts showed (outside signoff, before the model was written in SystemVerilog: Python copies of the
+equations on the waveforms of bench model's runs at the five corners, nominal, and of block run B run again
+with the integrator's nodes saved; the ladder's delay and kick read there from bench/settle.sp's own VLAD):
+- The measured lead alone (OUT 1.0 to 3.7 ns ahead of the integrator) made the model slower than the
+  transistors at every corner (worst 41 %): a lead without a lag gives the closed loop a slow doublet, and
+  the transistors show none. The loop's phase at the crossover is 34 to 61 deg below that of an integrator
+  with the zero that |T|'s lift implies (block run A), and the integrator's slope keeps flowing after
+  INP - OUT has almost vanished (tt, falling: half the slew current 25 ns after the edge with 15 mV of
+  input): the current lags its input by 1.1 to 1.55 ns rising and 2.7 to 3.1 ns falling (while OUT falls the
+  pair's other half is off and the mirror's node drops from 0.83 to 0.51 V at tt; it recharges on the
+  arrival).
+- The ladder level does not stay put while the buffer slews: it rises 37 mV above its final value during
+  the rising slew at tt (13 mV below it while falling), the tail's charge current through the ladder's
+  resistance. Without it in the model the rising arrival came 3 to 7 ns late at every corner; with it on the
+  falling edge too, tt's fall came 5.0 ns early and ff_hot's 4.8 ns late (12.5 and 14.0 %). The model
+  applies it while the current is positive (OUT rising), where the tail follows OUT.
+- Tried on the way and not kept (each measured, none typed in): the integrator's head start on a falling
+  step (the tail's discharge; ff_hot's fall 35.9 ns, but tt's 9.2 %), the lead over 60-90 % of the step
+  instead of 20-80 % (worst 14.6 % at ff_hot), the ladder's delay to 10 % of its step instead of 50 % (worst
+  12.0 % at ff_cold, tt 4.4 %), a lag window of 8 to 25 ns instead of 15 ns (the worst corner within 1 %).
+
+Run: `make model` (`signoff sim signoff/iselda.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2
+--out build/signoff/model`) on commit e7a221a, nominal, extracted core, 2026-12-26; 9 min 11 s on two jobs
+(about 3.2 min of one core a corner, of which 1.6 min bench/settle.sp's transistor step):
+
+| corner | TD up / dn ns | SLEW up / dn V/us | GBW MHz | P2 up / dn MHz | LEAD up / dn ns | KICK ns | model rise / fall ns | transistors rise / fall ns | settle_err_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.76 / 2.77 | 38.46 / 46.99 | 40.47 | 127.3 / 55.8 | 1.98 / 2.93 | 0.97 | 43.87 / 38.83 | 44.14 / 39.58 | 1.91 |
+| ss_cold | 3.26 / 3.11 | 34.73 / 42.45 | 42.16 | 144.7 / 56.8 | 2.91 / 3.75 | 0.97 | 51.15 / 46.70 | 51.15 / 45.00 | 3.77 |
+| ss_hot | 3.80 / 3.74 | 34.73 / 41.19 | 30.31 | 117.9 / 51.3 | 2.55 / 3.65 | 1.05 | 55.27 / 52.21 | 54.83 / 51.02 | 2.33 |
+| ff_cold | 2.14 / 2.14 | 42.93 / 54.07 | 53.79 | 127.3 / 58.9 | 1.45 / 2.32 | 0.89 | 32.93 / 31.86 | 37.28 / 30.61 | 11.68 |
+| ff_hot | 2.50 / 2.60 | 43.07 / 52.15 | 38.68 | 102.7 / 52.2 | 1.02 / 2.14 | 0.96 | 40.48 / 38.49 | 36.10 / 34.37 | 12.12 |
+
+Met at the five corners (limit 15 %); within the aim of 5 % at tt, ss_cold and ss_hot, not at ff_cold
+(model rise 4.4 ns early) and ff_hot (4.4 ns late rising, 4.1 ns late falling). At the fast corners the
+transistors' arrival rings at a period of 6 to 8 ns (ff_cold: +3 mV, -4.5 mV about the band's edge), a mode
+faster than the model's second pole; the band's last exit then moves by a few ns with millivolts of ringing,
+in either direction.
