@@ -1,6 +1,6 @@
 # The 256-code transfer of the real-number model at each corner
 
-Command: `make transfer`, 2026-12-26, commit e7a221a with uncommitted changes. Each corner's model takes the parameters of that corner's block runs (`make model`). After its calibration the model steps through codes 0..255, 1 us a code, then full scale down and up; settling is to +-2.5 mV of the value at the end of the hold, from the code change at the model's input.
+Command: `make transfer`, 2026-12-26, commit 9369566. Each corner's model takes the parameters of that corner's block runs (`make model`). After its calibration the model steps through codes 0..255, 1 us a code, then full scale down and up; settling is to +-2.5 mV of the value at the end of the hold, from the code change at the model's input.
 
 | corner | trim | largest error from ideal (LSB) | DNL (LSB) | INL (LSB) | longest one-code settling (ns) | full-scale rise (ns) | full-scale fall (ns) |
 |---|---|---|---|---|---|---|---|
