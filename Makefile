@@ -39,11 +39,14 @@ help:
 	@echo "make crossings each block's shortest bench at the crossings x1..x4 (crossings/crossings.toml), outside CI"
 	@echo "make model     the real-number model's bench at the five corners (two jobs); each corner's parameters in"
 	@echo "               build/signoff/model/spec/model/CORNER/params.svh (and params.txt)"
-	@echo "               (python3 -m iselda.model params OUTDIR: the same block runs at typical, schematic core)"
+	@echo "               (python3 -m iselda.model params OUTDIR: the same block runs at typical, schematic core, and the"
+	@echo "               comparator's decision at the five corners, the longest kept: what make logic uses)"
 	@echo "make flow      iselda_cal through the kit's stock OpenROAD flow into build/flow (doc/flow.md); make flow-plot"
 	@echo "               draws doc/plots/flow_layout.png from its 6_final.gds"
 	@echo "make transfer  the model's 256-code transfer at each corner's parameters (doc/runs/transfer.md), outside CI"
-	@echo "make calibration  1,000 offsets of the measured pre-trim sigma calibrated on the model (doc/runs/calibration.md), outside CI"
+	@echo "make calibration [SIGMA_MV=..]  at tt and ff_hot, 1,000 offsets of pre-trim sigma SIGMA_MV (default: the upper end"
+	@echo "               of doc/runs/spread.md's interval) calibrated on the model beside the trim bench's 30 seeds"
+	@echo "               (doc/runs/calibration.md), outside CI"
 	@echo "make spread    the pre-trim offset's sigma over 200 dice at tt and at the corner of the largest spread, with its"
 	@echo "               95 % interval (doc/runs/spread.md; its sigma_upper_mv is SIGMA_UPPER_MV), outside CI"
 
@@ -80,9 +83,11 @@ build/%.spice: xschem/%.sch
 # sets the Icarus tick); then its self-checking bench around the real-number model with the reset test
 # (tests/logic/tb_iselda_cal.sv: prints failures and reset_unknowns, exits non-zero on a failure). The model's
 # parameters come from block runs of the transistors at the typical corner (iselda/model.py params: the
-# schematic core, 27 C, 3.3 V), remade when a netlist or the model's bench changes.
+# schematic core, 27 C, 3.3 V), its decision time from the decision run at each of the five locked corners
+# (the longest), remade when a netlist, the model's bench or the corners change.
 MODEL_TT := build/model/tt/params.svh
-$(MODEL_TT): iselda/model.py $(NETLISTS) build/iselda_core.spice spice/iselda_ana.spice bench/macro.inc bench/fixture.inc | $(VENV)/ready
+$(MODEL_TT): iselda/model.py $(NETLISTS) build/iselda_core.spice bench/fixture.inc signoff/iselda.limits.toml \
+  signoff/iselda.toml | $(VENV)/ready
 	$(PYTHON) -m iselda.model params $(dir $@)
 
 # logic-run prints the bench's counts and fails only when the bench cannot run (bench logic reads the counts);
@@ -114,6 +119,8 @@ typ: $(VENV)/ready netlist logic
 # nominal run of each corner.
 ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 comma := ,
+empty :=
+space := $(empty) $(empty)
 SEEDS ?= 30
 CORNER ?= $(ALL_CORNERS)
 JOBS ?= 2
@@ -213,22 +220,27 @@ datasheet: netlist logic layout
 	cp build/typ.png doc/plots/typ.png
 
 # The real-number model (model/iselda_rnm.sv) and its bench `model` (iselda/model.py) at the five corners: block
-# runs of the core give the model's parameters, the model and the transistors settle bench/settle.sp's step,
-# and settle_err_pct compares them. One run folder, two jobs; each corner's parameters stay in
+# runs (the code path to the ladder level, the core's loop, step, trip and decision) give the model's
+# parameters, the model and the transistors settle bench/settle.sp's step, and settle_err_pct compares them. One run folder, two jobs; each corner's parameters stay in
 # build/signoff/model/spec/model/CORNER/params.svh (and params.txt) for a later target to include.
 .PHONY: model
 model: netlist layout
 	signoff sim signoff/iselda.toml model --corner $(ALL_CORNERS) -j 2 --out build/signoff/model
 
 # Records on the real-number model, too long for CI (iselda/records.py), each under doc/runs with its plot in
-# doc/plots. make transfer, after make model (whose five corners' parameters it reads; make model exits 1 while
-# the row model_settle misses, and its parameters are the block runs' all the same): at each corner the model
-# with that corner's parameters calibrated and stepped through the 256 codes (model/tb_transfer.sv). make calibration: the
-# pre-trim offsets of 30 mismatch seeds of the transistors at tt (bench trim, extracted core) and the model's
-# parameters from a nominal tt run of bench model, then 1,000 offsets drawn with seed 2026 from the measured
-# mean and sigma, each calibrated by iselda_cal on the model (model/tb_calibration.sv).
+# doc/plots. make transfer, after make model (whose five corners' parameters it reads): at each corner the model
+# with that corner's parameters calibrated and stepped through the 256 codes (model/tb_transfer.sv).
+# make calibration, at tt and ff_hot (CAL_CORNERS): the pre-trim offsets and the offsets after the trim bench's
+# search of 30 mismatch seeds of the transistors (bench trim, extracted core) and the model's parameters from a
+# nominal run of bench model at each corner; then 1,000 offsets a corner drawn with seed 2026 from the measured
+# mean and the sigma SIGMA_MV, each calibrated by iselda_cal on the model (model/tb_calibration.sv), the model's
+# residual beside the trim bench's. SIGMA_MV is the pre-trim sigma in mV: by default the upper end of the 95 %
+# interval of the sigma measured on 200 dice (make spread, doc/runs/spread.md's sigma_upper_mv), the sigma that
+# the trim-range budget also takes; the target stops when the record gives none.
 MODEL_RUN := build/signoff/model/spec/model
 CAL_RUN := build/signoff/calibration
+CAL_CORNERS := tt ff_hot
+SIGMA_MV ?= $(SIGMA_UPPER_MV)
 .PHONY: transfer calibration
 transfer: $(VENV)/ready
 	@for c in $(subst $(comma), ,$(ALL_CORNERS)); do test -f $(MODEL_RUN)/$$c/params.svh || \
@@ -236,10 +248,13 @@ transfer: $(VENV)/ready
 	$(PYTHON) -m iselda.records transfer doc/runs/transfer.md doc/plots/model_transfer.png \
 	  $(foreach c,$(subst $(comma), ,$(ALL_CORNERS)),$(c)=$(MODEL_RUN)/$(c)) --command "make transfer"
 calibration: netlist layout
-	signoff sim signoff/iselda.toml trim --corner tt --samples 30 -j 2 --out $(CAL_RUN)/trim
-	signoff sim signoff/iselda.toml model --corner tt -j 1 --out $(CAL_RUN)/model
-	$(PYTHON) -m iselda.records calibration $(CAL_RUN)/trim/spec/trim $(CAL_RUN)/model/spec/model/tt \
-	  doc/runs/calibration.md doc/plots/cal_residual.png --count 1000 --seed 2026 --command "make calibration"
+	@test -n "$(SIGMA_MV)" || { echo "make calibration: no SIGMA_MV (doc/runs/spread.md gives no sigma_upper_mv)"; exit 1; }
+	signoff sim signoff/iselda.toml trim --corner $(subst $(space),$(comma),$(CAL_CORNERS)) --samples 30 -j 2 \
+	  --out $(CAL_RUN)/trim
+	signoff sim signoff/iselda.toml model --corner $(subst $(space),$(comma),$(CAL_CORNERS)) -j 2 --out $(CAL_RUN)/model
+	$(PYTHON) -m iselda.records calibration doc/runs/calibration.md doc/plots/cal_residual.png --sigma-mv $(SIGMA_MV) \
+	  $(foreach c,$(CAL_CORNERS),$(c)=$(CAL_RUN)/trim/spec/trim:$(CAL_RUN)/model/spec/model/$(c)) --count 1000 \
+	  --seed 2026 --command "make calibration SIGMA_MV=$(SIGMA_MV)"
 
 # The pre-trim offset's spread (iselda/spread.py, doc/runs/spread.md), outside CI: 550 runs of bench trim (the
 # extracted core, about 12 s a die), 36 minutes on three cores of a shared machine (2026-12-26). First a screen,
