@@ -39,7 +39,7 @@ help:
 	@echo "make crossings each block's shortest bench at the crossings x1..x4 (crossings/crossings.toml), outside CI"
 	@echo "make model     the real-number model's bench at the five corners (two jobs); each corner's parameters in"
 	@echo "               build/signoff/model/spec/model/CORNER/params.svh (and params.txt)"
-	@echo "               (python3 -m iselda.model params OUTDIR: the same block runs at typical, schematic core, and the"
+	@echo "               (python3 -m iselda.model params OUTDIR: the same block runs at typical, extracted core, and the"
 	@echo "               comparator's decision at the five corners, the longest kept: what make logic uses)"
 	@echo "make flow      iselda_cal through the kit's stock OpenROAD flow into build/flow (doc/flow.md); make flow-plot"
 	@echo "               draws doc/plots/flow_layout.png from its 6_final.gds"
@@ -83,10 +83,10 @@ build/%.spice: xschem/%.sch
 # sets the Icarus tick); then its self-checking bench around the real-number model with the reset test
 # (tests/logic/tb_iselda_cal.sv: prints failures and reset_unknowns, exits non-zero on a failure). The model's
 # parameters come from block runs of the transistors at the typical corner (iselda/model.py params: the
-# schematic core, 27 C, 3.3 V), its decision time from the decision run at each of the five locked corners
+# drawn core extracted, 27 C, 3.3 V), its decision time from the decision run at each of the five locked corners
 # (the longest), remade when a netlist, the model's bench or the corners change.
 MODEL_TT := build/model/tt/params.svh
-$(MODEL_TT): iselda/model.py $(NETLISTS) build/iselda_core.spice bench/fixture.inc signoff/iselda.limits.toml \
+$(MODEL_TT): iselda/model.py $(NETLISTS) build/extracted/iselda_core.spice bench/fixture.inc signoff/iselda.limits.toml \
   signoff/iselda.toml | $(VENV)/ready
 	$(PYTHON) -m iselda.model params $(dir $@)
 
@@ -161,7 +161,8 @@ build/gds/iselda_core.gds: layout/core.py
 lvs: layout build/iselda_core.spice
 	signoff run signoff/core.toml --only drc,lvs
 
-pex: layout build/iselda_core.spice
+pex: build/extracted/iselda_core.spice
+build/extracted/iselda_core.spice: build/gds/iselda_core.gds build/iselda_core.spice signoff/core.toml
 	signoff extract signoff/core.toml iselda_core
 
 rules: $(VENV)/ready layout

@@ -63,7 +63,8 @@ the decks use it.
 
 `python3 -m iselda.model params OUTDIR` runs the ladder, block, trip and decision runs outside
 signoff at the typical corner (the kit's typical sections and the tt corner of signoff/iselda.limits.toml)
-on the schematic core build/iselda_core.spice (make netlist), and the decision run alone at the four other
+on the drawn core extracted, build/extracted/iselda_core.spice (make netlist, make pex), with the other
+leaves' schematics, and the decision run alone at the four other
 locked corners (their sections, temperature and supplies from the same file); DECIDE is the longest of the
 five, so that the logic's bench around the model (make logic) decides no faster than the slowest corner.
 Writes OUTDIR/params.svh and params.txt; two ngspice runs at a time.
@@ -910,11 +911,13 @@ def typical(outdir):
         sys.exit("model params: signoff/iselda.limits.toml holds no tt corner and others")
     options = tomllib.loads((ROOT / "signoff/iselda.toml").read_text())["spice"]["options"]
     folder = Path(outdir).resolve()
-    netlists = [ROOT / f"build/{cell}.spice" for cell in ("iselda_core", "iselda_bias", "iselda_ladder", "iselda_lsup",
-                                                          "iselda_lsdn")]
+    # the drawn core extracted (make build/extracted/iselda_core.spice), as every bench that holds it runs it:
+    # its wiring slows the comparator's decision by half against the schematic's (ss_hot 864 against 567 ns)
+    netlists = [ROOT / "build/extracted/iselda_core.spice"]
+    netlists += [ROOT / f"build/{cell}.spice" for cell in ("iselda_bias", "iselda_ladder", "iselda_lsup", "iselda_lsdn")]
     for path in netlists:
         if not path.exists():
-            sys.exit(f"model params: {path} is missing (make netlist)")
+            sys.exit(f"model params: {path} is missing (make netlist, make pex)")
     spiceinit = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
     # the kit's .spiceinit loads the device models from $PDK_ROOT/$PDK (as iselda/typ.py runs it)
     env = dict(os.environ, PDK="ihp-sg13g2")
@@ -941,7 +944,7 @@ def typical(outdir):
     longest = {name: max(results[f"decide {name}"].values()) for name in places}
     params["DECIDE"] = max(longest.values())
     source = (f"typical corner outside signoff (kit typical sections, {tt['temp']:g} C, VDDA {tt['vdd']:g} V, "
-              f"VDDL {tt['params']['vddl']:g} V), schematic core build/iselda_core.spice, no mismatch; DECIDE the "
+              f"VDDL {tt['params']['vddl']:g} V), extracted core build/extracted/iselda_core.spice, no mismatch; DECIDE the "
               f"longest of the decision runs at {', '.join(places)}")
     notes = [f"decision run at {name}: {value * 1e9:.1f} ns" for name, value in longest.items()]
     try:
