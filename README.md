@@ -134,13 +134,20 @@ Runs outside CI, on the same circuit with the extracted core (2026-12-25):
 
 `layout/core.py` draws iselda_core (iselda_buf with iselda_trimdac) with the kit's PCells
 (doc/plots/core_layout.png): the input pair as single 9 um fingers in two rows, ABBA ABBA over BAAB BAAB,
-with a dummy at each end, in the tail's own n-well; the mirror M3/M4 as single fingers D A B B A D; the trim
+with a dummy at each end, in the tail's own n-well, 2.20 um of substrate from the VDDA n-well (NW.b1 asks
+1.80 um between wells on different nets); the mirror M3/M4 as single fingers D A B B A D; the trim
 units in one row, bit 0 in the centre and bits 1, 2, 3 on both sides, the half unit's two devices and a
 dummy at each end, under one poly gate bar; M5 and M7 (and the dump node's PMOS) from 7 um x 1 um fingers;
 Rz (rppd) and Cc (cmim) beside the output; a tie ring around each row; straight wires (Metal1 up to a row's
 Metal2 buses, Metal3 trunks a net, Metal4 to Cc). `signoff/core.toml` checks it; `layout/rules.py` is the
-project's own count of LU.b and the wide-metal spacing rules (`make rules`, tests/test_rules.py; every count 0
-on the core). In `signoff/iselda.toml` the core is listed with its layout key in place of its two leaves.
+project's own count of LU.b, the wide-metal spacing rules and NW.b1 between n-wells on different nets (each
+well's net traced from its n+ taps up the metal stack to the labels, never through p+ active or a channel)
+(`make rules`, tests/test_rules.py; every count 0 on the core). The kit's KLayout deck, as signoff runs it,
+joins a PMOS's source and drain through its active, so it takes the pair's TAIL well and the VDDA well for
+one net and does not check NW.b1 between them: that stands in `signoff/pending` as a 'tool:' row, with
+`make rules` (and the core fault well_gap_narrowed) as the check that stands in. The schematic writes the
+pair and the mirror as the same single-finger instances (M1[7:0], M2[7:0], M3[1:0], M4[1:0]), so schematic
+and layout draw the same mismatch. In `signoff/iselda.toml` the core is listed with its layout key in place of its two leaves.
 
 The leaf schematics of the buffer, the bias and the two shifters are drawn by hand in xschem as their
 circuits; the ladder's and the trim DAC's, being regular arrays, are typed out by tools/spice2sch.py from
@@ -150,8 +157,11 @@ xschem/src (the ladder's subcircuit itself by tools/ladder_gen.py).
 
 ```
 make typ CODES=0,255,0,128    # whole circuit with its logic at typical: per-code output, trim code, offset;
-                              # draws build/typ.png (VOUT and the ladder level, CAL, DONE, the trim code)
-make logic                    # the calibration logic for d_cosim and its bench around the model (failures)
+                              # draws build/typ.png (VOUT and the ladder level, CAL, DONE, the trim code);
+                              # fails over 1 LSB of settled error or on an unknown (CI runs it)
+make logic                    # the calibration logic for d_cosim and its bench around the model (failures);
+                              # the model's parameters from the extracted core at typical, its decision time
+                              # the longest of the five corners'
 make model                    # the real-number model's parameters and its settling against the transistors,
                               # five corners (build/signoff/model/spec/model/CORNER/params.svh)
 make flow                     # iselda_cal through the kit's stock OpenROAD flow (build/flow; doc/flow.md)
@@ -163,7 +173,9 @@ Outside CI, each recorded under doc/runs or doc/:
 ```
 make corners                  # bench full at the five corners, no mismatch: doc/runs/corners.md
 make mc SEEDS=30              # and over mismatch seeds 1-30 (CORNER=tt,ss_hot to choose corners, JOBS=2)
-make calibration              # 1,000 offsets of the measured pre-trim sigma calibrated on the model
+make calibration              # at tt and ff_hot: 1,000 offsets of the pre-trim sigma (the 200 dice' upper
+                              # end) calibrated on the model, beside the trim bench's 30 seeds
+make spread                   # the pre-trim sigma on 200 dice at tt and the corner of the largest spread
 make transfer                 # the model's 256-code transfer at each corner (after make model)
 make datasheet                # the datasheet's curves (doc/plots) from their runs (doc/datasheet.toml),
                               # with the noise and PSRR estimates at tt
@@ -176,7 +188,9 @@ from the last flow run), `make tables` (gm/ID tables, doc/plots/gmid_*.png). `ma
 
 The project needs the sign-off tool `signoff` (installed on the machine, with ngspice 45, xschem, Icarus,
 Yosys, KLayout, Magic, Netgen, OpenROAD with its flow scripts in FLOW_HOME, and the IHP SG13G2 kit under
-PDK_ROOT). The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+PDK_ROOT), and python3 (3.11 or later, with venv): the first make target that runs the project's Python makes a
+virtual environment in build/venv with the packages of requirements.txt, so on such a machine `make typ` and
+`make test` need no other set-up. The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every item that failed stands in `signoff/pending`, each with its reason; it is not a sign-off.
 
 ## Layout of the repository
@@ -190,9 +204,9 @@ that every item that failed stands in `signoff/pending`, each with its reason; i
 | model/ | iselda_rnm.sv, the real-number model of the analog macro, and its Icarus benches (settling, calibration, transfer) |
 | flow/ | iselda_cal through the kit's stock OpenROAD flow: config.mk, the SDC, the flow's hooks, sta.tcl, plot.py (doc/flow.md) |
 | bench/ | ngspice benches (settle, loop, trimstep, headroom, idd, dnl, full, decide, shifter; noise and psrr for the datasheet) |
-| iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), rtlmatch (the logic against the DC search on one die), fullpost (unknowns), typ, runtable (tables of make corners / make mc), model (bench model and the model's parameters), flowcheck (bench flow), records (make calibration, make transfer), plots (the datasheet's curves) |
+| iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), rtlmatch (the logic against the DC search on one die), fullpost (unknowns), typ, runtable (tables of make corners / make mc), model (bench model and the model's parameters), flowcheck (bench flow), records (make calibration, make transfer), spread (make spread: the pre-trim sigma and its interval), plots (the datasheet's curves) |
 | tests/ | pytest tests, the logic's bench around the model (tests/logic), test inputs (tests/cases), planted faults (tests/faults) |
-| layout/ | core.py (the drawn core, KLayout with the kit's PCells), rules.py (own LU.b and wide-metal spacing counts) |
+| layout/ | core.py (the drawn core, KLayout with the kit's PCells), rules.py (own LU.b, wide-metal spacing and net-aware NW.b1 counts) |
 | signoff/ | sign-off configurations (iselda.toml, core.toml for the drawn core), the locked limits, the pending list |
 | crossings/ | the crossing corners (a configuration outside signoff/, so CI does not run it), run by `make crossings` |
 | doc/ | datasheet, sizing, review table (R1..R11, F1..F7), design review cases, crossings, flow, failures, attempts (rows missed after three attempts), plots; runs/ holds the records of make corners, make mc, make calibration and make transfer |
