@@ -246,50 +246,56 @@ VLAD, follows the supply. The buffer passes that on at unity gain.
 
 ## Real-number model
 
-model/iselda_rnm.sv is the macro's real-number model for a user's logic simulation (SystemVerilog, run here on Icarus
-13.0): the ladder level VREFL + CODE x (VREFH - VREFL) / 256; the follower as one pole at the loop's
-gain-bandwidth product GBW with a slew limit each way; the input offset OFFSET and the trim step STEP, the
-trim code counted as rtl/iselda_cal.sv counts it; in calibration the open-loop buffer as the comparator, whose
-output runs to the rail that the sign of (offset - trim x STEP + the half unit) picks. Its parameters are
-never typed in: bench `model` (iselda/model.py) measures them on the transistors at the corner (the core
-extracted) and writes them into params.svh, which a bench includes (`iselda_rnm `ISELDA_RNM_PARAMS u (...)`).
-`make model` runs it at the five corners; `python3 -m iselda.model params OUTDIR` makes the typical set from
-the schematic core (what `make logic` uses).
+model/iselda_rnm.sv is the macro's real-number model for a user's logic simulation (SystemVerilog, run here on
+Icarus 13.0), written as the Miller buffer's equations: the ladder level VREFL + CODE x (VREFH - VREFL) / 256
+reaches the buffer TD_UP / TD_DN after the code edge; the first stage's current follows 2 pi GBW x the pair's
+input through the loop's second pole P2_UP / P2_DN, is limited to SLEW_UP / SLEW_DN each way and charges the
+Miller integrator; the output leads the integrator by LEAD_UP / LEAD_DN x that current (the zero of Rz less
+1/gm2); while the output rises, the tail's charge lifts the ladder level by KICK x the current; the input
+offset OFFSET and the trim step STEP, the trim code counted as rtl/iselda_cal.sv counts it. In calibration the
+open-loop buffer is the comparator: it trips at the circuit's comparator-mode offset TRIP (not the follower's
+OFFSET) and crosses mid-supply DECIDE after a change from the opposite rail, the time the transistors'
+comparator takes. Its parameters are never typed in: bench `model` (iselda/model.py) measures each in a block
+run of the transistors at the corner (the core extracted), says in params.txt what it was measured from, and
+writes them into params.svh, which a bench includes (`iselda_rnm `ISELDA_RNM_PARAMS u (...)`). `make model` runs
+it at the five corners; `python3 -m iselda.model params OUTDIR` makes the typical set from the extracted core,
+with DECIDE the longest of the five corners' decision runs (what `make logic` uses: 863.7 ns, ss_hot).
 
-The parameters that bench `model` measured in CI (commit 5c6a620, five corners, nominal, extracted core; `make
-model` in the worktree of 8654fc2 gave the same), and the model's full-scale settling against the transistors' in the same
-run (row model_settle: |model - transistors| / transistors, the larger of rise and fall):
+The parameters that bench `model` measured (`make model` on commit bd7d60b, five corners, nominal, extracted
+core, 2026-12-26), and the model's full-scale settling against the transistors' in the same run (row
+model_settle: |model - transistors| / transistors, the larger of rise and fall; doc/attempts/model_settle.md,
+attempt 4):
 
-| corner | SLEW_UP / SLEW_DN V/us | GBW MHz (ugf) | OFFSET mV | STEP mV | model rise / fall ns | transistors rise / fall ns | settle_err_pct |
-|---|---|---|---|---|---|---|---|
-| tt | 39.30 / 50.23 | 40.47 (47.84) | 0.210 | 0.875 | 44.73 / 38.63 | 44.14 / 39.58 | 2.39 |
-| ss_cold | 35.93 / 46.47 | 42.16 (60.81) | 0.246 | 0.928 | 46.79 / 39.71 | 51.15 / 45.00 | 11.75 |
-| ss_hot | 35.58 / 44.49 | 30.31 (37.19) | 0.516 | 0.967 | 53.24 / 47.23 | 54.83 / 51.02 | 7.43 |
-| ff_cold | 43.88 / 57.15 | 53.79 (58.80) | -0.052 | 0.792 | 37.79 / 31.82 | 37.28 / 30.61 | 3.95 |
-| ff_hot | 43.34 / 54.23 | 38.68 (39.64) | 0.152 | 0.820 | 42.86 / 37.88 | 36.10 / 34.37 | **18.72 (limit 15)** |
+| corner | TD up / dn ns | SLEW up / dn V/us | GBW MHz | P2 up / dn MHz | LEAD up / dn ns | KICK ns | OFFSET / TRIP mV | STEP mV | DECIDE ns | model rise / fall ns | transistors rise / fall ns | settle_err_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.76 / 2.77 | 38.47 / 46.98 | 40.47 | 127.3 / 55.8 | 1.98 / 2.93 | 0.97 | 0.210 / 0.046 | 0.875 | 444.5 | 43.86 / 38.83 | 44.12 / 39.57 | 1.86 |
+| ss_cold | 3.26 / 3.12 | 34.75 / 42.44 | 42.16 | 144.7 / 56.8 | 2.91 / 3.75 | 0.97 | 0.246 / 0.157 | 0.928 | 409.5 | 51.13 / 46.70 | 51.14 / 45.00 | 3.79 |
+| ss_hot | 3.80 / 3.74 | 34.74 / 41.18 | 30.31 | 117.9 / 51.3 | 2.55 / 3.65 | 1.06 | 0.516 / 0.361 | 0.967 | 863.7 | 55.25 / 52.22 | 54.81 / 51.02 | 2.35 |
+| ff_cold | 2.14 / 2.14 | 42.94 / 54.06 | 53.79 | 127.3 / 58.9 | 1.45 / 2.32 | 0.89 | -0.052 / -0.260 | 0.792 | 811.0 | 32.91 / 31.87 | 37.28 / 30.62 | 11.72 |
+| ff_hot | 2.50 / 2.60 | 43.08 / 52.15 | 38.68 | 102.7 / 52.2 | 1.02 / 2.14 | 0.96 | 0.152 / -0.139 | 0.820 | 720.4 | 40.49 / 38.50 | 36.14 / 34.38 | 12.02 |
 
-The model misses the row at ff_hot: there the transistors' loop is underdamped and keeps slewing up to 97 % of
-the rising step, so it arrives 6.8 ns before the one-pole model. Three recorded attempts (one pole at the
-unity-gain frequency; at the gain-bandwidth product, as built; the closed loop's own small-step time constant)
-each fit one side of the corners (doc/attempts/model_settle.md); the row stays open in signoff/pending with
-this best figure. A user's timing from the model is within 11.8 % of the transistors' at the other four
-corners and 6.8 ns slow at ff_hot, on the safe side there.
+Met at the five corners (limit 15 %); within 4 % at tt and the slow corners. At the fast corners the
+transistors' arrival rings with a period of 6 to 8 ns, a mode faster than the model's second pole, and the
+band's last exit moves by a few ns with millivolts of ringing: the model is 4.4 ns early rising at ff_cold
+and 4.1 to 4.4 ns late at ff_hot. A user's settling time from the model is within 12 % of the transistors'.
 
 Records on the model (too long for CI):
 
 ![model calibration](plots/cal_residual.png)
 
-`make calibration` (doc/runs/calibration.md, which names its commit; 2026-12-25): 1,000 offsets drawn with seed 2026
-from the pre-trim offsets that bench `trim` measured on 30 mismatch seeds at tt (mean 0.010 mV, sigma
-1.055 mV, extracted core), each calibrated by iselda_cal on the model with tt parameters: residual -0.437 ..
-0.436 mV (sigma 0.249 mV, within half a step of 0.875 mV), none beyond 1 mV, every latched code the rounded
-one.
+`make calibration SIGMA_MV=1.503` (doc/runs/calibration.md; the sources of bd7d60b, 2026-12-26): at tt and at
+ff_hot, 1,000 offsets drawn with seed 2026 from the mean of the pre-trim offsets that bench `trim` measured on
+30 mismatch seeds (extracted core) and the sigma 1.503 mV, the upper end of the 95 % interval of the sigma on
+200 dice (doc/runs/spread.md), each calibrated by iselda_cal on the model with that corner's parameters. The
+model's residual against the trim bench's 30 seeds (mean / least / largest): tt +0.158 / -0.273 / +0.600 mV
+against +0.190 / -0.188 / +0.552 mV; ff_hot +0.304 / -0.119 / +0.701 mV against +0.320 / -0.083 / +0.701 mV:
+within 0.1 mV at both corners. None beyond 1 mV; every latched code the rounded one.
 
 ![model transfer](plots/model_transfer.png)
 
-`make transfer` (doc/runs/transfer.md, which names its commit, on the parameters of `make model` above): after its calibration the model
-steps through the 256 codes at each corner; the settled error from the ideal level is the residual offset,
-0.010 to 0.090 LSB (ss_hot, trim 1); full-scale settling 37.9 to 53.3 ns. The model's ladder is ideal, so its
+`make transfer` (doc/runs/transfer.md, on the parameters of `make model` above): after its calibration the
+model steps through the 256 codes at each corner; the settled error from the ideal level is the residual
+offset, 0.011 to 0.103 LSB (ss_hot); full-scale settling 31.9 to 55.3 ns. The model's ladder is ideal, so its
 DNL and INL are zero by construction: the transistors' are under "Curves".
 
 ## Calibration logic
