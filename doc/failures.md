@@ -304,8 +304,8 @@ Figures name the run that showed them (bench, corner, schematic unless said).
 45. **CI took 43.2 minutes, over its 30 (open).** Cause: on the machine of failure 40 (33.7 minutes), this
     round added work to CI: `make typ` after `make test` (2 min 28 s, one core), the model's typical
     parameters before pytest on the extracted core with the decision run at the five corners (about 75 s on
-    two cores), trimstep over 30 seeds at ss_hot (project row trim_step_seeds), a fifth bench part of `model`
-    and the fault decide_window_short; the iselda spec check went from 1,924 to 2,239 s (CI of 39b4383,
+    two cores), trimstep over 30 seeds at ss_hot (project row trim_step_seeds), the model bench's new block
+    runs (ladder, trip and decision runs) and the fault decide_window_short; the iselda spec check went from 1,924 to 2,239 s (CI of 39b4383,
     clean clone, empty HOME). The split of the spec check's core-seconds among the benches was not measured
     in this run. Not mended: it stands in signoff/pending as ci_time; the levers of failure 40 (shorter holds
     in bench/settle.sp, KLU in decide and rtlmatch) are still untried.
