@@ -9,7 +9,7 @@ offset: its feedback and compensation open, it compares the mid-scale ladder lev
 calibration logic (SystemVerilog, VDDL 1.08 to 1.32 V) runs a successive-approximation search over a signed
 5-bit current trim DAC in its first-stage load, 42 clocks after reset; then the ladder follows CODE through a
 combinational path. Over -40 to 105 C, mismatch included, the offset after calibration stays within
--0.35 .. 0.71 mV and the DNL within 0.33 LSB. The datasheet is doc/datasheet.md.
+-0.38 .. 0.70 mV and the DNL within 0.33 LSB. The datasheet is doc/datasheet.md.
 
 ```
             CLK RST_N CODE[7:0]              VREFH VREFL        IBIAS 10 uA
@@ -36,56 +36,66 @@ combinational path. Over -40 to 105 C, mismatch included, the offset after calib
 
 ## Results
 
-Every figure below is from one run: CI (`.ci/run`, which runs `make test`: pytest, then `signoff run` on
-signoff/core.toml and signoff/iselda.toml) on a clean clone of commit 5c6a620 with an empty HOME, on
-2026-12-26, 8 cores: 33.7 minutes in all (`make test` 33 min 40 s, the iselda spec check 1924 s). That is
-over the 30 minutes that CI should take. This machine runs the same benches about 1.36 times slower than the
-machine where CI took 27.5 minutes (doc/failures.md 40). The drawn
-core iselda_core (the buffer with its trim DAC, layout/core.py) is simulated extracted (Magic, capacitance
-only) in every bench that holds it; the other leaves (ladder, shifters, bias) are their schematics with
-estimated wire loads (kit `cparasitic`) and kit devices, which is why signoff marks each row "met on the
-schematic". The five locked corners are tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V 105 C; ff_cold
-3.6 V -40 C; ff_hot 3.6 V 105 C (VDDL 1.08 V at the slow corners, 1.32 V at the fast ones); '30 seeds' =
-mismatch seeds 1-30 at each of those corners, '4 seeds' = seeds 1-4.
+Every figure below is from one run: CI (`.ci/run`: `make test`, that is pytest, then `signoff run` on
+signoff/core.toml and signoff/iselda.toml; then `make typ CODES=0,255,0,128`) on a clean clone of commit
+39b4383 with an empty HOME, on 2026-12-26, 8 cores: 43.2 minutes in all (`make test` 40 min 38 s, of which the
+iselda spec check 2,239 s; `make typ` 2 min 28 s). That is over the 30 minutes that CI aims at; it stands in
+`signoff/pending` as ci_time (doc/failures.md 40, 45). The commits after 39b4383 change the docs, the pending
+list and `.ci/run`'s last lines (which print `signoff/pending`), not a source of a circuit, bench or check.
+The drawn core iselda_core (the buffer with its trim DAC, layout/core.py) is simulated extracted (Magic,
+capacitance only) in every bench that holds it; the other leaves (ladder, shifters, bias) are their
+schematics with estimated wire loads (kit `cparasitic`) and kit devices, which is why signoff marks each row
+"met on the schematic". The five locked corners are tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V 105 C;
+ff_cold 3.6 V -40 C; ff_hot 3.6 V 105 C (VDDL 1.08 V at the slow corners, 1.32 V at the fast ones); '30 seeds'
+= mismatch seeds 1-30 at each of those corners, '4 seeds' = seeds 1-4.
 
-**Verdicts.** core: SIGNOFF PASS. iselda: **SIGNOFF OPEN**: 31 of 32 spec items passed, both planted faults
-caught; the one that failed is the row model_settle (the real-number model's settling against the
-transistors: 18.72 % at ff_hot, limit 15 %), the one row of `signoff/pending`, out of reach after three
-recorded attempts (doc/attempts/model_settle.md). Only SIGNOFF PASS is signed off, so the macro as a whole is
-not signed off.
+**Verdicts.** core: **SIGNOFF PASS** (DRC, LVS, extraction, pm at five corners, three planted faults caught).
+iselda: **SIGNOFF PASS**: 33 of 33 spec items passed, three planted faults caught. `make typ`: green
+(largest settled error 0.046 LSB, offset 0.21 mV at code 128, unknowns 0). `signoff/pending` holds two
+project rows and no row of the specification: core_nw_b1_kit_deck ('tool:': the kit's DRC deck does not
+check NW.b1 between the pair's well and the VDDA well; `make rules` stands in, nw_b1 = 0) and ci_time (CI
+over 30 minutes).
 
 | row | limit | worst | spread | runs |
 |---|---|---|---|---|
 | settle_rise (0 to 255, 2.5 mV) | <= 100 ns | 54.8 ns (ss_hot) | 36.1 .. 54.8 ns | `settle`, five corners, nominal |
 | settle_fall (255 to 0, 2.5 mV) | <= 100 ns | 51.0 ns (ss_hot) | 30.6 .. 51.0 ns | `settle`, five corners, nominal |
-| ugf | >= 25 MHz | 33.6 MHz (ss_hot) | 33.6 .. 58.9 MHz | `loop`, ss_cold and ss_hot |
+| ugf | >= 25 MHz | 33.6 MHz (ss_hot) | 33.6 .. 58.8 MHz | `loop`, ss_cold and ss_hot |
 | pm | >= 55 deg | 64.8 deg (ff_cold) | 64.8 .. 78.5 deg | `loop`, five corners, least of codes 0/128/255 |
-| offset (after the DC search) | +-2 mV | 0.71 mV (ff_hot, seed 26) | -0.33 .. 0.71 mV | `trim`, five corners, 30 seeds |
+| offset (after the DC search) | +-2 mV | 0.70 mV (ff_hot, seed 25) | -0.38 .. 0.70 mV | `trim`, five corners, 30 seeds |
 | dnl | <= 0.5 LSB | 0.327 LSB (ff_hot, seed 23) | 0.036 .. 0.327 LSB | `dnl`, five corners, 30 seeds |
 | trim_step | <= 1.2 mV | 0.969 mV (ss_hot) | 0.795 .. 0.969 mV | `trimstep`, five corners, nominal |
 | idd | <= 500 uA | 361.4 uA | - | `idd`, tt |
 | load_triode | >= 0 mV | 184 mV (ss_cold) | 184 .. 387 mV | `headroom`, five corners |
 | input_range | >= 0 mV | 184 mV (ss_cold) | 184 .. 988 mV | `headroom`, five corners |
-| function_tt | <= 1 LSB | 0.145 LSB (seed 4) | 0.035 .. 0.145 LSB | `full`, tt, 4 seeds |
-| function | <= 1 LSB | 0.175 LSB (ss_hot, seed 3) | 0.033 .. 0.175 LSB | `full`, five corners, 4 seeds |
-| offset_full | +-2 mV | 0.58 mV (ff_hot, seed 1) | -0.29 .. 0.58 mV | `full`, five corners, 4 seeds |
-| **model_settle** | <= 15 % | **18.72 % (ff_hot): missed** | 2.39 .. 18.72 % | `model`, five corners, nominal (pending: three attempts) |
-| logic_bench | 0 | 0 | - | `logic`: iselda_cal around the model (tt parameters, schematic core) |
+| function_tt | <= 1 LSB | 0.117 LSB (seed 4) | 0.035 .. 0.117 LSB | `full`, tt, 4 seeds |
+| function | <= 1 LSB | 0.158 LSB (ff_hot, seed 3) | 0.021 .. 0.158 LSB | `full`, five corners, 4 seeds |
+| offset_full | +-2 mV | 0.60 mV (ss_hot, seed 3) | -0.27 .. 0.60 mV | `full`, five corners, 4 seeds |
+| model_settle | <= 15 % | 12.02 % (ff_hot) | 1.86 .. 12.02 % | `model`, five corners, nominal |
+| logic_bench | 0 | 0 | - | `logic`: iselda_cal around the model (typical parameters of the extracted core; decision time the longest of the five corners', 863.7 ns) |
 | logic_reset | 0 | 0 | - | `logic` (Icarus reset test) |
 | flow_violations | 0 | 0 | - | `flow`: stock OpenROAD flow, slow and fast Liberty |
-| flow_setup | >= 0 ns | 11.322 ns (slow) | 11.322 / 11.605 ns (slow / fast) | `flow`, 5 % derate |
-| flow_hold | >= 0 ns | 0.118 ns (fast) | 0.354 / 0.118 ns (slow / fast) | `flow`, 5 % derate |
+| flow_setup | >= 0 ns | 11.322 ns (slow) | - | `flow`, 5 % derate |
+| flow_hold | >= 0 ns | 0.118 ns (fast) | - | `flow`, 5 % derate |
 | settle_*_70 (stretch) | <= 70 ns | 54.8 ns | - | as settle |
-| offset_1mv (stretch) | +-1 mV | 0.71 mV | - | as offset |
-| offset_pretrim_sigma (reported) | - | 1.07 mV | 1.03 .. 1.07 mV | `trim`, sigma of 30 seeds a corner |
+| offset_1mv (stretch) | +-1 mV | 0.70 mV | - | as offset |
+| offset_pretrim_sigma (reported) | - | 1.40 mV | 1.34 .. 1.40 mV | `trim`, sigma of 30 seeds a corner |
 | pm on the core alone (core.toml) | >= 55 deg | 64.8 deg (ff_cold) | 64.8 .. 78.5 deg | `loop`, five corners, signoff/core.toml |
 
-model_settle at each corner (model against transistors, rise / fall, ns): tt 44.73 / 38.63 against 44.14 /
-39.58 (2.39 %); ss_cold 46.79 / 39.71 against 51.15 / 45.00 (11.75 %); ss_hot 53.24 / 47.23 against 54.83 /
-51.02 (7.43 %); ff_cold 37.79 / 31.82 against 37.28 / 30.61 (3.95 %); ff_hot 42.86 / 37.88 against 36.10 /
-34.37 (18.72 %). At ff_hot the transistors' underdamped loop arrives earlier than a one-pole model can.
+The pre-trim sigma on 200 dice (`make spread`, doc/runs/spread.md, outside CI, on commit 1eba5b5): 1.328 mV at
+tt and 1.356 mV at ff_hot (the corner of the largest 30-seed spread), 95 % interval up to 1.503 mV; the
+trim-range budget (doc/sizing.md) and `make calibration` take that upper end. Seeds 1-30 read 1.34 .. 1.40 mV
+in this CI run and 1.03 .. 1.07 mV before the core's VDDA row moved: the extraction lists the devices in
+another order since, so a seed is another die (doc/runs/spread.md was made before the move: the same
+devices, the two wells 0.8 um apart).
 
-The project's own rows (design review findings R1..R11, F1..F7 and cases C1..C3):
+model_settle at each corner (model against transistors, rise / fall, ns; CI): tt 43.86 / 38.83 against 44.12 /
+39.57 (1.86 %); ss_cold 51.13 / 46.70 against 51.14 / 45.00 (3.79 %); ss_hot 55.25 / 52.22 against 54.81 /
+51.02 (2.35 %); ff_cold 32.91 / 31.87 against 37.28 / 30.62 (11.72 %); ff_hot 40.49 / 38.50 against 36.14 /
+34.38 (12.02 %). The model is the Miller buffer's equations, each part from a block run of the extracted core
+at the corner (doc/attempts/model_settle.md, attempt 4).
+
+The project's own rows (design review findings R1..R11, F1..F7, G8 and cases C1..C3):
 
 | row | limit | worst | runs |
 |---|---|---|---|
@@ -93,7 +103,7 @@ The project's own rows (design review findings R1..R11, F1..F7 and cases C1..C3)
 | decide_against (F2) | <= 2000 ns | 280 ns (ff_cold) | `decide`, five corners: a kick against the decision, CMP back on the decided side |
 | decide_wrong (F2) | 0 | 0 | `decide`, five corners |
 | stage2_triode (F3) | >= 0 mV | 28.5 mV (ss_hot) | `headroom`, five corners |
-| rtl_search_match (R2, F4) | 0 | 0 | `rtlmatch`, tt and ss_cold, seeds 1-2 |
+| rtl_search_match (R2, F4) | 0 | 0 | `rtlmatch`, tt and ss_cold, seeds 1-2 (two distinct dice: doc/failures.md 29) |
 | full_unknowns (R9) | 0 | 0 | `full`, five corners, 4 seeds |
 | function_nominal | <= 1 LSB | 0.046 LSB | `full`, tt, nominal |
 | dnl_systematic (R10) | <= 0.1 LSB | 0.081 LSB (ff_hot) | `dnl`, five corners, nominal |
@@ -101,34 +111,35 @@ The project's own rows (design review findings R1..R11, F1..F7 and cases C1..C3)
 | shifter_worst_pair (C2) | 1 | 1 | `shifter`, ss_cold, VDDA 3.6 V, 10 seeds |
 | shift_drive_rise (R6) | <= 8 ns | 2.73 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips (1.17 .. 2.73 ns) |
 | shift_drive_fall (R6) | <= 8 ns | 2.60 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips (1.10 .. 2.60 ns) |
-| trim_drift (C3) | +-2 mV | 0.87 mV (ss_cold, seed 12) | `trim`, five corners, 30 seeds |
+| trim_drift (C3) | +-2 mV | 0.90 mV (ss_cold, seed 4) | `trim`, five corners, 30 seeds |
+| trim_step_seeds (G8) | <= 1.2 mV | 1.065 mV (ss_hot, seed 8) | `trimstep`, ss_hot, 30 seeds (0.942 .. 1.065 mV) |
 
-Planted faults, each a patch applied to a copy (tests/faults): core: trim_row_no_ties (the trim row's
-substrate ties left out: `make rules` exits 2 on LU.b) and scc_gate_on_cal (S_CC's gate on CAL: pm -60.9 to
--57.6 deg); iselda: trim_unit_length_halved (the trim units' length halved: trim_step 1.65 .. 1.97 mV, over
-1.2 mV at every corner) and keep_inverted (the magnitude's keep decision inverted: logic_bench reads 56
-failures). All four caught.
+Planted faults, each a patch applied to a copy (tests/faults), all six caught: core: trim_row_no_ties (the
+trim row's substrate ties left out: `make rules` exits 2 on LU.b), well_gap_narrowed (the VDDA well 0.8 um
+from the pair's well: `make rules` exits 2 on nw_b1, where the kit's deck passes it) and scc_gate_on_cal
+(S_CC's gate on CAL: pm -61.0 to -57.7 deg); iselda: trim_unit_length_halved (the trim units' length halved:
+trim_step 1.65 .. 1.97 mV), keep_inverted (the magnitude's keep decision inverted: logic_bench reads 56
+failures) and decide_window_short (a decision window of 3 clocks, CMP read 0.5 us after each trial, before
+the slowest corner's comparator decides: logic_bench reads 36 failures).
 
-The core's configuration (signoff/core.toml, same CI run): DRC no violation, LVS 48 devices and 19 ports
-matched, area 14,770 um2, extraction done (773 fF of wiring), pm met at five corners. The routed logic
-(`flow`, same run): 99 cells of which 16 flip-flops, 1,557 um2 of cells, die 101.6 um square, 36.6 %
-utilisation, no routing DRC, antenna or electrical violation (doc/flow.md).
+The core's configuration (signoff/core.toml, same CI run): DRC no violation, LVS 64 devices and 19 ports
+matched, 116.9 um x 127.8 um (14,934 um2), extraction done (774.4 fF of wiring), pm met at five corners;
+`make rules`: every count 0, nw_b1 among them. The routed logic (`flow`, same run): setup slack 11.322 ns, hold
+0.118 ns, no routing DRC, antenna or electrical violation (doc/flow.md for its cells and area).
 
-Runs outside CI, on the same circuit with the extracted core (2026-12-25):
-- `make mc SEEDS=30` (`full` with its logic, five corners, nominal and seeds 1-30, doc/runs/mc.md): 155 runs,
-  every row met: largest settled error 0.235 LSB (ss_hot, seed 23), offset after the logic's calibration
-  -0.35 .. 0.68 mV, unknowns 0; `make corners` (doc/runs/corners.md): 0.019 .. 0.154 LSB. (Both at the
-  full deck's former 10 ns largest step; CI's 21 runs of it at 40 ns read the same figures to the digits
-  given here as the CI run of 0c133db at 10 ns.)
-- `make crossings` (doc/crossings.md): each block's shortest bench at six crossings beyond the locked corners;
-  every row held; the crossings set the longest decision (1164 ns, slow MOS with fast passives at 105 C),
-  the narrowest trim range (11.58 mV) and the largest trim step (0.992 mV).
-- `make calibration` (doc/runs/calibration.md): 1,000 offsets drawn with seed 2026 from the pre-trim offsets
-  of 30 transistor seeds at tt (sigma 1.055 mV), calibrated by iselda_cal on the model: residual -0.44 ..
-  0.44 mV, every latched code the rounded one. `make transfer` (doc/runs/transfer.md): the model's 256 codes
-  at each corner's parameters, settled error 0.010 .. 0.090 LSB.
-- `make datasheet` (doc/datasheet.md): the curves, and the noise (55.6 uV rms, 1 kHz .. 10 MHz) and PSRR
-  (64 dB, set by the ladder) estimates at tt.
+Runs outside CI:
+- On this round's circuit (sources of bd7d60b, 2026-12-26): `make model` (five corners; the figures of CI
+  above to the digits given), `make transfer` (doc/runs/transfer.md: the model's 256 codes at each corner's
+  parameters, settled error 0.011 .. 0.103 LSB), `make calibration SIGMA_MV=1.503` (doc/runs/calibration.md:
+  at tt and ff_hot, 1,000 offsets a corner calibrated on the model, residual mean and extremes within 0.09 mV
+  of the trim bench's 30 seeds: tt +0.158 / -0.273 / +0.600 mV against +0.190 / -0.188 / +0.552 mV, ff_hot
+  +0.304 / -0.119 / +0.701 against +0.320 / -0.083 / +0.701 mV), and `make datasheet` (doc/datasheet.md: the
+  curves, and the noise (55.6 uV rms, 1 kHz .. 10 MHz) and PSRR (64 dB, set by the ladder) estimates at tt).
+- Before this round (2026-12-25, the core before its VDDA row moved and with the schematic's multi-finger
+  pair; not run again): `make mc SEEDS=30` (doc/runs/mc.md: 155 runs of `full`, every row met, largest
+  settled error 0.235 LSB, offset after the logic's calibration -0.35 .. 0.68 mV, unknowns 0), `make corners`
+  (doc/runs/corners.md) and `make crossings` (doc/crossings.md: every row held at six crossings; the longest
+  decision 1164 ns, the narrowest trim range 11.58 mV, the largest trim step 0.992 mV).
 
 ### Drawn core
 
