@@ -1,7 +1,10 @@
 # Review table
 
-Two design reviews, each by reading: the plan's (R1..R11) and the first cut's (F1..F7). This table names, for
-each finding, the bench or test that shows it and its result now. Unless a line says otherwise, every figure
+Three design reviews: the plan's (R1..R11) and the first cut's (F1..F7), by reading, and the built macro's
+(G1..G10), by reading and runs. This table names, for each finding, the bench or test that shows it and its
+result. The G rows' figures are from the CI run of 39b4383 (`.ci/run`, clean clone, empty HOME, 2026-12-26,
+43.2 minutes; README, Results) unless a line names another run; the R and F rows' figures are from the
+earlier run named below. Unless a line says otherwise, every figure
 is from one run: CI (`.ci/run` on a clean clone of commit 0c133db, empty HOME, 2026-12-25; README, Results),
 with the drawn core iselda_core extracted (Magic, capacitance only) and the other leaves from their
 schematics with estimated wire loads. Five corners: tt, ss_cold, ss_hot, ff_cold, ff_hot.
@@ -36,3 +39,19 @@ schematics with estimated wire loads. Five corners: tt, ss_cold, ss_hot, ff_cold
 | crossings | each block's shortest bench at the crossings | `make crossings`, doc/crossings.md (extracted core) | every row held at six crossings; extremes: decision 1164 ns, trim range 11.58 mV, trim step 0.992 mV, pm 65.0 deg, ugf 34.7 MHz |
 | corners, mc | the whole circuit with its logic over corners and seeds | `make corners`, `make mc SEEDS=30` (doc/runs/) | 155 runs, every row met: settled error at most 0.235 LSB, offset -0.35 .. 0.68 mV, unknowns 0 |
 | core | the core drawn, checked, extracted | layout/core.py, signoff/core.toml, layout/rules.py | core SIGNOFF PASS in CI: DRC clean, LVS match, pm met at five corners, both faults caught; own rule counts 0 |
+
+## The built macro (G1..G9)
+
+G10 (the major-carry glitch) belongs to the drawn ladder and is not built yet.
+
+| id | finding | what shows it | result now |
+|---|---|---|---|
+| G1 | `make typ` failed on a clean clone | iselda/typ.py takes the simulator options from signoff/iselda.toml's [spice] (the one place), judges its figures (function_tt's 1 LSB, unknowns 0) and fails otherwise; `.ci/run` runs `make typ CODES=0,255,0,128` after `make test`; make installs requirements.txt into build/venv (tests/test_typ.py) | green in CI (2 min 28 s): 0.046 LSB, offset 0.21 mV, unknowns 0; also on a clean clone of 92b143d with an empty HOME by `make typ` alone (2 min 53 s with the venv) |
+| G2 | the core broke NW.b1, unseen by the kit's deck | the VDDA row moved (wells 2.20 um apart); layout/rules.py's net-aware nw_b1 count (a well's net from its taps; tests/test_rules.py: 0.8 um on two labelled nets counts 1, on one net 0); fault well_gap_narrowed (signoff/core.toml, `make rules`); pending row core_nw_b1_kit_deck ('tool:') | core SIGNOFF PASS (DRC, LVS 64 devices, pm 64.8 deg at ff_cold); `make rules` nw_b1 = 0; the fault caught ('violations: nw_b1'), where the kit's deck passes the 0.8 um gap (`signoff run signoff/core.toml --only drc,lvs` on a patched copy) |
+| G3 | the model's comparator tripped at the wrong offset and decided at once | model parameters TRIP (a block run with CAL = 1 at trim 0) and DECIDE (a decision run like `decide`'s, on the core); `make logic` decides in the longest of the five corners' decision times (extracted core: 863.7 ns, ss_hot); fault decide_window_short (a 3-clock window) failing spec:logic_bench; `make calibration` at tt and ff_hot beside the trim bench | fault caught (36 failures), the bench without it 0; `make calibration SIGMA_MV=1.503` (sources of bd7d60b): residual mean / least / largest tt +0.158 / -0.273 / +0.600 mV against the trim bench's +0.190 / -0.188 / +0.552 mV, ff_hot +0.304 / -0.119 / +0.701 against +0.320 / -0.083 / +0.701 mV: within 0.1 mV |
+| G4 | the pre-trim spread rested on one low sample | the schematic's pair and mirror as the layout's single-finger instances (M1[7:0], M2[7:0], M3[1:0], M4[1:0]; LVS matched); `make spread` (iselda/spread.py, tests/test_spread.py): 200 dice at tt and at the corner of the largest 30-seed spread, sigma with its chi-square 95 % interval; failure 29 explained | doc/runs/spread.md (commit 1eba5b5, extracted core): tt 1.328 mV (1.209 .. 1.473), ff_hot 1.356 mV (1.235 .. 1.503); the budget with 1.503 mV: 4.5 sigma + 1 mV = 7.76 mV against the narrowest nominal range 11.88 mV (ff_cold; doc/sizing.md); seeds 1 and 2 are two dice whose offsets agree by chance (doc/failures.md 29) |
+| G5 | `model_settle` set aside | model/iselda_rnm.sv as the Miller buffer's equations: ladder delay, the first stage's current limited each way into the integrator with the loop's second pole, the output's lead through Rz, the tail's kick on the ladder level; each part from a block run of the extracted core at the corner | row met at five corners: 1.86 .. 12.02 % (ff_hot), limit 15 %; the pending row removed (doc/attempts/model_settle.md, attempt 4) |
+| G6 | the pin swings to the rails for 21 us at every reset | doc/datasheet.md's pin table and "Modes and start-up" say so | stated; a mode that holds the pin is later work |
+| G7 | one reason repeated fifteen times | xschem/src/iselda_trimdac.cir (and its typed-out schematic) give the unit's reason once, the switches' once | netlist unchanged device for device (build/iselda_trimdac.spice compared sorted before and after) |
+| G8 | trim step judged at nominal only | project row trim_step_seeds: `trimstep` over 30 seeds at ss_hot | 0.942 .. 1.065 mV (seed 8), within 1.2 mV |
+| G9 | the trim bench did not read ngspice's errors | iselda/trimsearch.py fails on an error line (tests/test_trimsearch.py: an ngspice stand-in printing every figure and one error line fails the bench) | in CI: the trim bench's 150 runs and the G4 record's 550 runs read no error line |
