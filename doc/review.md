@@ -54,4 +54,4 @@ G10 (the major-carry glitch) belongs to the drawn ladder and is not built yet.
 | G6 | the pin swings to the rails for 21 us at every reset | doc/datasheet.md's pin table and "Modes and start-up" say so | stated; a mode that holds the pin is later work |
 | G7 | one reason repeated fifteen times | xschem/src/iselda_trimdac.cir (and its typed-out schematic) give the unit's reason once, the switches' once | netlist unchanged device for device (build/iselda_trimdac.spice compared sorted before and after) |
 | G8 | trim step judged at nominal only | project row trim_step_seeds: `trimstep` over 30 seeds at ss_hot | 0.942 .. 1.065 mV (seed 8), within 1.2 mV |
-| G9 | the trim bench did not read ngspice's errors | iselda/trimsearch.py fails on an error line (tests/test_trimsearch.py: an ngspice stand-in printing every figure and one error line fails the bench) | in CI: the trim bench's 150 runs and the G4 record's 550 runs read no error line |
+| G9 | the trim bench did not read ngspice's errors | iselda/trimsearch.py fails on an error line (tests/test_trimsearch.py: an ngspice stand-in printing every figure and one error line fails the bench) | in CI the trim bench's 150 runs ran with the scan and read no error line (so did make calibration's 60 runs on bd7d60b) |
