@@ -16,7 +16,7 @@ CODE through a combinational path, with no clock.
 
 The macro is the analog part iselda_ana (spice/iselda_ana.spice: ladder, 14 up-shifters, one down-shifter,
 bias, and the drawn core iselda_core = buffer + trim DAC, layout/core.py) and the logic iselda_cal
-(rtl/iselda_cal.sv). Core area 14,770 um2 (the drawn core alone; the other blocks are not drawn yet).
+(rtl/iselda_cal.sv). Core 116.9 um x 127.8 um, 14,934 um2 (the drawn core alone; the other blocks are not drawn yet).
 
 ## Key figures
 
@@ -29,8 +29,8 @@ five corners unless said).
 | output range | 0.300 .. 1.575 V (VREFL .. VREFH - 1 LSB) into 2 pF in parallel with 20 kohm |
 | DNL | 0.035 LSB typical (tt, nominal); at most 0.327 LSB (30 seeds, five corners) |
 | full-scale settling to 2.5 mV | 44.1 ns rise, 39.6 ns fall typical; at most 54.8 ns (ss_hot) |
-| offset after calibration | -0.33 .. 0.71 mV (30 seeds, five corners, DC search); -0.35 .. 0.68 mV (logic in transient) |
-| offset before calibration | sigma 1.03 .. 1.07 mV a corner |
+| offset after calibration | -0.38 .. 0.70 mV (30 seeds, five corners, DC search); -0.27 .. 0.60 mV (logic in transient, 4 seeds) |
+| offset before calibration | sigma 1.328 mV (tt) and 1.356 mV (ff_hot) over 200 dice, 95 % upper end 1.503 mV |
 | calibration time | 42 clocks of CLK (21 us at 2 MHz) from reset release |
 | loop | ugf >= 33.6 MHz, phase margin >= 64.8 deg |
 | analog supply current | 361 uA at tt, code 128, into 20 kohm (IBIAS and references excluded) |
@@ -102,17 +102,19 @@ reverse, both temperature ends) ran each block's shortest bench once: every row 
 ## Figures
 
 **Runs.** Three sources, each named in the last column:
-- **CI**: the CI run of commit 5c6a620 (`.ci/run`: pytest, then `signoff run` on signoff/core.toml and
-  signoff/iselda.toml, clean clone, empty HOME, 2026-12-26, 33.7 minutes; README "Results"). Worst and spread
-  over the five corners. Its settling figures, like the DS run's, are bench/settle.sp at a 0.5 ns largest step
+- **CI**: the CI run of commit 39b4383 (`.ci/run`: pytest, then `signoff run` on signoff/core.toml and
+  signoff/iselda.toml, then `make typ`; clean clone, empty HOME, 2026-12-26, 43.2 minutes; README "Results").
+  Worst and spread over the five corners. Its settling figures, like the DS run's, are bench/settle.sp at a 0.5 ns largest step
   (doc/failures.md 39).
-- **DS**: `make datasheet` (doc/datasheet.toml, run folders in build/signoff/datasheet/SET), run as
-  `make netlist logic layout && make datasheet` in the worktree of commit 8654fc2 (no source changed from the
-  commit), 2026-12-25, two cores, 11.3 minutes beside other runs. The typical column: tt, nominal
-  unless seeds are named. Sets: dnl (tt, nominal and seeds 1-2), settle (tt, ss_hot), loop (five corners),
-  trimstep (tt, ss_hot, ff_cold), trim (tt, seeds 1-30), estimates (noise, psrr at tt), typical (headroom,
-  idd, decide, shifter, full at tt, nominal).
-- **mc**: `make mc SEEDS=30` and `make corners` (doc/runs/mc.md, doc/runs/corners.md).
+- **DS**: `make datasheet` (doc/datasheet.toml, run folders in build/signoff/datasheet/SET) on the sources of
+  commit 72fe1f6 (the README edited meanwhile, no source), 2026-12-26, two cores, 26.8 minutes beside other
+  runs. The typical column: tt, nominal unless seeds are named. Sets: dnl (tt, nominal and seeds 1-2), settle
+  (tt, ss_hot), loop (five corners), trimstep (tt, ss_hot, ff_cold, and ss_hot over seeds 1-30 for row
+  trim_step_seeds), trim (tt, seeds 1-30), estimates (noise, psrr at tt), typical (headroom, idd, decide,
+  shifter, full at tt, nominal).
+- **mc**: `make mc SEEDS=30` and `make corners` (doc/runs/mc.md, doc/runs/corners.md), made on 2026-12-25
+  before this round's changes (the core's VDDA row not yet moved, the schematic's pair and mirror
+  multi-finger) and not run again.
 
 **View.** "ext." = the drawn core iselda_core extracted (Magic, capacitance only), every other leaf (ladder,
 shifters, bias) from its schematic with estimated wire loads (kit `cparasitic`) and kit devices; signoff marks
@@ -125,29 +127,32 @@ such a row "met on the schematic", since not every leaf is drawn. "sch." = every
 |---|---|---|---|---|---|---|
 | settle_rise: 0 -> 255 within 2.5 mV | <= 100 ns | 44.1 ns | 54.8 ns | ss_hot | ext. | CI (five corners, nominal: 36.1 .. 54.8 ns); DS settle (tt 44.1, ss_hot 54.8 ns) |
 | settle_fall: 255 -> 0 within 2.5 mV | <= 100 ns | 39.6 ns | 51.0 ns | ss_hot | ext. | CI (30.6 .. 51.0 ns); DS settle |
-| ugf (held at ss_cold, ss_hot) | >= 25 MHz | 46.2 MHz | 33.6 MHz | ss_hot | ext. | CI (33.6 .. 58.9 MHz); DS loop (five corners) |
+| ugf (held at ss_cold, ss_hot) | >= 25 MHz | 46.2 MHz | 33.6 MHz | ss_hot | ext. | CI (33.6 .. 58.8 MHz); DS loop (five corners) |
 | pm, least of codes 0/128/255 | >= 55 deg | 72.4 deg | 64.8 deg | ff_cold | ext. | CI (64.8 .. 78.5 deg), also signoff/core.toml; DS loop |
-| offset after the DC search, code 128 | +-2 mV | -0.27 .. 0.58 mV (30 seeds) | 0.71 mV | ff_hot, seed 26 | ext. | CI (five corners, 30 seeds: -0.33 .. 0.71 mV); DS trim |
+| offset after the DC search, code 128 | +-2 mV | -0.19 .. 0.55 mV (30 seeds) | 0.70 mV | ff_hot, seed 25 | ext. | CI (five corners, 30 seeds: -0.38 .. 0.70 mV); DS trim |
 | dnl, all 256 codes | <= 0.5 LSB | 0.093, 0.152 LSB (seeds 1, 2) | 0.327 LSB | ff_hot, seed 23 | ext. | CI (five corners, 30 seeds: 0.036 .. 0.327 LSB); DS dnl |
 | trim_step | <= 1.2 mV | 0.877 mV | 0.969 mV | ss_hot | ext. | CI (0.795 .. 0.969 mV); DS trimstep |
 | idd, code 128 into 20 kohm | <= 500 uA | 361.4 uA | 361.4 uA | tt (the row's only corner) | ext. | CI; DS typical |
 | load_triode | >= 0 mV | 387 mV | 184 mV | ss_cold | ext. | CI (184 .. 387 mV); DS typical |
 | input_range (top code) | >= 0 mV | 577 mV | 184 mV | ss_cold | ext. | CI (184 .. 988 mV); DS typical |
-| function_tt: whole circuit with its logic | <= 1 LSB | 0.046 LSB (nominal) | 0.145 LSB | tt, seed 4 | ext. | CI (tt, seeds 1-4); DS typical (nominal) |
-| function: at every corner | <= 1 LSB | 0.046 LSB | 0.175 LSB | ss_hot, seed 3 | ext. | CI (five corners, seeds 1-4); mc: 0.235 LSB (ss_hot, seed 23) over 30 seeds |
-| offset_full: after the logic's calibration | +-2 mV | 0.21 mV (nominal) | 0.58 mV | ff_hot, seed 1 | ext. | CI (-0.29 .. 0.58 mV); mc: -0.35 .. 0.68 mV over 30 seeds |
-| model_settle: the model's full-scale settling against the transistors' | <= 15 % | 2.39 % | **18.72 %: missed** | ff_hot | model against ext. | CI (five corners, nominal: 2.39 .. 18.72 %); signoff/pending, out of reach after three attempts (doc/attempts/model_settle.md) |
-| logic_bench: iselda_cal around the model | 0 | 0 | 0 | - | model + RTL | CI (`logic`, model parameters from the tt block runs of the schematic core) |
+| function_tt: whole circuit with its logic | <= 1 LSB | 0.046 LSB (nominal) | 0.117 LSB | tt, seed 4 | ext. | CI (tt, seeds 1-4: 0.035 .. 0.117 LSB); DS typical (nominal) |
+| function: at every corner | <= 1 LSB | 0.046 LSB | 0.158 LSB | ff_hot, seed 3 | ext. | CI (five corners, seeds 1-4: 0.021 .. 0.158 LSB); mc (before this round): 0.235 LSB (ss_hot, seed 23) over 30 seeds |
+| offset_full: after the logic's calibration | +-2 mV | 0.21 mV (nominal) | 0.60 mV | ss_hot, seed 3 | ext. | CI (-0.27 .. 0.60 mV); mc (before this round): -0.35 .. 0.68 mV over 30 seeds |
+| model_settle: the model's full-scale settling against the transistors' | <= 15 % | 1.86 % | 12.02 % | ff_hot | model against ext. | CI (five corners, nominal: 1.86 .. 12.02 %); `make model` on bd7d60b the same ("Real-number model") |
+| logic_bench: iselda_cal around the model | 0 | 0 | 0 | - | model + RTL | CI (`logic`, model parameters from the tt block runs of the extracted core, decision time the longest of the five corners' decision runs, 863.7 ns) |
 | logic_reset | 0 | 0 | 0 | - | RTL | CI (`logic`, Icarus) |
 | flow_violations: routing DRC, antenna, slew, capacitance, fanout | 0 | 0 | 0 | - | routed logic | CI (`flow`) |
 | flow_setup (slow/fast Liberty, 5 % derate) | >= 0 ns | - | 11.322 ns | slow (fast 11.605 ns) | routed logic | CI (`flow`) |
 | flow_hold | >= 0 ns | - | 0.118 ns | fast (slow 0.354 ns) | routed logic | CI (`flow`) |
 | settle_rise_70, settle_fall_70 (stretch) | <= 70 ns | 44.1 / 39.6 ns | 54.8 / 51.0 ns | ss_hot | ext. | as settle: met |
-| offset_1mv (stretch) | +-1 mV | as offset | 0.71 mV | ff_hot, seed 26 | ext. | as offset: met |
-| offset_pretrim_sigma (reported) | - | 1.055 mV (30 seeds) | 1.07 mV | sigma of 30 seeds a corner | ext. | CI (1.03 .. 1.07 mV); DS trim |
+| offset_1mv (stretch) | +-1 mV | as offset | 0.70 mV | ff_hot, seed 25 | ext. | as offset: met |
+| offset_pretrim_sigma (reported) | - | 1.379 mV (30 seeds) | 1.398 mV | sigma of 30 seeds a corner | ext. | CI (1.34 .. 1.40 mV); DS trim; 200 dice: 1.328 mV (tt), 1.356 mV (ff_hot), 95 % upper end 1.503 mV (`make spread`, doc/runs/spread.md) |
 
-The drawn core's own configuration (signoff/core.toml, CI): DRC no violation, LVS matched (48 devices, 19
-ports), pm 64.8 .. 78.5 deg at the five corners extracted, both planted faults caught.
+The drawn core's own configuration (signoff/core.toml, CI): DRC no violation, LVS matched (64 devices, 19
+ports), pm 64.8 .. 78.5 deg at the five corners extracted, three planted faults caught; the project's own rule
+counts (`make rules`: LU.b, wide-metal spacing, NW.b1 between wells on different nets) all 0. The kit's DRC
+deck does not check NW.b1 between the pair's TAIL well and the VDDA well (it joins them through M5's active):
+signoff/pending, row core_nw_b1_kit_deck.
 
 ### The project's own rows (signoff/iselda.toml)
 
@@ -157,15 +162,16 @@ ports), pm 64.8 .. 78.5 deg at the five corners extracted, both planted faults c
 | decide_against (F2) | <= 2000 ns | 0 ns (never flipped) | 280 ns | ff_cold | ext. | CI; DS typical |
 | decide_wrong (F2) | 0 | 0 | 0 | - | ext. | CI; DS typical |
 | stage2_triode (F3) | >= 0 mV | 42.6 mV | 28.5 mV | ss_hot | ext. | CI; DS typical |
-| full_unknowns (R9) | 0 | 0 | 0 | - | ext. | CI (five corners, seeds 1-4); mc (155 runs) |
-| rtl_search_match (R2, F4) | 0 | 0 | 0 | tt and ss_cold, seeds 1-2 | ext. | CI (seeds 1 and 2 are nearly one die: doc/failures.md 29) |
-| function_nominal | <= 1 LSB | 0.046 LSB | 0.154 LSB | ff_hot (make corners) | ext. | CI (tt); DS typical; mc (make corners) |
+| full_unknowns (R9) | 0 | 0 | 0 | - | ext. | CI (five corners, seeds 1-4); mc (155 runs, before this round) |
+| rtl_search_match (R2, F4) | 0 | 0 | 0 | tt and ss_cold, seeds 1-2 | ext. | CI (seeds 1 and 2 are two distinct dice: doc/failures.md 29) |
+| function_nominal | <= 1 LSB | 0.046 LSB | 0.154 LSB | ff_hot (make corners, before this round) | ext. | CI (tt); DS typical; mc (make corners) |
 | dnl_systematic (R10) | <= 0.1 LSB | 0.035 LSB | 0.081 LSB | ff_hot | ext. | CI (five corners, nominal); DS dnl |
 | shifter_flips (C2) | 1 | 1 | 1 | - | sch. | CI (five corners x VDDA 3.0/3.6 V x VDDL 1.08/1.32 V); DS typical (tt, the four pairs) |
 | shifter_worst_pair (C2) | 1 | - | 1 | ss_cold, VDDA 3.6 V, VDDL 1.08 V, 10 seeds | sch. | CI |
 | shift_drive_rise (R6) | <= 8 ns | 1.55 .. 1.99 ns | 2.73 ns | ss_hot, 3.0 V, 1.08 V | sch. | CI; DS typical (tt, the four supply pairs) |
 | shift_drive_fall (R6) | <= 8 ns | 1.48 .. 1.89 ns | 2.60 ns | ss_hot, 3.0 V, 1.08 V | sch. | CI; DS typical |
-| trim_drift (C3): trim found at the corner, read at the far temperature end | +-2 mV | -0.18 .. 0.79 mV (30 seeds) | 0.87 mV | ss_cold, seed 12 | ext. | CI (five corners, 30 seeds); DS trim |
+| trim_drift (C3): trim found at the corner, read at the far temperature end | +-2 mV | -0.16 .. 0.69 mV (30 seeds) | 0.90 mV | ss_cold, seed 4 | ext. | CI (five corners, 30 seeds: -0.59 .. 0.90 mV); DS trim |
+| trim_step_seeds (G8): largest trim step over mismatch | <= 1.2 mV | - | 1.065 mV | ss_hot, seed 8 | ext. | CI (ss_hot, 30 seeds: 0.942 .. 1.065 mV); DS trimstep the same |
 
 ## Curves
 
@@ -301,16 +307,19 @@ DNL and INL are zero by construction: the transistors' are under "Curves".
 ## Calibration logic
 
 rtl/iselda_cal.sv (16 flip-flops) is checked by its bench around the model (tests/logic/tb_iselda_cal.sv,
-`make logic`, row logic_bench): offsets of 0 to +-40 trim steps, beyond the trim range both ways, each
-calibration ending on the rounded code (the model's own equation gives the expected output); a reset during
-calibration and after done; the code path after done with the clock stopped. Its Icarus reset test prints
+`make logic`, row logic_bench): comparator offsets of 0 to +-40 trim steps, beyond the trim range both ways,
+each calibration ending on the rounded code and the follower's residual as the model's equations give it; a
+reset during calibration and after done; the code path after done with the clock stopped. The model there
+takes the extracted core's typical parameters, and its comparator decides in the longest of the five
+corners' decision times (863.7 ns, ss_hot), so a logic whose decision window is too short fails the bench
+(planted fault decide_window_short, a 3-clock window: 36 failures in CI). Its Icarus reset test prints
 reset_unknowns (row logic_reset). `make flow` takes it through the kit's stock OpenROAD flow (doc/flow.md:
 slow 1.08 V 125 C and fast 1.32 V -40 C Liberty, 5 % derate, 0.1 ns hold margin; the code path
 combinational, at most 20 ns).
 
 ![routed logic](plots/flow_layout.png)
 
-The routed block (`flow` in CI of 5c6a620; `make flow` on two cores takes about a minute): 99 cells, of which
+The routed block (`flow` in CI of 39b4383; `make flow` on two cores takes about a minute): 99 cells, of which
 16 flip-flops, 1,557 um2 of cells in a die of 101.6 um x 101.6 um (36.6 % utilisation); setup slack 11.322 ns
 (slow) and 11.605 ns (fast) on the 500 ns clock, hold slack 0.354 ns (slow) and 0.118 ns (fast), with the
 5 % derate; no routing DRC, antenna or electrical violation. Not run: LVS of the routed block; the kit's
@@ -333,7 +342,7 @@ KLayout deck on its GDS reports 15 density and fill errors of whole layers (doc/
   still speeds one decision and is timed with the rest.
 - **A fifth switch S_CR** ties the compensation branch to VSS while CAL = 1 (doc/failures.md 7), beside the
   specification's gates that open the feedback (S_FB, S_CAL, S_CC).
-- **The mirror load is 0.7 % unequal** (M4 20.14 um against M3 20 um, doc/failures.md 6, doc/sizing.md) so
+- **The mirror load is 0.7 % unequal** (M4 two 10.07 um fingers against M3's two of 10 um, doc/failures.md 6, doc/sizing.md) so
   that the comparator's trip sits at 0 mV at tt with the half unit off.
 - **The level shifters are cross-coupled stages with lv-driven pull-downs and keepers** (doc/failures.md 21):
   both pull-downs switch at the first inverter's threshold and two small keepers always drive the latch nodes.
@@ -351,11 +360,16 @@ KLayout deck on its GDS reports 15 density and fill errors of whole layers (doc/
 
 ## Open
 
-- **model_settle** misses at ff_hot (18.72 % in CI of 5c6a620 against 15 %), after three recorded attempts
-  (doc/attempts/model_settle.md); it is the one row of signoff/pending. The macro is therefore SIGNOFF OPEN,
-  not signed off.
+- **CI time**: 43.2 minutes on a clean clone of 39b4383 (8 cores), against the 30 minutes the specification
+  aims at (signoff/pending, ci_time; doc/failures.md 45).
+- **NW.b1 in the kit's deck**: the kit's KLayout DRC deck, as signoff runs it, does not check NW.b1 between
+  the pair's TAIL well and the VDDA well (it joins them through M5's active); layout/rules.py's net-aware
+  count stands in (0 on the core, 2.20 um drawn; signoff/pending, core_nw_b1_kit_deck).
+- **The pin during calibration**: VOUT swings between the rails for about 21 us after every reset release
+  (pin table); a mode that holds the pin is later work.
 - Only the core is drawn and extracted; the ladder, the shifters and the bias are simulated from their
-  schematics. The logic is routed by the stock flow (doc/flow.md) but its routed block has no LVS here, and
-  the kit's KLayout deck finds 15 density and fill errors on the routed block (block-level fill), outside
-  the flow rows.
+  schematics. The major-carry glitch (codes 127 <-> 128) is neither measured nor bounded yet; it belongs to the
+  drawn ladder. The logic is routed by the stock flow (doc/flow.md) but its routed block has no LVS here, and
+  the kit's KLayout deck finds 15 density and fill errors on the routed block (block-level fill), outside the
+  flow rows.
 - The noise and PSRR figures are tt estimates only; no corner or mismatch run was made for them.
