@@ -208,11 +208,13 @@ ff_cold, extracted core, nominal (DS trimstep). Largest step 0.877 / 0.969 / 0.7
 ![offset histograms](plots/offset_hist.png)
 
 Offset at code 128 before trim and after the DC search in the logic's order: bench `trim`, tt, extracted
-core, mismatch seeds 1-30 (DS trim): before, sigma 1.06 mV (-2.85 .. 2.68 mV); after, -0.27 .. 0.58 mV.
+core, mismatch seeds 1-30 (DS trim): before, sigma 1.38 mV (-3.04 .. 2.51 mV); after, -0.19 .. 0.55 mV. Over 200
+dice the sigma reads 1.328 mV at tt (doc/runs/spread.md).
 
 ![layout](plots/core_layout.png)
 
-The drawn core iselda_core (layout/core.py, 116.9 um x 126.4 um): input pair ABBA over BAAB with dummies,
+The drawn core iselda_core (layout/core.py, 116.9 um x 127.8 um): input pair ABBA over BAAB with dummies in
+the tail's n-well, 2.20 um from the VDDA n-well,
 mirror D A B B A D, trim units in one row under one gate bar with dummies, Rz and Cc beside the output.
 
 ## Noise and PSRR (estimates)
