@@ -422,6 +422,11 @@ def alter_lines(vdd, cal, code):
 
 CORE_PORTS = ["t3", "t2", "t1", "t0", "t3b", "t2b", "t1b", "t0b", "ts", "tsb", "cal", "calb"]
 
+# A core in normal mode at trim 0: each complement (T3B..T0B, TSB, CALB) tied high, every other control low,
+# each through 1 kohm from the two sources of NORMAL_TIES.
+NORMAL_ON = {p: ("bctlh" if p in ("t3b", "t2b", "t1b", "t0b", "tsb", "calb") else "bctll") for p in CORE_PORTS}
+NORMAL_TIES = "VBHI bhi 0 {vdd}\nRBHI bhi bctlh 1k\nRBLO bctll 0 1k"
+
 
 def core_line(name, inp, fb, out, controls, suffix):
     """An instance of iselda_core; controls maps each of CORE_PORTS to its node."""
@@ -452,7 +457,7 @@ def ladder_deck(header, netlists, fixture, folder):
     pwl = f"PWL(0 0 {C_UP:g} 0 {C_UP + 0.2e-9:g} {{vddl}} {C_DN:g} {{vddl}} {C_DN + 0.2e-9:g} 0)"
     bits = "\n".join(f"xd{b} code d{b} vddl 0 logic_code\nxls{b} d{b} b{b} b{b}b vddl vdda 0 iselda_lsup"
                      for b in range(7, -1, -1))
-    on = {p: ("bctlh" if p in ("t3b", "t2b", "t1b", "t0b", "tsb", "calb") else "bctll") for p in CORE_PORTS}
+    on = NORMAL_ON
     return f"""* model: ladder run, the code path to the ladder level loaded by the follower (corner from the header)
 {includes(header, netlists)}* all code bits together, as bench/settle.sp: 0 until {C_UP:g} s, 255 until {C_DN:g} s, then 0; 200 ps edges
 VCODE code 0 {pwl}
@@ -461,9 +466,7 @@ xlad vrefh vrefl {" ".join(f"b{b}" for b in range(7, -1, -1))} {" ".join(f"b{b}b
 * the ladder output's wire (spice/iselda_ana.spice) and its next stage, the core as the follower (trim 0)
 xcwlad vlad 0 cparasitic C=10f
 xbias ibias vbp vbn vdda 0 iselda_bias
-VBHI bhi 0 {{vdd}}
-RBHI bhi bctlh 1k
-RBLO bctll 0 1k
+{NORMAL_TIES}
 {core_line("core", "vlad", "vout", "vout", on, "")}
 .control
 set num_threads=1
@@ -490,7 +493,7 @@ def block_deck(header, netlists, fixture, vdd, folder, plate):
     ops += alter_lines(vdd, 0, 0)
     edge = 0.2e-9
     pwl = f"PWL(0 {lo:g} {B_UP:g} {lo:g} {B_UP + edge:g} {hi:g} {B_DN:g} {hi:g} {B_DN + edge:g} {lo:g})"
-    step_on = {p: ("bctlh" if p in ("t3b", "t2b", "t1b", "t0b", "tsb", "calb") else "bctll") for p in CORE_PORTS}
+    step_on = NORMAL_ON
     return f"""* model: block runs of iselda_core for the real-number model (corner from the header)
 {includes(header, netlists)}* A: the follower at code 128 through 10 kohm (bench/loop.sp's input), loop broken for AC only between OUT
 * and FB (closed at DC through 1 GH, driven through 1 F), its own bias from a copy of the fixture's current,
@@ -510,9 +513,7 @@ RLA outa 0 {fixture["RL"]:g}
 xbias ibias vbp vbn vdda 0 iselda_bias
 VSTEP vstep 0 {pwl}
 RINB vstep inp 10k
-VBHI bhi 0 {{vdd}}
-RBHI bhi bctlh 1k
-RBLO bctll 0 1k
+{NORMAL_TIES}
 {core_line("core", "inp", "vout", "vout", step_on, "")}
 .control
 set num_threads=1

@@ -54,23 +54,27 @@ class RecordError(ValueError):
     """An input or a simulation cannot give the record."""
 
 
+def figure_in_log(log, name, error=None):
+    """The value of the one line `name = VALUE` in a run's log: a finite number, else `error` (RecordError)."""
+    error = error or RecordError
+    found = [line for line in Path(log).read_text().splitlines() if line.split("=")[0].strip() == name]
+    if len(found) != 1:
+        raise error(f"{log}: {len(found)} lines of {name}, want one")
+    try:
+        value = float(found[0].split("=", 1)[1])
+    except ValueError:
+        raise error(f"{log}: {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{log}: {found[0]!r} is not finite")
+    return value
+
+
 def read_figure(folder, name, corner=None):
     """The values of the figure `name` of the sampled runs of a bench in a signoff run folder (its spec/BENCH),
     one CORNER_sample_K/command.log a run (of the given corner, or of any), each with exactly one line
     `name = VALUE`; at least two runs."""
     logs = sorted(Path(folder).glob(f"{corner or '*'}_sample_*/command.log"))
-    values = []
-    for log in logs:
-        found = [line for line in log.read_text().splitlines() if line.split("=")[0].strip() == name]
-        if len(found) != 1:
-            raise RecordError(f"{log}: {len(found)} lines of {name}, want one")
-        try:
-            value = float(found[0].split("=", 1)[1])
-        except ValueError:
-            raise RecordError(f"{log}: {found[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{log}: {found[0]!r} is not finite")
-        values.append(value)
+    values = [figure_in_log(log, name) for log in logs]
     if len(values) < 2:
         raise RecordError(f"{folder} holds {len(values)} sampled runs{' at ' + corner if corner else ''}, want 2 or more")
     return values

@@ -31,7 +31,7 @@ import re
 import sys
 from pathlib import Path
 
-from iselda.records import source_commit
+from iselda.records import figure_in_log, source_commit
 
 FIGURE = "pretrim_mv"
 RUN = re.compile(r"^(?P<corner>[a-z][a-z0-9_]*?)_sample_(?P<seed>[1-9][0-9]*)$")
@@ -55,15 +55,7 @@ def read_runs(folder):
         log = run / "command.log"
         if not log.is_file():
             raise SpreadError(f"{log} is missing")
-        found = [line for line in log.read_text().splitlines() if line.split("=")[0].strip() == FIGURE]
-        if len(found) != 1:
-            raise SpreadError(f"{log}: {len(found)} lines of {FIGURE}, want one")
-        try:
-            value = float(found[0].split("=", 1)[1])
-        except ValueError:
-            raise SpreadError(f"{log}: {found[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise SpreadError(f"{log}: {found[0]!r} is not finite")
+        value = figure_in_log(log, FIGURE, SpreadError)
         values.setdefault(match["corner"], {})[int(match["seed"])] = value
         cells = run / "cells.spice"
         if not cells.is_file():
