@@ -41,7 +41,10 @@ signoff/core.toml and signoff/iselda.toml; then `make typ CODES=0,255,0,128`) on
 39b4383 with an empty HOME, on 2026-12-26, 8 cores: 43.2 minutes in all (`make test` 40 min 38 s, of which the
 iselda spec check 2,239 s; `make typ` 2 min 28 s). That is over the 30 minutes that CI aims at; it stands in
 `signoff/pending` as ci_time (doc/failures.md 40, 45). The commits after 39b4383 change the docs, the pending
-list and `.ci/run`'s last lines (which print `signoff/pending`), not a source of a circuit, bench or check.
+list, `.ci/run`'s last lines (which print `signoff/pending`) and, in iselda/model.py, records.py and spread.py,
+two helpers written once in place of twice (the model's decks the same text; `make logic` and `model` at tt
+run again on them: DECIDE 863.7 ns, failures 0, settle_err_pct 1.86 %; pytest 258 passed); no circuit, bench
+deck or check.
 The drawn core iselda_core (the buffer with its trim DAC, layout/core.py) is simulated extracted (Magic,
 capacitance only) in every bench that holds it; the other leaves (ladder, shifters, bias) are their
 schematics with estimated wire loads (kit `cparasitic`) and kit devices, which is why signoff marks each row
