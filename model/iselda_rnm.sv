@@ -138,7 +138,7 @@ module iselda_rnm #(
         return (r > 0.0) ? VDD : 0.0;
     endfunction
 
-    // One closed-loop step of dt seconds: the lagged current, its limit, the integrator and the lead.
+    // One closed-loop step of dt seconds: the lagged current, its limit, the integrator and the output's lead.
     task automatic loop_step(input real dt);
         real e, w2, target;
         e = goal() + KICK * (s > 0.0 ? s : 0.0) - v;

@@ -139,7 +139,7 @@ with the integrator's nodes saved; the ladder's delay and kick read there from b
   falling edge too, tt's fall came 5.0 ns early and ff_hot's 4.8 ns late (12.5 and 14.0 %). The model
   applies it while the current is positive (OUT rising), where the tail follows OUT.
 - Tried on the way and not kept (each measured, none typed in): the integrator's head start on a falling
-  step (the tail's discharge; ff_hot's fall 35.9 ns, but tt's 9.2 %), the lead over 60-90 % of the step
+  step (the tail's discharge; ff_hot's fall 35.9 ns, but tt's 9.2 %), the output's lead over 60-90 % of the step
   instead of 20-80 % (worst 14.6 % at ff_hot), the ladder's delay to 10 % of its step instead of 50 % (worst
   12.0 % at ff_cold, tt 4.4 %), a lag window of 8 to 25 ns instead of 15 ns (the worst corner within 1 %).
 
