@@ -31,9 +31,11 @@ help:
 	@echo "make corners   that run at the five corners, no mismatch: doc/runs/corners.md"
 	@echo "make mc SEEDS=30 [CORNER=tt,ss_cold,...] [JOBS=2]   and over fixed mismatch seeds: doc/runs/mc.md"
 	@echo "make test      pytest, then signoff run on each configuration in signoff/"
+	@echo "make cost      core-seconds a bench or check of the last signoff run of each configuration (iselda/cicost.py)"
 	@echo "make layout    the drawn core iselda_core (layout/core.py) into build/gds/iselda_core.gds"
 	@echo "make lvs       DRC and LVS of the drawn core (signoff/core.toml)"
-	@echo "make pex       the drawn core extracted into build/extracted/iselda_core.spice"
+	@echo "make pex       the drawn core extracted (build/extracted/iselda_core.spice), with its n-wells' junctions"
+	@echo "               (layout/wells.py): build/pex/iselda_core.spice, what the benches simulate"
 	@echo "make rules     the project's own LU.b, wide-metal spacing and net-aware NW.b1 counts on the drawn core (layout/rules.py)"
 	@echo "make datasheet the datasheet's curves (doc/plots) from its runs (doc/datasheet.toml, build/signoff/datasheet), outside CI"
 	@echo "make crossings each block's shortest bench at the crossings x1..x4 (crossings/crossings.toml), outside CI"
@@ -86,7 +88,7 @@ build/%.spice: xschem/%.sch
 # drawn core extracted, 27 C, 3.3 V), its decision time from the decision run at each of the five locked corners
 # (the longest), remade when a netlist, the model's bench or the corners change.
 MODEL_TT := build/model/tt/params.svh
-$(MODEL_TT): iselda/model.py $(NETLISTS) build/extracted/iselda_core.spice bench/fixture.inc signoff/iselda.limits.toml \
+$(MODEL_TT): iselda/model.py $(NETLISTS) build/pex/iselda_core.spice bench/fixture.inc signoff/iselda.limits.toml \
   signoff/iselda.toml | $(VENV)/ready
 	$(PYTHON) -m iselda.model params $(dir $@)
 
@@ -125,24 +127,30 @@ SEEDS ?= 30
 CORNER ?= $(ALL_CORNERS)
 JOBS ?= 2
 
-corners: netlist logic layout
+corners: netlist logic layout pex
 	status=0; signoff sim signoff/iselda.toml full --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
 	  --out build/signoff/corners || status=$$?; \
 	$(PYTHON) -m iselda.runtable build/signoff/corners doc/runs/corners.md --command "make corners" && exit $$status
 
-mc: netlist logic layout
+mc: netlist logic layout pex
 	status=0; signoff sim signoff/iselda.toml full --corner $(CORNER) --samples $(SEEDS) -j $(JOBS) \
 	  --out build/signoff/mc || status=$$?; \
 	$(PYTHON) -m iselda.runtable build/signoff/mc doc/runs/mc.md --command "make mc SEEDS=$(SEEDS) CORNER=$(CORNER)" && exit $$status
 
 # The project's tests, then the sign-off of each configuration. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
 # means that all that failed stands in signoff/pending.
-test: $(VENV)/ready netlist logic layout
+test: $(VENV)/ready netlist logic layout pex
 	$(PYTHON) -m pytest -q
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 clean:
 	rm -rf build
+
+# The sign-off's cost: core-seconds a bench or check of the last signoff run of each configuration, from its run
+# folders' times (iselda/cicost.py); CI prints it last.
+.PHONY: cost
+cost: $(VENV)/ready
+	$(PYTHON) -m iselda.cicost $(CONFIGS:signoff/%.toml=build/signoff/%)
 
 # gm/ID tables of the sg13_hv devices (tools/tables.py): CSV in build/tables, one PNG a device in doc/plots.
 tables: $(VENV)/ready
@@ -161,9 +169,19 @@ build/gds/iselda_core.gds: layout/core.py
 lvs: layout build/iselda_core.spice
 	signoff run signoff/core.toml --only drc,lvs
 
-pex: build/extracted/iselda_core.spice
+# The drawn core as the benches simulate it (design review H3, doc/sizing.md): signoff's extraction (Magic, wiring
+# capacitance only, from signoff/core.toml) with each n-well's junction to the substrate added by layout/wells.py,
+# a fixed capacitor from the kit's figures over the well's reverse bias range: TAIL's its settled levels at codes 0
+# and 255 at tt (1.08 and 2.35 V; the other corners' ranges, 0.94 .. 2.46 V, move the capacitor by -1.7 .. +2.3 %),
+# VDDA's the corners' supplies. signoff/iselda.toml names build/pex/iselda_core.spice as the core's extraction,
+# and iselda/model.py simulates it.
+WELL_BIAS := --bias xbuf_tail=1.08:2.35 --bias VDDA=3.0:3.6
+pex: build/pex/iselda_core.spice
 build/extracted/iselda_core.spice: build/gds/iselda_core.gds build/iselda_core.spice signoff/core.toml
 	signoff extract signoff/core.toml iselda_core
+build/pex/iselda_core.spice: build/extracted/iselda_core.spice build/gds/iselda_core.gds layout/wells.py layout/rules.py \
+  | $(VENV)/ready
+	$(PYTHON) layout/wells.py build/gds/iselda_core.gds build/extracted/iselda_core.spice $@ $(WELL_BIAS)
 
 rules: $(VENV)/ready layout
 	$(PYTHON) layout/rules.py build/gds/iselda_core.gds
@@ -174,7 +192,7 @@ rules: $(VENV)/ready layout
 CROSSINGS ?= x1 x2 x3 x4 x3c x4h
 CROSS_BENCHES ?= shifter trimstep loop headroom decide settle trim dnl idd
 .PHONY: crossings
-crossings: netlist logic layout
+crossings: netlist logic layout pex
 	@mkdir -p build/signoff/crossings
 	set -o pipefail; rc=0; for x in $(CROSSINGS); do \
 	  signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $$x --samples 0 -j 2 \
@@ -207,7 +225,7 @@ flow-plot:
 DATASHEET := build/signoff/datasheet
 DS_SIM := signoff sim doc/datasheet.toml
 .PHONY: datasheet
-datasheet: netlist logic layout
+datasheet: netlist logic layout pex
 	@mkdir -p $(DATASHEET)
 	$(DS_SIM) dnl --corner tt --samples 2 -j 2 --out $(DATASHEET)/dnl
 	$(DS_SIM) settle --corner tt,ss_hot -j 2 --out $(DATASHEET)/settle
@@ -225,7 +243,7 @@ datasheet: netlist logic layout
 # parameters, the model and the transistors settle bench/settle.sp's step, and settle_err_pct compares them. One run folder, two jobs; each corner's parameters stay in
 # build/signoff/model/spec/model/CORNER/params.svh (and params.txt) for a later target to include.
 .PHONY: model
-model: netlist layout
+model: netlist layout pex
 	signoff sim signoff/iselda.toml model --corner $(ALL_CORNERS) -j 2 --out build/signoff/model
 
 # Records on the real-number model, too long for CI (iselda/records.py), each under doc/runs with its plot in
@@ -248,7 +266,7 @@ transfer: $(VENV)/ready
 	  { echo "no $(MODEL_RUN)/$$c/params.svh: run make model first"; exit 1; }; done
 	$(PYTHON) -m iselda.records transfer doc/runs/transfer.md doc/plots/model_transfer.png \
 	  $(foreach c,$(subst $(comma), ,$(ALL_CORNERS)),$(c)=$(MODEL_RUN)/$(c)) --command "make transfer"
-calibration: netlist layout
+calibration: netlist layout pex
 	@test -n "$(SIGMA_MV)" || { echo "make calibration: no SIGMA_MV (doc/runs/spread.md gives no sigma_upper_mv)"; exit 1; }
 	signoff sim signoff/iselda.toml trim --corner $(subst $(space),$(comma),$(CAL_CORNERS)) --samples 30 -j 2 \
 	  --out $(CAL_RUN)/trim
@@ -271,7 +289,7 @@ SPREAD_SCREEN ?= 30
 SPREAD_SIM := signoff sim signoff/iselda.toml trim -j 3
 SIGMA_UPPER_MV = $(shell $(PYTHON) -m iselda.spread upper doc/runs/spread.md)
 .PHONY: spread
-spread: netlist layout
+spread: netlist layout pex
 	rm -rf $(SPREAD)
 	status=0; $(SPREAD_SIM) --corner $(ALL_CORNERS) --samples $(SPREAD_SCREEN) --out $(SPREAD)/screen || status=$$?; \
 	$(SPREAD_SIM) --corner tt --samples $(SPREAD_SEEDS) --out $(SPREAD)/tt || status=$$?; \

@@ -167,3 +167,106 @@ Hand runs outside signoff (tt unless said; not benches of the project):
 - S_CR (Cc branch to VSS while CAL=1): without it the open branch between S_CC and Rz floated; the first
   fall of OUT from the top rail drove it below VSS, S_CC conducted through its source and Cc came back
   into the loop: `decide` at tt saw the output ramp at 0.14 V/us and no decision in 6 us.
+
+## N-well junctions (design review H3: an estimate on a copy of the extracted core)
+
+The extraction (Magic, capacitance only) and the kit's MOS models leave out each n-well's junction to the
+substrate. The core's two wells (build/gds/iselda_core.gds, NWell 31/0, each well's net traced by
+layout/rules.py's well_nets): the pair's well on TAIL, 27.80 x 33.80 um, 939.64 um2 and 123.20 um of edge;
+the VDDA well, 54.64 x 21.10 um, 1152.90 um2 and 151.48 um.
+
+The kit has no plain n-well diode; two of its models hold an n-well-to-substrate junction:
+- libs.tech/ngspice/models/diodes.lib, subcircuit ddnwpsub (the isolation box's n-tub to the substrate), at
+  xd = 0: doutcaparea_mod cj = 70.13 aF/um2, mj = 0.3874, vj = 0.3357 V (area); cjsw = 471.3 aF/um,
+  mjsw = 0.2843, php = 0.6372 V (edge); doutcapcorner_mod cjsw = 389.8 aF/um, mjsw = 0.3029, php = 0.51 V
+  over pj = 14.4 um (corners).
+- libs.tech/ngspice/models/sg13g2_esd.lib, dsub_2kv_mod (the ESD diodes' n-well to the substrate):
+  cj = 99.77 aF/um2, vj = 0.4547 V, grading ngspice's default 0.5, no edge term.
+The process specification (libs.doc/doc/SG13G2_os_process_spec.pdf) gives MOS junction and wiring
+capacitances, no n-well figure.
+
+Each well's capacitance from these figures (ngspice AC at 1 MHz on the diodes alone, a hand run):
+
+| well | reverse bias | ddnwpsub figures, -40 / 27 / 105 C | dsub_2kv_mod, 27 C |
+|---|---|---|---|
+| TAIL | 1.3 V | 75.3 / 81.8 / 76.4 fF | 47.7 fF |
+| TAIL | 2.6 V | 63.8 / 68.3 / 62.8 fF | 36.2 fF |
+| VDDA | 3.0 V | 74.8 / 79.9 / 73.3 fF | 41.7 fF |
+| VDDA | 3.6 V | 71.1 / 75.8 / 69.5 fF | 38.5 fF |
+
+The larger (ddnwpsub) figures are added as diodes, substrate (VSS) to each well, on a copy of the extracted
+core: build/h2/iselda_core_nw.spice (the smaller, dsub_2kv_mod, in build/h2/iselda_core_nwesd.spice);
+build/h2/iselda_core_ext.spice is the unmodified copy of build/extracted/iselda_core.spice. Each runs
+through a copy of signoff/iselda.toml whose iselda_core [[cell]] names the copy as its schematic
+(build/h2/iselda_ext.toml, iselda_nw.toml, iselda_nwesd.toml): `signoff sim build/h2/iselda_ext.toml settle
+--corner ss_hot,ff_cold -j 1 --out build/h2/h3_settle_ext`, the same with iselda_nw.toml (h3_settle_nw) and
+iselda_nwesd.toml (h3_settle_nwesd, -j 2), and `loop` with iselda_ext.toml and iselda_nw.toml
+(h3_loop_ext, h3_loop_nw), 2026-12-26. bench/settle.sp was the work tree's (a change of its time stepping
+under way, not committed: code edges at 0.1 and 0.7 us); the runs without the wells read CI's figures to the
+digits given, so the copy itself moves nothing.
+
+| corner | rise_ns without / with (ESD figure) | fall_ns without / with (ESD figure) | ugf_mhz without / with | pm_deg without / with |
+|---|---|---|---|---|
+| ss_hot | 54.81 / 56.56 (55.83) | 51.02 / 49.45 (50.10) | 33.61 / 33.70 | 78.49 / 78.54 |
+| ff_cold | 37.28 / 38.70 (38.06) | 30.62 / 28.87 (29.67) | 57.81 / 57.65 | 64.79 / 65.27 |
+
+The wells slow the rise by 1.4-1.75 ns and speed the fall by 1.6-1.75 ns (0.8-1.0 ns with the ESD figure):
+TAIL follows the input, so the well's charge is drawn from the tail current while the output rises and added
+to it while it falls. The phase margin moves by less than 0.5 deg. The settling times move by more than the
+1 ns that H3 allows, so the benches carry the wells (every row stays met: 56.56 ns against 70 ns).
+
+### How the benches carry the wells
+
+`make pex` writes build/pex/iselda_core.spice: signoff's extraction (build/extracted/iselda_core.spice, from
+signoff/core.toml) with one capacitor from each n-well's net to VSS, added by layout/wells.py, which says in
+its first lines that it is generated. The script measures each well on the GDS (NWell merged: area,
+perimeter) and finds its net as layout/rules.py does (its n+ taps up the metal stack to the labels); the
+pair's well has no label (TAIL is inside the core), so it takes the one PMOS bulk net of the extraction
+whose gate area equals the well's (180 um2: the 16 pair fingers and 4 dummies, 9 um x 1 um). The
+configuration's `[[cell]] iselda_core` in signoff/iselda.toml names the file (`extracted`), so every bench
+that holds the core simulates it, and iselda/model.py's typical runs (make logic) take the same file.
+
+Capacitors, not diodes: signoff takes into a netlist of the project's own only kit devices, resistors and
+capacitors of a plain value. Tried on copies of the configurations (build/h4, 2026-12-26): the diodes above
+(build/h2's netlist) fail its match ("Dnw_tail is no kit device, resistor or capacitor"), in `signoff run
+build/h4/core.toml --only drc,lvs,pex` and in `signoff sim` alike; an instance of the kit's ddnwpsub
+("ddnwpsub is not defined"), and capacitors given by a charge (`Q='...'`) or a capacitance expression
+(`C='...'`) ("cannot read the value") fail too; fixed capacitors pass. Each is the junction's charge between
+the two ends of the well's reverse bias range over that range, from the ddnwpsub figures above at 27 C (the
+models' tnom): TAIL's range is its settled level at codes 0 and 255 at tt, 1.08 and 2.35 V (the TAIL node of
+bench settle's deck with the wells, run by hand at each corner: tt 1.08 / 2.35, ss_cold 1.19 / 2.46, ss_hot
+1.05 / 2.32, ff_cold 1.08 / 2.35, ff_hot 0.94 / 2.21 V; those ranges move the capacitor by -1.7 .. +2.3 %):
+76.83 fF; VDDA's the corners' supplies, 3.0 .. 3.6 V: 77.76 fF. The VDDA well's capacitor changes nothing in
+these benches, where VDDA is an ideal source; it is there for a bench that feeds VDDA through an impedance.
+
+signoff/core.toml keeps Magic's extraction: it is the configuration that `make pex` extracts with, and with
+the `extracted` key `signoff extract` writes the project's netlist in place of Magic's (tried:
+`signoff extract build/h4/core.toml iselda_core --to build/h4/extracted` wrote the file with the wells'
+capacitors and "extracted by the project"), so the wells would be added to their own output. Its pm row runs
+without the wells (within 0.5 deg of the runs with them, above); the locked pm row of signoff/iselda.toml
+runs with them.
+
+Runs on the project's netlist (`signoff sim signoff/iselda.toml settle --corner ss_hot,ff_cold -j 2 --out
+build/h4/settle`, the same for `loop` into build/h4/loop, and `settle` at the five corners into
+build/h4/settle5, 2026-12-26), against the diode runs above:
+
+| corner | rise_ns capacitors / diodes | fall_ns capacitors / diodes | ugf_mhz capacitors / diodes | pm_deg capacitors / diodes |
+|---|---|---|---|---|
+| ss_hot | 56.68 / 56.56 | 49.34 / 49.45 | 33.69 / 33.70 | 78.55 / 78.54 |
+| ff_cold | 38.79 / 38.70 | 28.76 / 28.87 | 57.65 / 57.65 | 65.35 / 65.27 |
+
+The capacitors move the settling times by 0.09-0.13 ns more than the diodes (rise slower, fall faster, as more
+well charge would), the margin by 0.08 deg. The cause is temperature: the kit's junction gives less
+capacitance at both ends of the range than at 27 C (at 1.3 V: 75.3 fF at -40 C and 76.4 fF at 105 C against
+81.8 fF), and a fixed capacitor takes the 27 C figure. With TAIL's capacitor scaled to the corner's figure
+(71.76 fF at ss_hot, 70.72 fF at ff_cold; build/h4/settle_temp_ss_hot and settle_temp_ff_cold, by hand on
+copies) the runs read 56.56 / 49.46 ns and 38.67 / 28.89 ns, within 0.03 ns of the diodes: the fixed
+capacitor's linearisation costs that much. At the slow corner the 27 C figure errs on the slow side for the
+rise, the longest settling time.
+
+Settling at the five corners with the wells (rise / fall; build/h4/settle5), against the same bench without them
+(build/h2's unmodified copy: h3_settle_ext above, and build/h4/settle_nowells at tt, ss_cold and ff_hot, which
+read CI's figures to the digits given): tt 46.02 / 38.16 ns (44.12 / 39.57), ss_cold 52.83 / 43.32 (51.14 /
+44.99), ss_hot 56.68 / 49.34 (54.81 / 51.02), ff_cold 38.79 / 28.76 (37.28 / 30.62), ff_hot 35.13 / 32.60
+(36.14 / 34.38). At ff_hot both edges settle sooner with the wells. Every row stays met (settle_rise_70:
+56.68 ns against 70 ns).
