@@ -20,6 +20,9 @@ same die here as in `full`. The transient runs first because d_cosim starts Icar
 again, and a second start of the same VVP simulation is refused ("This VVP simulation has already run and
 can not be reused"), which leaves the logic without ports. The DC search needs no logic.
 
+The logic is copied into $SIGNOFF_DIR and named relative to it (iselda.cosim), as in `make typ`: ngspice
+lowercases the d_cosim path, and an absolute one is lost wherever the clone's path holds a capital.
+
 Prints rtl_code, search_code, code_diff = |rtl_code - search_code|, done_us and pretrim_mv (the die's
 closed-loop offset at trim 0, code 128). Exits non-zero when ngspice fails, a figure is missing or garbled, or done never rises before the code is read.
 """
@@ -31,7 +34,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from iselda import trimsearch
+from iselda import cosim, trimsearch
 
 ROOT = Path(__file__).resolve().parent.parent
 FULL = ROOT / "bench/full.sp"
@@ -78,9 +81,14 @@ def with_selectors(text, code=trimsearch.CODE):
     return text, "\n".join(lines)
 
 
-def deck(header, netlist, vdd, vddl, root=ROOT):
-    """The deck: full.sp's transient up to tc0, then the DC search, on one netlist; vdd and vddl: the corner's."""
-    text = FULL.read_text()
+def deck(header, netlist, vdd, vddl, folder, root=ROOT):
+    """The deck: full.sp's transient up to tc0, then the DC search, on one netlist; vdd and vddl: the corner's.
+    It runs in folder, where the logic is copied and named relative to it (iselda.cosim: ngspice lowercases
+    the d_cosim path, so an absolute one fails where it holds a capital)."""
+    try:
+        text = cosim.logic_in_folder(FULL.read_text(), folder, root)
+    except ValueError as error:
+        raise BenchError(f"bench/full.sp: {error}") from None
     title, body = text.split("\n", 1)
     # full.sp's opening comment describes its own figures: the figures here are this bench's
     body = re.sub(r"\A(\*[^\n]*\n)+", "", body)
@@ -161,8 +169,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vddl = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"])
     path = folder / "rtlmatch.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vddl))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=3600)
+    try:
+        path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vddl, folder))
+    except (BenchError, FileNotFoundError) as error:
+        sys.exit(f"rtlmatch: {error}")
+    # no standard input: where the logic fails to load, ngspice waits for the end of an open one
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
+                          text=True, timeout=3600)
     (folder / "rtlmatch.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         sys.exit(f"rtlmatch: ngspice exited with {done.returncode}; see {folder}/rtlmatch.log")

@@ -5,11 +5,14 @@ Usage: python3 -m iselda.typ CODES [FOLDER]    (CODES as 0,255,0,128: one to eig
 Writes FOLDER/typ.sp (default build/typ): the kit's typical models at 27 C, VDDA 3.3 V, VDDL 1.2 V, the
 simulator options of the sign-off configuration (signoff/iselda.toml [spice] options: the one place that
 holds them, so this deck runs as the `full` bench does), the code list as parameters, then bench/full.sp
-with the project's root in place of $ROOT; runs ngspice on it in FOLDER, then iselda.fullpost on the
-waveform of the digital nodes. Prints each code's settled output, the latched trim code, the time of done,
-the offset at the last code and the count of unknowns. Exits non-zero when ngspice or the post-processor
-fails, a figure is missing, the largest settled error passes the function_tt row's limit (read from
-signoff/iselda.limits.toml, 1 LSB) or an unknown was seen. Then draws FOLDER.png (default
+with the logic copied into FOLDER and named relative to it (iselda.cosim: ngspice lowercases the d_cosim
+path, so an absolute one fails where it holds a capital); runs ngspice on it in FOLDER, then iselda.fullpost
+on the waveform of the digital nodes. Prints each code's settled output, the latched trim code, the time of
+done, the offset at the last code and the count of unknowns. Exits non-zero when ngspice or the
+post-processor fails, ngspice's output holds an error line or a failed measure (iselda.trimsearch.error_lines,
+as the trim bench reads it: a failed `meas` keeps the vector's earlier value, so a step's settled output
+would be the last step's), a figure is missing, the largest settled error passes the function_tt row's limit
+(read from signoff/iselda.limits.toml, 1 LSB) or an unknown was seen. Then draws FOLDER.png (default
 build/typ.png) from FOLDER/typ.txt (iselda.plots.plot_typ): VOUT and the ladder level over the run, CAL, done
 and the signed trim code on the TRIM pins. bench/full.sp itself is not changed: the deck written here adds
 v(cal) to its saved nodes and one wrdata line.
@@ -23,6 +26,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from iselda import cosim, trimsearch
 from iselda.plots import PlotError, plot_typ
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,8 +85,9 @@ def unknown_count(text):
     return int(match[1])
 
 
-def deck(codes, root=ROOT):
-    bench = (root / "bench/full.sp").read_text().replace("$ROOT", str(root))
+def deck(codes, folder, root=ROOT):
+    """The deck of a run in folder (its working directory), where it copies the logic (iselda.cosim)."""
+    bench = cosim.logic_in_folder((root / "bench/full.sp").read_text(), folder, root).replace("$ROOT", str(root))
     bench = re.sub(r"(?m)^\.include (\S+)", lambda m: f".include {root / 'bench' / m[1]}", bench)
     bench = "\n".join(bench.split("\n")[1:])  # its title line
     padded = codes + [codes[-1]] * (MAX_CODES - len(codes))
@@ -105,6 +110,20 @@ def plot_lines(text):
     return text.replace(vcd, write + vcd)
 
 
+def read_run(text, ncodes):
+    """The step lines and the four figures {name: text} of a run's output (stdout and stderr together).
+    ValueError when ngspice printed an error line or a failed measure, or not one step line a code and the
+    four figures."""
+    errors = trimsearch.error_lines(text)
+    if errors:
+        raise ValueError(f"ngspice printed {len(errors)} error line(s) or failed measure(s), the first: {errors[0].strip()!r}")
+    steps = re.findall(r"(?m)^step .*$", text)
+    found = dict(re.findall(r"(?m)^(code_err_lsb|offset_mv|trim_code|done_us)\s*=\s*(\S+)", text))
+    if len(steps) != ncodes or len(found) != 4:
+        raise ValueError(f"ngspice printed {len(steps)} step lines for {ncodes} codes and {len(found)} of the 4 figures")
+    return steps, found
+
+
 def main():
     if len(sys.argv) not in (2, 3):
         sys.exit(__doc__.split("\n\n")[1])
@@ -117,14 +136,21 @@ def main():
     png = folder.parent / f"{folder.name}.png"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
-    (folder / "typ.sp").write_text(deck(codes))
+    try:
+        (folder / "typ.sp").write_text(deck(codes, folder))
+    except (ValueError, FileNotFoundError) as error:
+        sys.exit(f"typ: {error}")
     env = dict(os.environ, PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", "typ.sp"], cwd=folder, capture_output=True, text=True, env=env)
+    # no standard input: where the logic fails to load, ngspice waits for the end of an open one (a terminal)
+    done = subprocess.run(["ngspice", "-b", "typ.sp"], cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
+                          text=True, env=env)
     (folder / "typ.log").write_text(done.stdout + done.stderr)
-    steps = re.findall(r"(?m)^step .*$", done.stdout)
-    found = dict(re.findall(r"(?m)^(code_err_lsb|offset_mv|trim_code|done_us)\s*=\s*(\S+)", done.stdout))
-    if done.returncode != 0 or len(steps) != len(codes) or len(found) != 4:
-        sys.exit(f"typ: ngspice failed or printed too little; see {folder}/typ.log")
+    if done.returncode != 0:
+        sys.exit(f"typ: ngspice exited with {done.returncode}; see {folder}/typ.log")
+    try:
+        steps, found = read_run(done.stdout + done.stderr, len(codes))
+    except ValueError as error:
+        sys.exit(f"typ: {error}; see {folder}/typ.log")
     post = subprocess.run([sys.executable, "-m", "iselda.fullpost", str(folder / "full.vcd")], cwd=ROOT, capture_output=True, text=True)
     if post.returncode != 0:
         sys.exit(f"typ: {post.stderr.strip() or 'fullpost failed'}")

@@ -7,15 +7,15 @@ from pathlib import Path
 
 import pytest
 
-from iselda import rtlmatch, trimsearch
+from iselda import cosim, rtlmatch, trimsearch
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
-def text():
-    return rtlmatch.deck("/h/header.spice", "/h/cells.spice", 3.0, 1.08)
+def text(tmp_path_factory):
+    return rtlmatch.deck("/h/header.spice", "/h/cells.spice", 3.0, 1.08, tmp_path_factory.mktemp("rtlmatch"))
 
 
 def test_equal_codes_give_zero():
@@ -81,7 +81,15 @@ def test_sources_keep_full_sp_ramp_and_take_the_corner_levels_for_the_search(tex
 def test_corner_supplies_come_from_the_header(text):
     assert not re.search(r"(?m)^\.param vdd=", text)
     assert text.index(".include /h/header.spice") < text.index(".include /h/cells.spice")
-    assert "$ROOT" not in text and f"{ROOT}/build/iselda_cal.vvp" in text
+    assert "$ROOT" not in text
+
+
+def test_deck_names_the_logic_in_its_run_folder(tmp_path):
+    """No absolute path in sim_args (ngspice lowercases it): the logic is copied into the run folder."""
+    text = rtlmatch.deck("/h/header.spice", "/h/cells.spice", 3.0, 1.08, tmp_path)
+    assert re.findall(r"sim_args=\[(.*?)\]", text) == [f'"{cosim.LOGIC}"']
+    assert "/build/iselda_cal.vvp" not in text
+    assert (tmp_path / cosim.LOGIC).read_bytes() == (ROOT / "build/iselda_cal.vvp").read_bytes()
 
 
 def test_a_full_sp_without_its_pins_fails(tmp_path, monkeypatch):
@@ -89,7 +97,7 @@ def test_a_full_sp_without_its_pins_fails(tmp_path, monkeypatch):
     broken.write_text((ROOT / "bench/full.sp").read_text().replace("xt2 t2_b trim2", "xt2 t2_b trimX"))
     monkeypatch.setattr(rtlmatch, "FULL", broken)
     with pytest.raises(rtlmatch.BenchError):
-        rtlmatch.deck("h", "n", 3.3, 1.2)
+        rtlmatch.deck("h", "n", 3.3, 1.2, tmp_path)
 
 
 def test_a_failed_run_fails(tmp_path):
