@@ -1,7 +1,7 @@
 * full: whole circuit iselda_ana with its calibration logic iselda_cal (Icarus, in d_cosim): reset, calibration, codes
 * Supplies ramp in 1 us with reset held; reset is released at 2.2 us, between clock edges; iselda_cal calibrates
-* (42 clocks of the 2 MHz bench clock, done near 23.1 us); code0 reaches the ladder at done, code i at
-* tc0 + i thold (23.5 us + i x 2 us); the run ends at tc0 + ncodes thold (31.5 us for 4 codes, 39.5 us for 8).
+* (32 clocks of the 2 MHz bench clock, done near 18.1 us); code0 reaches the ladder at done, code i at
+* tc0 + i thold (18.5 us + i x 1 us); the run ends at tc0 + ncodes thold (22.5 us for 4 codes, 26.5 us for 8).
 * Needs build/iselda_cal.vvp (`make logic`).
 * Figures:
 *   code_err_lsb  largest |settled VOUT - (0.3 V + code x 5 mV)| over the code steps, in LSB of 5 mV
@@ -24,7 +24,10 @@
 *   signoff sim signoff/iselda.toml full --corner tt --at ncodes=4 --at code0=0 --at code1=255 --at code2=0 --at code3=128
 .param vdd=3.3 vddl=1.2
 .param ncodes=4 code0=0 code1=255 code2=0 code3=128 code4=128 code5=128 code6=128 code7=128
-.param tramp=1u trst=2.2u tclk=500n tc0=23.5u thold=2u
+* Each code is held 1 us (done + 0.4 us for the first): the output settles within 60 ns (bench settle) and is
+* within 0.1 uV of its final value 0.2 us after a full-scale step (doc/runs/ci_cost.md), so the mean over the last
+* 0.5 us of a hold is its settled level.
+.param tramp=1u trst=2.2u tclk=500n tc0=18.5u thold=1u
 .csparam ncodes={ncodes} code0={code0} code1={code1} code2={code2} code3={code3}
 .csparam code4={code4} code5={code5} code6={code6} code7={code7}
 .csparam tc0={tc0} thold={thold} vddl_v={vddl}

@@ -25,7 +25,9 @@ xt0 zero trim0 vddl 0 logic_in
 
 xdut vdda vddl 0 vrefh vrefl ibias d7 d6 d5 d4 d3 d2 d1 d0 cal trim4 trim3 trim2 trim1 trim0 cmp vout iselda_ana
 
-.tran 1n 5u
+* Largest time step 20 ns (ngspice's default here is the 1 ns print step): the code edge and the settling take
+* their own steps, and the current is averaged over a rest (doc/runs/ci_cost.md).
+.tran 1n 5u 0 20n
 .control
 set num_threads=1
 save i(vdda) v(vout)

@@ -29,10 +29,20 @@ XDUT in b7 b7b vddl vdda 0 iselda_lsup
 XLAD vrefh vrefl b7 0 0 0 0 0 0 0 b7b vdda vdda vdda vdda vdda vdda vdda vlad vdda 0 iselda_ladder
 XMLOAD vdda vlad vdda vdda sg13_hv_pmos w=72u l=1u ng=8
 
+* A defined start (design review H2): the operating point is hinted from the input's level before the first
+* edge. VSTIM starts at VDDL, so IN (the kit inverter's output) is low, the shifter's INB high, its latch
+* node N low and NB at VDDA, OUT (B7) low and OUTB (B7B) at VDDA. Without the hint, at ss_cold with VDDA
+* 3.0 V against VDDL 1.08 V, gmin and source stepping failed (singular matrix at the ladder's nodes) and
+* ngspice fell back to a transient operating point, from which a latch may start metastable.
+.nodeset v(xdut.n)=0 v(xdut.nb)={vdd} v(b7)=0 v(b7b)={vdd}
+
 .control
 set num_threads=1
 save v(in) v(b7) v(b7b) v(xlad.gh7) v(xlad.gl7) v(vlad) v(vdda) v(vddl)
-tran 20p 220n
+* largest time step 100 ps: the edges take their own steps; against 20 ps (the print step, ngspice's default
+* here) the delays moved by at most 0.003 ns at ss_hot, 3.0 V / 1.08 V, in a fifth of the time points
+* (doc/runs/ci_cost.md)
+tran 20p 220n 0 100p
 let hl = v(vddl)[0] / 2
 let hh = v(vdda)[0] / 2
 let hi = 0.9 * v(vdda)[0]

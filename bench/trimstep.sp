@@ -1,11 +1,13 @@
 ISELDA trimstep: input-referred step and range of the signed trim DAC, closed loop at code 128
 * iselda_core as the follower of normal mode (FB tied to OUT, CAL=0), biased by iselda_bias from a
 * 10 uA || 10 Mohm bench current; input 0.94 V (code 128) through 10 kohm; load 2 pF || 20 kohm.
-* The trim code runs from -15 to +15 in DC (sign-magnitude: TS=1 for positive codes, which steers the sum
-* to TRP and raises OUT). The follower's offset v(out) - v(inp) is the input-referred trim.
+* The trim code runs from -15 to +15 in one DC sweep of the bench source VK (k = 0..30, code = k - 15), which
+* sets the bit levels (sign-magnitude: TS=1 for positive codes, which steers the sum to TRP and raises OUT);
+* each code is a DC operating point, reached from the one before. The follower's offset v(out) - v(inp) is the
+* input-referred trim.
 * Prints step_mv: the largest |step| between adjacent codes; minstep_mv: the least step (a negative value
 * would be a non-monotonic step); range_mv: half the span from -15 to +15 (the reach each way).
-.param vdd=3.3 vddl=1.2 vin=0.94 t3=0 t2=0 t1=0 t0=0 ts=0
+.param vdd=3.3 vddl=1.2 vin=0.94
 .include core.inc
 
 vdda vdda 0 {vdd}
@@ -15,26 +17,31 @@ rib vdda ibias 10meg
 xbias ibias vbp vbn vdda vss iselda_bias
 vin vlad 0 {vin}
 rin vlad inp 10k
+* the swept code: VK = k, code = round(k) - 15; bit b of the magnitude, and the sign (1 for positive codes)
+VK kk 0 0
+.func tcode(k) {floor(k + 0.5) - 15}
+.func tbit(k, b) {floor(abs(tcode(k))/2**b + 1e-6) - 2*floor(abs(tcode(k))/2**(b+1) + 1e-6)}
+.func tsgn(k) {floor(k + 0.5) > 15.5 ? 1 : 0}
 * trim bits and their complements at the 3.3 V shifters' levels, each through 1 kohm
-v3 s3 0 {t3*vdd}
+b3 s3 0 V={vdd}*tbit(v(kk), 3)
 r3 s3 c3 1k
-v3b s3b 0 {(1-t3)*vdd}
+b3b s3b 0 V={vdd}*(1 - tbit(v(kk), 3))
 r3b s3b c3b 1k
-v2 s2 0 {t2*vdd}
+b2 s2 0 V={vdd}*tbit(v(kk), 2)
 r2 s2 c2 1k
-v2b s2b 0 {(1-t2)*vdd}
+b2b s2b 0 V={vdd}*(1 - tbit(v(kk), 2))
 r2b s2b c2b 1k
-v1 s1 0 {t1*vdd}
+b1 s1 0 V={vdd}*tbit(v(kk), 1)
 r1 s1 c1 1k
-v1b s1b 0 {(1-t1)*vdd}
+b1b s1b 0 V={vdd}*(1 - tbit(v(kk), 1))
 r1b s1b c1b 1k
-v0 s0 0 {t0*vdd}
+b0 s0 0 V={vdd}*tbit(v(kk), 0)
 r0 s0 c0 1k
-v0b s0b 0 {(1-t0)*vdd}
+b0b s0b 0 V={vdd}*(1 - tbit(v(kk), 0))
 r0b s0b c0b 1k
-vs ss 0 {ts*vdd}
+bs ss 0 V={vdd}*tsgn(v(kk))
 rs ss cs 1k
-vsb ssb 0 {(1-ts)*vdd}
+bsb ssb 0 V={vdd}*(1 - tsgn(v(kk)))
 rsb ssb csb 1k
 * CAL=0
 vhi hi 0 {vdd}
@@ -46,30 +53,14 @@ rload out 0 20k
 
 .control
 set num_threads=1
-let offs = vector(31)
+* one DC sweep over the 31 codes
+dc VK 0 30 1
+let offs = v(out) - v(inp)
 let k = 0
 while k < 31
   let code = k - 15
-  let mag = abs(code)
-  let b3 = floor(mag/8)
-  let b2 = floor(mag/4) - 2*b3
-  let b1 = floor(mag/2) - 4*b3 - 2*b2
-  let b0 = mag - 8*b3 - 4*b2 - 2*b1
-  let sgn = 0
-  if code > 0
-    let sgn = 1
-  end
-  alterparam t3 = $&b3
-  alterparam t2 = $&b2
-  alterparam t1 = $&b1
-  alterparam t0 = $&b0
-  alterparam ts = $&sgn
-  reset
-  op
-  let offs[k] = v(out) - v(inp)
   let offk = offs[k]*1e3
   echo "code $&code: offset $&offk mV"
-  destroy
   let k = k + 1
 end
 let steps = vector(30)

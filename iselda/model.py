@@ -51,7 +51,7 @@ from (params.txt), and the model (model/iselda_rnm.sv) reads like these equation
    edge to CMP's last crossing of VDDL/2 in its window (decide_ns; the four are printed).
 5. The model (model/iselda_rnm.sv) in Icarus through bench/settle.sp's codes (model/tb_rnm_settle.sv):
    model_rise_ns and model_fall_ns, with bench/settle.sp's definition: from the code edge to the last exit
-   from +-2.5 mV of the value reached 1.9 us after the edge.
+   from +-2.5 mV of the value reached 0.5 us after the edge.
 6. The transistors in the same run: bench/settle.sp itself (the whole macro from the logic's kit cells, the
    core extracted), its includes pointed at the header, the cells and the levels above them: rise_ns,
    fall_ns as it prints them.
@@ -63,7 +63,7 @@ the decks use it.
 
 `python3 -m iselda.model params OUTDIR` runs the ladder, block, trip and decision runs outside
 signoff at the typical corner (the kit's typical sections and the tt corner of signoff/iselda.limits.toml)
-on the drawn core extracted, build/extracted/iselda_core.spice (make netlist, make pex), with the other
+on the drawn core extracted with its n-wells, build/pex/iselda_core.spice (make netlist, make pex), with the other
 leaves' schematics, and the decision run alone at the four other
 locked corners (their sections, temperature and supplies from the same file); DECIDE is the longest of the
 five, so that the logic's bench around the model (make logic) decides no faster than the slowest corner.
@@ -81,6 +81,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from iselda import trimsearch
+
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "bench/fixture.inc"
 SETTLE = ROOT / "bench/settle.sp"
@@ -92,11 +94,12 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 LEVELS = [ROOT / "spice/iselda_ana.spice"]
 BAND = 2.5e-3            # V: bench/settle.sp's settling band
 # bench/settle.sp's code edges and the instants where it reads the value reached (s)
-EDGE_UP, HOLD_UP, EDGE_DN, HOLD_DN = 1e-6, 2.9e-6, 3e-6, 4.9e-6
-# block run B: the step's edges and the instants where the levels are read (s)
-B_UP, B_DN, B_END = 100e-9, 400e-9, 700e-9
+EDGE_UP, HOLD_UP, EDGE_DN, HOLD_DN = 0.1e-6, 0.6e-6, 0.7e-6, 1.2e-6
+# block run B: the step's edges and the instants where the levels are read (s); 250 ns holds: in both runs every
+# saved node was within 0.01 uV of its final level 200 ns after an edge (tt, doc/runs/ci_cost.md)
+B_UP, B_DN, B_END = 50e-9, 300e-9, 550e-9
 # ladder run: the code edges at the bench source and the end (s)
-C_UP, C_DN, C_END = 100e-9, 400e-9, 700e-9
+C_UP, C_DN, C_END = 50e-9, 300e-9, 550e-9
 # decision run: window length and the windows (trim sign TS, magnitude, CMP expected high at the end, timed as)
 WINDOW = 1.5e-6
 DECIDE_WINDOWS = [(1, 0, False, None), (0, 0, True, "decide_up_ns"), (1, 0, False, "decide_dn_ns"),
@@ -254,13 +257,18 @@ def uniform(t, v, start, end, dt):
 
 
 def first_stage_lag(t, x, err, edge, hold, gbw, slew_up, slew_dn, window=15e-9, dt=0.05e-9,
-                    taus=tuple(0.05e-9 * k for k in range(1, 121))):
+                    taus=tuple(0.05e-9 * k for k in range(1, 121)), steps=30):
     """The lag tau (s) with which the integrator's slope follows 2 pi gbw x err on the arrival.
 
     The slope, resampled every dt, is compared over `window` from where its magnitude first falls below
     0.8 of the plateau (slew_up or slew_dn, by the step's sense) after the integrator's half-way point, with
-    u' = (2 pi gbw err - u) / tau started at the slope there, limited to -slew_dn .. slew_up; the tau of
-    least squares among `taus`. A best tau at either end of `taus` is no measurement and fails.
+    u' = (2 pi gbw err - u) / tau limited to -slew_dn .. slew_up. Each slope is the mean over one step, so u
+    is taken as its mean over the same step: with err held at its mid-step value e, u = g + (u0 - g)
+    exp(-t / tau), g = 2 pi gbw e, whose mean is g + (u0 - g) (tau / dt) (1 - exp(-dt / tau)). u starts at
+    the window's start, extrapolated from the first two slopes (each lies half a step later). The tau of
+    least squares: the best of `taus`, then a golden-section search between its two neighbours, `steps`
+    times (30 narrow the 0.1 ns bracket to 5e-7 of it). A best tau at either end of `taus` is no measurement
+    and fails.
     """
     x0, x1 = value_at(t, x, edge), value_at(t, x, hold)
     rising = x1 > x0
@@ -275,18 +283,36 @@ def first_stage_lag(t, x, err, edge, hold, gbw, slew_up, slew_dn, window=15e-9, 
     e = [value_at(t, err, half + (start + k + 0.5) * dt) for k in range(count)]
     seen = slope[start:start + count]
     w = 2 * math.pi * gbw
-    best = None
-    for tau in taus:
-        a = 1.0 - math.exp(-dt / tau)
-        u, total = seen[0], 0.0
+
+    def misfit(tau):
+        keep = math.exp(-dt / tau)
+        share = tau / dt * (1.0 - keep)              # the mean of exp(-t / tau) over one step
+        u, total = 1.5 * seen[0] - 0.5 * seen[1], 0.0
         for k in range(count):
-            u += (w * e[k] - u) * a
-            total += (min(slew_up, max(-slew_dn, u)) - seen[k]) ** 2
-        if best is None or total < best[0]:
-            best = (total, tau)
-    if best[1] in (taus[0], taus[-1]):
-        raise ValueError(f"the first stage's lag fits best at the end of the range tried ({best[1] * 1e9:g} ns)")
-    return best[1]
+            goal = w * e[k]
+            mean = goal + (u - goal) * share
+            u = goal + (u - goal) * keep
+            total += (min(slew_up, max(-slew_dn, mean)) - seen[k]) ** 2
+        return total
+
+    totals = [misfit(tau) for tau in taus]
+    best = min(range(len(taus)), key=totals.__getitem__)
+    if best in (0, len(taus) - 1):
+        raise ValueError(f"the first stage's lag fits best at the end of the range tried ({taus[best] * 1e9:g} ns)")
+    lo, hi = taus[best - 1], taus[best + 1]
+    inner = (math.sqrt(5) - 1) / 2
+    a, b = hi - inner * (hi - lo), lo + inner * (hi - lo)
+    fa, fb = misfit(a), misfit(b)
+    for _ in range(steps):
+        if fa <= fb:
+            hi, b, fb = b, a, fa
+            a = hi - inner * (hi - lo)
+            fa = misfit(a)
+        else:
+            lo, a, fa = a, b, fb
+            b = lo + inner * (hi - lo)
+            fb = misfit(b)
+    return (lo + hi) / 2
 
 
 def ladder_delay(t, code, vlad, edge, hold, half):
@@ -616,7 +642,8 @@ xlsdne oute eh cmpe vdda vddl 0 iselda_lsdn
 set num_threads=1
 option rshunt=1e12
 save v(cmpe) v(vddl)
-tran 2n {len(DECIDE_WINDOWS) * WINDOW:g}
+* largest step 10 ns, as bench/decide.sp: CMP's edges take their own steps
+tran 2n {len(DECIDE_WINDOWS) * WINDOW:g} 0 10n
 wrdata {folder}/model_decide.txt v(cmpe) v(vddl)
 .endc
 .end
@@ -639,7 +666,7 @@ def run_ngspice(folder, name, text, env=None):
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=1800, env=env)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
+    if done.returncode != 0 or trimsearch.error_lines(done.stdout + done.stderr):
         raise RuntimeError(f"ngspice failed on {path}; see {folder}/{name}.log")
     return dict((k, float(v)) for k, v in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout) if _is_number(v))
 
@@ -816,7 +843,7 @@ def model_settling(folder):
     return settle_time(t, v, EDGE_UP, HOLD_UP), settle_time(t, v, EDGE_DN, HOLD_DN)
 
 
-def model_points(text, t_end=5e-6, gap=30e-12):
+def model_points(text, t_end=1.3e-6, gap=30e-12):
     """The model bench's "t_s vout_v" lines as a waveform (t, v) from 0 to t_end.
 
     The model prints vout only when it changes; while it rests it holds its value, so before a change that
@@ -912,9 +939,10 @@ def typical(outdir):
         sys.exit("model params: signoff/iselda.limits.toml holds no tt corner and others")
     options = tomllib.loads((ROOT / "signoff/iselda.toml").read_text())["spice"]["options"]
     folder = Path(outdir).resolve()
-    # the drawn core extracted (make build/extracted/iselda_core.spice), as every bench that holds it runs it:
-    # its wiring slows the comparator's decision by half against the schematic's (ss_hot 864 against 567 ns)
-    netlists = [ROOT / "build/extracted/iselda_core.spice"]
+    # the drawn core extracted with its n-wells' junctions (make pex: build/pex/iselda_core.spice), as every bench
+    # that holds it runs it (signoff/iselda.toml): its wiring slows the comparator's decision by half against the
+    # schematic's (ss_hot 864 against 567 ns)
+    netlists = [ROOT / "build/pex/iselda_core.spice"]
     netlists += [ROOT / f"build/{cell}.spice" for cell in ("iselda_bias", "iselda_ladder", "iselda_lsup", "iselda_lsdn")]
     for path in netlists:
         if not path.exists():
@@ -945,7 +973,7 @@ def typical(outdir):
     longest = {name: max(results[f"decide {name}"].values()) for name in places}
     params["DECIDE"] = max(longest.values())
     source = (f"typical corner outside signoff (kit typical sections, {tt['temp']:g} C, VDDA {tt['vdd']:g} V, "
-              f"VDDL {tt['params']['vddl']:g} V), extracted core build/extracted/iselda_core.spice, no mismatch; DECIDE the "
+              f"VDDL {tt['params']['vddl']:g} V), extracted core build/pex/iselda_core.spice, no mismatch; DECIDE the "
               f"longest of the decision runs at {', '.join(places)}")
     notes = [f"decision run at {name}: {value * 1e9:.1f} ns" for name, value in longest.items()]
     try:

@@ -208,7 +208,7 @@ def plot_settle(runs, out):
     folders = {corner: runs / f"settle/spec/settle/{corner}" for corner in corners}
     view = one_view(folders.values())
     fig, axes = plt.subplots(2, 2, figsize=(7, 5), sharex="col")
-    windows = {"rise": (1.0e-6, "rise_ns", "0 to 255"), "fall": (3.0e-6, "fall_ns", "255 to 0")}
+    windows = {"rise": (0.1e-6, "rise_ns", "0 to 255"), "fall": (0.7e-6, "fall_ns", "255 to 0")}  # bench/settle.sp's edges
     for corner, folder in folders.items():
         wave = read_columns(folder / "settle.txt", ["time", "v(code)", "v(vout)", "v(xdut.vlad)"])
         figures = read_figures(folder / "run.log", ["rise_ns", "fall_ns", "v_hi", "v_lo"])

@@ -14,7 +14,13 @@ repeats the logic's successive approximation in DC operating points:
    same at trim 0 (reported as a sigma across seeds).
 4. The code is kept and the die moves to the far end of the temperature range (105 C from a corner at or
    below 32.5 C, else -40 C): offset_drift_mv is the closed-loop offset there. A trim latched at a cold
-   power-up must still hold the offset when the part warms, and the reverse.
+   power-up must still hold the offset when the part warms, and the reverse. Steps 3 and 4 are one DC sweep
+   of the temperature, from the corner's to the far end in one step.
+
+Cost (doc/failures.md 46): each analysis (op, dc) sets the circuit up again and starts from zero volts, where
+Newton's method does not converge (it failed at all 240 operating points of 30 ff_hot dice); dynamic gmin
+stepping then finds each point. So the deck goes to gmin stepping at once (noopiter) with a gmin factor of 3,
+and the drift point of step 4 starts from the offset point's solution instead of from zero.
 
 Prints pretrim_mv, offset_mv, offset_drift_mv and trim_code (signed: a set sign bit counts negative); trim.log keeps every decision.
 Exits non-zero when ngspice fails, its output holds an error line (as iselda/model.py reads it: a failed
@@ -58,15 +64,24 @@ def search_lines(vddl):
     return search
 
 
-def deck(header, netlist, vddl, other_temp):
+def finish_lines(temp):
+    """The control lines after the search, at the corner's temperature temp (C): CAL off at the code found, then
+    one DC sweep of the temperature from temp to the far end in one step. offset_mv is VOUT - VLAD at its first
+    point, offset_drift_mv at its second, which starts from the first's solution. They need the source Vcal,
+    the nodes vout and xdut.vlad, and the shell variables sign and mag that search_lines leaves."""
+    far = other_temp(temp)
+    return ["alter vcal dc = 0", f"dc temp {temp:g} {far:g} {far - temp:g}",
+            "let offset_mv = (v(vout)[0] - v(xdut.vlad)[0]) * 1e3",
+            "let trim_code = $mag * (1 - 2 * $sign)", "print offset_mv trim_code", "echo sign = $sign", "echo mag = $mag",
+            "let offset_drift_mv = (v(vout)[1] - v(xdut.vlad)[1]) * 1e3", "print offset_drift_mv"]
+
+
+def deck(header, netlist, vddl, temp):
+    """The trim deck at the corner's VDDL level vddl and temperature temp (C)."""
     bits = {f"d{bit}": vddl * ((CODE >> bit) & 1) for bit in range(8)}
     sources = "\n".join(f"V{name} {name}_s 0 {level:g}\nx{name} {name}_s {name} vddl 0 logic_in" for name, level in bits.items())
     trims = "\n".join(f"Vt{bit} trim{bit}_s 0 0\nxt{bit} trim{bit}_s trim{bit} vddl 0 logic_in" for bit in range(5))
-    search = search_lines(vddl)
-    search += ["alter vcal dc = 0", "op",
-               "let offset_mv = (v(vout) - v(xdut.vlad)) * 1e3",
-               "let trim_code = $mag * (1 - 2 * $sign)", "print offset_mv trim_code", "echo sign = $sign", "echo mag = $mag",
-               f"option temp = {other_temp:g}", "op", "let offset_drift_mv = (v(vout) - v(xdut.vlad)) * 1e3", "print offset_drift_mv"]
+    search = search_lines(vddl) + finish_lines(temp)
     return f"""* trim: DC calibration search at code {CODE}
 .include {header}
 .include {netlist}
@@ -81,6 +96,11 @@ set num_threads=1
 * 1 Tohm from each node to ground (1 pA a volt): without it one ff_cold seed met a singular matrix at an
 * rppd's inner node and the first operating point failed (as in the dnl bench).
 option rshunt=1e12
+* Every op and dc below starts from zero volts, where Newton's method did not converge at any operating point
+* (30 ff_hot dice, 100 iterations each): gmin stepping at once, with a gmin factor of 3 (10 by default), whose
+* smaller steps cost fewer iterations in all (doc/failures.md 46).
+option noopiter
+option gminfactor=3
 op
 let pretrim_mv = (v(vout) - v(xdut.vlad)) * 1e3
 print pretrim_mv
@@ -91,8 +111,12 @@ print pretrim_mv
 
 
 def error_lines(text):
-    """ngspice's error lines in a run's output (lines that start with 'error', any case)."""
-    return re.findall(r"(?mi)^\s*error.*$", text)
+    """ngspice's error lines in a run's output: lines that start with 'error' (any case), and the lines of a
+    failed measure. ngspice 45 prints, for a `meas` in a control block, "Error: measure  NAME  ..." (stderr)
+    and " meas tran NAME ... failed!" (stdout); for a .meas line, "Error: measure  NAME  ..." and
+    " .meas tran NAME ... failed!"; for a bad expression also "measure 'NAME'  failed". A failed measure
+    keeps the vector's earlier value."""
+    return re.findall(r"(?mi)^[ \t]*(?:error|\.?meas(?:ure)?[ \t].*\bfailed\b).*$", text)
 
 
 def other_temp(temp):
@@ -105,7 +129,7 @@ def main():
     vddl = float(os.environ["SIGNOFF_VDDL"])
     path = folder / "trim.sp"
     temp = float(os.environ["SIGNOFF_TEMP"])
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vddl, other_temp(temp)))
+    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vddl, temp))
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=1800)
     (folder / "trim.log").write_text(done.stdout + done.stderr)
     found = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout))

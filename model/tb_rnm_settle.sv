@@ -1,6 +1,6 @@
 // tb_rnm_settle: the real-number model through bench/settle.sp's full-scale step, codes 0 -> 255 -> 0.
 //
-// The code is 0 until 1 us, 255 until 3 us, then 0 until 5 us (bench/settle.sp's edges), in normal mode
+// The code is 0 until 0.1 us, 255 until 0.7 us, then 0 until 1.3 us (bench/settle.sp's edges), in normal mode
 // with trim code 0. Every value that vout takes is printed as "t_s vout_v" (one line a change), for
 // iselda/model.py to measure the settling time as bench/settle.sp does. The parameters come from
 // params.svh (bench model, at the corner of its run).
@@ -19,8 +19,8 @@ module tb_rnm_settle;
     always @(vout) $display("%0.6e %0.9f", $realtime * 1e-12, vout);
 
     initial begin
-        #1_000_000 dac = 8'd255;
-        #2_000_000 dac = 8'd0;
-        #2_000_000 $finish;
+        #100_000 dac = 8'd255;
+        #600_000 dac = 8'd0;
+        #600_000 $finish;
     end
 endmodule

@@ -2,10 +2,10 @@
 //
 // Sequence
 //   rst_n low: cal = 1, dac = 128, trim = 0 (sign 0, magnitude 0), done = 0.
-//   rst_n released: two clocks of reset synchroniser, then five decisions of DECIDE_CLKS (8) clocks each:
+//   rst_n released: two clocks of reset synchroniser, then five decisions of DECIDE_CLKS (6) clocks each:
 //   the sign, then the magnitude bits 3, 2, 1, 0 (MSB first). Each decision applies its trial code at the
 //   start of its window and samples the synchronised comparator at the window's last clock edge.
-//   After the last decision the code is latched, cal falls and done rises: 2 + 5 x 8 = 42 clocks from the
+//   After the last decision the code is latched, cal falls and done rises: 2 + 5 x 6 = 32 clocks from the
 //   first clock edge after reset release to done (limit 64).
 //   With cal = 0, dac follows code through a mux selected by the cal register: no register in the code
 //   path, so a code change reaches the ladder without a clock, and the code path works with the clock
@@ -26,7 +26,9 @@
 //   that is when cmp still says the output lies on the offset's side: keep = (cmp != trim[4]).
 //
 // The comparator input passes through a two-flop synchroniser (design review R9); the sampled value is the
-// comparator's state two clock edges before the window's end, so the analog decision has 6 of the 8 clocks.
+// comparator's state two clock edges before the window's end, so the analog decision has 4 of the 6 clocks: 2 us at
+// the 2 MHz bench clock, the decide_time budget, and at least twice the slowest locked corner's decision time
+// (863.7 ns at ss_hot, extracted core: iselda/model.py's decision runs).
 
 // Timescale 1 ps: in ngspice's d_cosim the Icarus tick is this unit, so the logic's time follows the
 // analog time to 1 ps and an output is scheduled from the time of the input that caused it.
@@ -43,7 +45,7 @@ module iselda_cal (
     output logic       done
 );
 
-    localparam int unsigned DECIDE_CLKS = 8;          // clocks a decision: 4 us at 2 MHz, >= 2x the 2 us budget
+    localparam int unsigned DECIDE_CLKS = 6;          // clocks a decision: 3 us at 2 MHz, CMP read 2 us after the trial
     localparam logic [7:0]  MID_CODE    = 8'd128;     // code the ladder holds while the buffer compares
     localparam int unsigned CNT_W       = $clog2(DECIDE_CLKS);
 
@@ -84,6 +86,7 @@ module iselda_cal (
         end else if (phase != PH_DONE) begin
             cnt <= cnt + 1'b1;
             if (cnt == CNT_W'(DECIDE_CLKS - 1)) begin
+                cnt <= '0;                            // the next window starts at 0 (6 is no power of 2)
                 if (phase == PH_SIGN) begin
                     trim_q[4] <= ~cmp_sync[1];        // OUT above INP: a positive offset, sign 0
                     trim_q[3] <= 1'b1;                // trial of the magnitude MSB

@@ -1,4 +1,6 @@
-"""Tests of iselda.linearity: known answers, the sign, the worst pick in both orders, bad input."""
+"""Tests of iselda.linearity: known answers, the sign, the worst pick in both orders, bad input; and of the dnl
+bench (bench/dnl.sp): its drive of the codes in Gray order and the sweep it writes back in code order."""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -111,3 +113,64 @@ def test_empty_file_fails(tmp_path):
     path = tmp_path / "empty.txt"
     path.write_text("")
     assert run(path).returncode != 0
+
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def dnl_deck_parts():
+    """bench/dnl.sp's drive (its .param, .func and B-source lines), its .meas lines and its control block."""
+    deck = (ROOT / "bench/dnl.sp").read_text()
+    drive = re.findall(r"(?m)^(?:\.param vdd|\.func |VIDX |BD\d |BCODE ).*$", deck)
+    meas = re.findall(r"(?m)^\.meas .*$", deck)
+    control = re.search(r"(?ms)^\.control$.*?^\.endc$", deck)[0]
+    return drive, meas, control
+
+
+def test_dnl_bench_drives_the_gray_code_of_the_index(tmp_path):
+    """bench/dnl.sp's sources alone, over the sweep in half indices: at a whole index i, bit source k is VDDL
+    times bit k of i's Gray code and BCODE is that code; half way to i+1 a bit source is the mean of the two
+    levels (the straight line whose slope Newton's method sees at a step's first iteration)."""
+    drive, _, control = dnl_deck_parts()
+    assert sum(line.startswith("BD") for line in drive) == 8 and re.search(r"(?m)^dc VIDX 0 255 1$", control)
+    vddl = 1.08
+    lines = ["* dnl bench drive", *drive, f".param vddl={vddl}"]
+    lines += [f"R{bit} d{bit}s 0 1k" for bit in range(8)] + ["RCODE code 0 1k"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames=false", "option numdgt=9", "dc VIDX 0 255 0.5",
+              "wrdata drive.txt v(code) " + " ".join(f"v(d{bit}s)" for bit in range(8)), ".endc", ".end"]
+    (tmp_path / "drive.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "drive.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = [[float(word) for word in line.split()] for line in (tmp_path / "drive.txt").read_text().splitlines()]
+    assert len(rows) == 511
+    for row in rows:
+        index, code, levels = row[0], row[1], row[2:]
+        low, high = gray(int(index)), gray(min(int(index) + 1, 255))
+        if index % 1 == 0:
+            assert code == pytest.approx(low, abs=1e-9)
+        for bit, level in enumerate(levels):
+            want = vddl * (((low >> bit) & 1) + ((high >> bit) & 1)) / 2 if index % 1 else vddl * ((low >> bit) & 1)
+            assert level == pytest.approx(want, abs=1e-9), (index, bit)
+
+
+def test_dnl_bench_writes_the_sweep_in_code_order(tmp_path):
+    """The deck's own .meas lines and control block on a stand-in output of known DNL: VOUT = 0.3 V + 5 mV a
+    code, and 2.5 mV more from code 101 up (the step into 101 is 1.5 LSB). dnl.txt must read code k at line k
+    and give that step at code 101; vout_0, vout_128 and vout_255 must be those codes' levels."""
+    drive, meas, control = dnl_deck_parts()
+    lines = ["* dnl bench control on a stand-in output", *drive,
+             "Bout vout 0 V=0.3 + 0.005*v(code) + 0.0025*(v(code) > 100.5)", "Rout vout 0 1k", *meas, control, ".end"]
+    (tmp_path / "dnl.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "dnl.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    volts = read_sweep(tmp_path / "dnl.txt")
+    assert volts == pytest.approx([0.3 + 0.005 * code + 0.0025 * (code > 100) for code in range(256)], abs=1e-9)
+    result = figures(volts)
+    lsb = (volts[255] - volts[0]) / 255
+    assert result["dnl_worst_code"] == 101
+    assert result["dnl_lsb"] == pytest.approx(0.0075 / lsb - 1, abs=1e-6)
+    printed = dict(re.findall(r"(?m)^(vout_\d+)\s*=\s*(\S+)", done.stdout))
+    for code in (0, 128, 255):
+        assert float(printed[f"vout_{code}"]) == pytest.approx(volts[code], abs=1e-6)

@@ -136,6 +136,28 @@ def test_first_stage_lag_falling():
     assert model.first_stage_lag(t, x, err, 100e-9, 240e-9, 40e6, 40e6, 50e6) == pytest.approx(2.5e-9, abs=0.06e-9)
 
 
+@pytest.mark.parametrize("tau", [1.0e-9, 1.2263e-9, 2.4731e-9])
+@pytest.mark.parametrize("rising", [True, False])
+def test_first_stage_lag_reads_back_between_grid_points(tau, rising):
+    """Lags on the 0.05 ns grid (1 ns) and between its points (1.2263, 2.4731 ns) read back within 0.2 %,
+    each way: a fit on the grid alone read 1.05, 1.25 and 2.5 ns (1.1 to 5 % off)."""
+    def vin(now):
+        return (1.575 if now >= 100e-9 else 0.3) if rising else (0.3 if now >= 100e-9 else 1.575)
+    t, x, err = miller_loop(vin, 40e6, tau, 40e6, 50e6, 250e-9)
+    found = model.first_stage_lag(t, x, err, 100e-9, 240e-9, 40e6, 40e6, 50e6)
+    assert found == pytest.approx(tau, rel=2e-3)
+
+
+@pytest.mark.parametrize("tau", [0.02e-9, 8e-9])
+def test_first_stage_lag_fails_at_either_end_of_its_range(tau):
+    """A lag below the first grid point (0.05 ns) or above the last (6 ns) is no measurement."""
+    def vin(now):
+        return 1.575 if now >= 100e-9 else 0.3
+    t, x, err = miller_loop(vin, 40e6, tau, 40e6, 50e6, 250e-9)
+    with pytest.raises(ValueError, match="end of the range"):
+        model.first_stage_lag(t, x, err, 100e-9, 240e-9, 40e6, 40e6, 50e6)
+
+
 def test_first_stage_lag_fails_when_the_slope_never_leaves_its_plateau():
     t = [k * 0.1e-9 for k in range(2001)]
     x = [0.3 + 40e6 * max(0.0, a - 10e-9) for a in t]          # a ramp that never arrives
@@ -397,17 +419,17 @@ def test_model_settles_as_its_equations(tmp_path):
     t, v = settle_waveform(tmp_path)
     tau = 1 / (2 * math.pi * 40e6)
     dv = 255 * 1.28 / 256
-    for edge, hold, sr in ((1e-6, 2.9e-6, 40e6), (3e-6, 4.9e-6, 50e6)):
+    for edge, hold, sr in ((model.EDGE_UP, model.HOLD_UP, 40e6), (model.EDGE_DN, model.HOLD_DN, 50e6)):
         expect = (dv - sr * tau) / sr + tau * math.log(sr * tau / 2.5e-3)
         assert model.settle_time(t, v, edge, hold) == pytest.approx(expect, rel=0.02)
-    assert model.value_at(t, v, 2.9e-6) == pytest.approx(0.3 + dv, abs=5e-6)
+    assert model.value_at(t, v, model.HOLD_UP) == pytest.approx(0.3 + dv, abs=5e-6)
 
 
 def test_model_ladder_delay_each_way(tmp_path):
     """TD_UP = 5 ns and TD_DN = 2 ns shift each edge's settling by that much and no more."""
     t0, v0 = settle_waveform(tmp_path)
     t1, v1 = settle_waveform(tmp_path, TD_UP=5e-9, TD_DN=2e-9)
-    for edge, hold, td in ((1e-6, 2.9e-6, 5e-9), (3e-6, 4.9e-6, 2e-9)):
+    for edge, hold, td in ((model.EDGE_UP, model.HOLD_UP, 5e-9), (model.EDGE_DN, model.HOLD_DN, 2e-9)):
         assert model.settle_time(t1, v1, edge, hold) - model.settle_time(t0, v0, edge, hold) == pytest.approx(td, abs=0.05e-9)
 
 
@@ -416,9 +438,10 @@ def test_model_lead_puts_the_output_ahead_while_it_slews(tmp_path):
     ahead (below) in the middle of the fall; the settled levels are the same."""
     t0, v0 = settle_waveform(tmp_path)
     t1, v1 = settle_waveform(tmp_path, LEAD_UP=2e-9, LEAD_DN=3e-9)
-    assert model.value_at(t1, v1, 1.015e-6) - model.value_at(t0, v0, 1.015e-6) == pytest.approx(0.08, abs=1e-3)
-    assert model.value_at(t1, v1, 3.012e-6) - model.value_at(t0, v0, 3.012e-6) == pytest.approx(-0.15, abs=1e-3)
-    assert model.value_at(t1, v1, 2.9e-6) == pytest.approx(model.value_at(t0, v0, 2.9e-6), abs=5e-6)
+    mid_up, mid_dn = model.EDGE_UP + 15e-9, model.EDGE_DN + 12e-9
+    assert model.value_at(t1, v1, mid_up) - model.value_at(t0, v0, mid_up) == pytest.approx(0.08, abs=1e-3)
+    assert model.value_at(t1, v1, mid_dn) - model.value_at(t0, v0, mid_dn) == pytest.approx(-0.15, abs=1e-3)
+    assert model.value_at(t1, v1, model.HOLD_UP) == pytest.approx(model.value_at(t0, v0, model.HOLD_UP), abs=5e-6)
 
 
 def test_model_second_pole_rings_as_a_two_pole_loop(tmp_path):
@@ -439,8 +462,9 @@ def test_model_kick_acts_while_the_current_rises(tmp_path):
     falling edge, where the current is never positive, is unchanged."""
     t0, v0 = settle_waveform(tmp_path)
     t1, v1 = settle_waveform(tmp_path, KICK=1e-9)
-    assert model.settle_time(t1, v1, 1e-6, 2.9e-6) < model.settle_time(t0, v0, 1e-6, 2.9e-6) - 1e-9
-    assert model.settle_time(t1, v1, 3e-6, 4.9e-6) == pytest.approx(model.settle_time(t0, v0, 3e-6, 4.9e-6), abs=1e-12)
+    up, dn = (model.EDGE_UP, model.HOLD_UP), (model.EDGE_DN, model.HOLD_DN)
+    assert model.settle_time(t1, v1, *up) < model.settle_time(t0, v0, *up) - 1e-9
+    assert model.settle_time(t1, v1, *dn) == pytest.approx(model.settle_time(t0, v0, *dn), abs=1e-12)
 
 
 def test_model_comparator_trips_at_trip_not_at_the_follower_offset(tmp_path):

@@ -17,7 +17,7 @@ def alters(text):
 
 
 def test_search_follows_the_logic_order():
-    text = trimsearch.deck("h.spice", "n.spice", 1.2, 105.0)
+    text = trimsearch.deck("h.spice", "n.spice", 1.2, 27.0)
     order = [name for name, _ in alters(text)]
     # CAL on, sign, then magnitude MSB first (each may be cleared again), CAL off at the end
     assert order[0] == "vcal" and order[1] == "vt4"
@@ -27,7 +27,7 @@ def test_search_follows_the_logic_order():
 
 
 def test_levels_follow_vddl_and_code_128():
-    text = trimsearch.deck("h.spice", "n.spice", 1.08, 105.0)
+    text = trimsearch.deck("h.spice", "n.spice", 1.08, -40.0)
     assert "set vhi = 1.08" in text and "set half = 0.54" in text
     assert re.search(r"(?m)^Vd7 d7_s 0 1.08$", text)
     assert all(re.search(rf"(?m)^Vd{bit} d{bit}_s 0 0$", text) for bit in range(7))
@@ -37,6 +37,50 @@ def test_other_temperature_is_the_far_end():
     assert trimsearch.other_temp(-40) == 105
     assert trimsearch.other_temp(27) == 105
     assert trimsearch.other_temp(105) == -40
+
+
+@pytest.mark.parametrize("temp, sweep", [(27.0, "dc temp 27 105 78"), (-40.0, "dc temp -40 105 145"),
+                                         (105.0, "dc temp 105 -40 -145")])
+def test_offset_and_drift_are_one_temperature_sweep(temp, sweep):
+    """CAL off at the code found, then one DC sweep of the temperature from the corner's to the far end in one
+    step: the offset is its first point, the drift its second (which starts from the first's solution)."""
+    text = trimsearch.deck("h.spice", "n.spice", 1.2, temp)
+    control = text.split("\n.control\n")[1]
+    assert control.count("\ndc temp ") == 1 and f"\n{sweep}\n" in control
+    assert control.index("\nalter vcal dc = 0\n") < control.index(sweep)
+    assert "let offset_mv = (v(vout)[0] - v(xdut.vlad)[0]) * 1e3" in control
+    assert "let offset_drift_mv = (v(vout)[1] - v(xdut.vlad)[1]) * 1e3" in control
+    assert control.index(sweep) < control.index("print offset_mv") < control.index("print offset_drift_mv")
+    # no second analysis at the far end, and the corner's temperature is not set again
+    assert "option temp" not in control and control.count("\nop\n") == 6
+
+
+@pytest.mark.parametrize("temp, offset, drift", [(27.0, 500.0, 1e3 / 2.78), (105.0, 1e3 / 2.78, 1e3 / 1.33)])
+def test_offset_and_drift_known_answer(tmp_path, temp, offset, drift):
+    """finish_lines on a stand-in die: VOUT at 1 V, VLAD from a divider of 1 kohm over 1 kohm whose lower
+    resistor has tc1 = 0.01/K (1.78 kohm at 105 C, 0.33 kohm at -40 C). offset_mv = VOUT - VLAD at the
+    corner's temperature, offset_drift_mv at the far end; sign 1 and magnitude 5 give trim code -5."""
+    lines = ["* stand-in die for the trim bench's last lines", "Vcal cal 0 1.2", "Vout vout 0 1",
+             ".subckt die out", "R1 out vlad 1k", "R2 vlad 0 1k tc1=0.01", ".ends die", "xdut vout die",
+             ".control", "set sign = 1", "set mag = 5", *trimsearch.finish_lines(temp), ".endc", ".end"]
+    path = tmp_path / "finish.sp"
+    path.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0 and not trimsearch.error_lines(done.stdout + done.stderr), done.stdout + done.stderr
+    found = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout))
+    assert float(found["offset_mv"]) == pytest.approx(offset, abs=1e-3)
+    assert float(found["offset_drift_mv"]) == pytest.approx(drift, abs=1e-3)
+    assert float(found["trim_code"]) == -5
+
+
+def test_every_analysis_goes_to_gmin_stepping_at_once():
+    """noopiter and the gmin factor are set before the first analysis (the pretrim op), so they hold for the
+    search's ops and the temperature sweep too."""
+    control = trimsearch.deck("h.spice", "n.spice", 1.2, 27.0).split("\n.control\n")[1]
+    first = control.index("\nop\n")
+    assert -1 < control.index("\noption noopiter\n") < first
+    assert -1 < control.index("\noption gminfactor=3\n") < first
+    assert control.index("\noption rshunt=1e12\n") < first
 
 
 def test_a_failed_run_fails(tmp_path):
@@ -61,7 +105,7 @@ def test_missing_environment_fails():
 def test_trim_deck_runs_the_shared_search():
     """The trim bench and the rtlmatch bench run one search (search_lines), which prints the signed code."""
     lines = trimsearch.search_lines(1.2)
-    assert "\n".join(lines) in trimsearch.deck("h.spice", "n.spice", 1.2, 105.0)
+    assert "\n".join(lines) in trimsearch.deck("h.spice", "n.spice", 1.2, 27.0)
     assert lines[-2:] == ["let search_code = $mag * (1 - 2 * $sign)", "print search_code"]
 
 
