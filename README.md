@@ -7,7 +7,7 @@ buffer of sg13_hv devices (VDDA 3.0 to 3.6 V) drives it into 2 pF in parallel wi
 full-scale step to half an LSB within 55 ns at the slowest corner. At power-up the buffer trims its own
 offset: its feedback and compensation open, it compares the mid-scale ladder level with itself, and the
 calibration logic (SystemVerilog, VDDL 1.08 to 1.32 V) runs a successive-approximation search over a signed
-5-bit current trim DAC in its first-stage load, 42 clocks after reset; then the ladder follows CODE through a
+5-bit current trim DAC in its first-stage load, 32 clocks after reset; then the ladder follows CODE through a
 combinational path. Over -40 to 105 C, mismatch included, the offset after calibration stays within
 -0.38 .. 0.70 mV and the DNL within 0.33 LSB. The datasheet is doc/datasheet.md.
 

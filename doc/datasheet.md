@@ -31,7 +31,7 @@ five corners unless said).
 | full-scale settling to 2.5 mV | 44.1 ns rise, 39.6 ns fall typical; at most 54.8 ns (ss_hot) |
 | offset after calibration | -0.38 .. 0.70 mV (30 seeds, five corners, DC search); -0.27 .. 0.60 mV (logic in transient, 4 seeds) |
 | offset before calibration | sigma 1.328 mV (tt) and 1.356 mV (ff_hot) over 200 dice, 95 % upper end 1.503 mV |
-| calibration time | 42 clocks of CLK (21 us at 2 MHz) from reset release |
+| calibration time | 32 clocks of CLK (16 us at 2 MHz) from reset release |
 | loop | ugf >= 33.6 MHz, phase margin >= 64.8 deg |
 | analog supply current | 361 uA at tt, code 128, into 20 kohm (IBIAS and references excluded) |
 | output noise (estimate) | 55.6 uV rms, 1 kHz .. 10 MHz, tt |
@@ -50,7 +50,7 @@ part.
 | VREFH | iselda_ana | in | 1.58 V | top reference of the ladder (benches: through 1 ohm) |
 | VREFL | iselda_ana | in | 0.30 V | bottom reference of the ladder (benches: through 1 ohm) |
 | IBIAS | iselda_ana | in | 10 uA into the pin | bias current, sunk by an NMOS diode; every branch hangs from it (no self-biased block) |
-| VOUT | iselda_ana | out | 0.300 .. 1.575 V in normal mode; **VSS to VDDA during calibration** | buffered output; FB is tied to OUT inside the macro. For about 21 us after every reset release (until DONE rises) the open-loop buffer drives the pin towards VSS or VDDA (up to 3.6 V) as each comparison decides: a load on VOUT sees a rail-to-rail swing. The macro has no mode yet that holds the pin (high impedance or a defined level) during calibration or power-down |
+| VOUT | iselda_ana | out | 0.300 .. 1.575 V in normal mode; **VSS to VDDA during calibration** | buffered output; FB is tied to OUT inside the macro. For about 16 us after every reset release (until DONE rises) the open-loop buffer drives the pin towards VSS or VDDA (up to 3.6 V) as each comparison decides: a load on VOUT sees a rail-to-rail swing. The macro has no mode yet that holds the pin (high impedance or a defined level) during calibration or power-down |
 | CLK | iselda_cal (clk) | in | VDDL | 2 MHz calibration clock; may stop after DONE |
 | RST_N | iselda_cal (rst_n) | in | VDDL | active-low reset, asynchronous assert, released through two flops; starts a calibration |
 | CODE[7:0] | iselda_cal (code) | in | VDDL | the output code; reaches the ladder through a mux once DONE is high |
@@ -65,11 +65,11 @@ part.
 1. **Power-up.** Ramp VDDA, VDDL, the references and IBIAS with RST_N low. In reset: CAL = 1, the ladder
    holds code 128, trim 0, DONE = 0.
 2. **Calibration** (CAL = 1), from the release of RST_N: two clocks of reset synchroniser, then five decisions
-   of 8 clocks each (4 us at 2 MHz, against a decision time of at most 0.83 us at the locked corners and
-   1.16 us at the crossings): the sign, then the magnitude bits 3, 2, 1, 0, MSB first. Cc and the feedback are
+   of 6 clocks each (3 us at 2 MHz; the comparator has 4 clocks, 2 us, of each through the synchroniser,
+   against a decision time of at most 0.83 us at the locked corners in `decide` and 1.16 us at the crossings): the sign, then the magnitude bits 3, 2, 1, 0, MSB first. Cc and the feedback are
    open, both inputs on VLAD; CMP passes a two-flop synchroniser. A half trim unit, on while CAL = 1 and
-   steered against the correction, makes the search end on the rounded code. DONE rises 42 clocks after the
-   first clock edge after release (23.13 us after time 0 in `full`, reset released at 2.2 us).
+   steered against the correction, makes the search end on the rounded code. DONE rises 32 clocks after the
+   first clock edge after release (18.13 us after time 0 in `full`, reset released at 2.2 us).
    The pin VOUT is not held meanwhile: the open-loop buffer drives it towards VSS or VDDA at each decision
    (see the pin table), so a load that cannot take a rail-to-rail swing must wait for DONE.
 3. **Normal mode** (CAL = 0, DONE = 1): the trim code is latched, Cc and the feedback close, and the ladder
@@ -367,7 +367,7 @@ KLayout deck on its GDS reports 15 density and fill errors of whole layers (doc/
 - **NW.b1 in the kit's deck**: the kit's KLayout DRC deck, as signoff runs it, does not check NW.b1 between
   the pair's TAIL well and the VDDA well (it joins them through M5's active); layout/rules.py's net-aware
   count stands in (0 on the core, 2.20 um drawn; signoff/pending, core_nw_b1_kit_deck).
-- **The pin during calibration**: VOUT swings between the rails for about 21 us after every reset release
+- **The pin during calibration**: VOUT swings between the rails for about 16 us after every reset release
   (pin table); a mode that holds the pin is later work.
 - Only the core is drawn and extracted; the ladder, the shifters and the bias are simulated from their
   schematics. The major-carry glitch (codes 127 <-> 128) is neither measured nor bounded yet; it belongs to the

@@ -309,3 +309,64 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     clean clone, empty HOME). The split of the spec check's core-seconds among the benches was not measured
     in this run. Not mended: it stands in signoff/pending as ci_time; the levers of failure 40 (shorter holds
     in bench/settle.sp, KLU in decide and rtlmatch) are still untried.
+
+## Review of the signed-off macro (H1..H6)
+
+46. **The sign-off cost more than a 2-core CI machine has (design review H5).** Cause: every bench's run was
+    long for its question. The DNL sweep takes about 21 Newton iterations at each code step, nearly all of them
+    a level shifter's latch flipping with its switch, and at the slow corners Newton fails at some steps and
+    ngspice falls back to gmin stepping (one seed at ss_cold: 127 times, 830 s against 66 s at tt). The
+    whole-circuit transient spends 96 time points in every clock period whatever else happens (the clock's kit
+    buffer and the steps after each edge's breakpoints), through a calibration of 42 clocks and holds of 2 us.
+    settle, decide, shifter and idd ran at ngspice's default largest step, their print step (0.5 ns over 5 us,
+    2 ns over 27 us, 20 ps, 1 ns over 5 us), most of it on levels at rest. trimstep and the trim search took
+    each code's operating point from zero volts, where Newton does not converge, so each went through gmin
+    stepping. Fix (doc/runs/ci_cost.md, each change side by side with the old figures at the five corners and
+    over the seeds its rows take): holds of 0.6 us in settle (and the model's step); a decision window of 6
+    clocks in rtl/iselda_cal.sv (2 us for the comparator: the decide_time budget, 2.3 times the slowest
+    locked corner's decision) and holds of 1 us in full; decide's windows of 3 us at a 10 ns largest step;
+    shifter at 100 ps, idd at 20 ns; trimstep as one DC sweep; the model's ladder and block runs at 250 ns
+    holds; the DNL sweep in Gray order with its bit sources drawn between codes, the trim search's offset and
+    drift as one temperature sweep, both going to gmin stepping at once with a factor of 3.
+    Every figure moved by less than its stated tolerance. CI's cost after it: TWOCORE_FAILURE_PLACEHOLDER
+47. **`make typ` read no ngspice error line (design review H1).** Cause: iselda/typ.py judged the exit code,
+    the step lines and four figures; a failed `meas` keeps its old value, so a step's settled output could
+    be the previous step's. Fix: typ fails on any line of `trimsearch.error_lines`, the one scan (lines that
+    start with "error", and ngspice 45's failed-measure lines " meas ... failed!" and " .meas ... failed!");
+    iselda/model.py uses it too. tests/test_typ.py feeds a log with one error line and one with a failed
+    measure, each otherwise passing: both fail.
+48. **Bench shifter started from a transient operating point (design review H2).** Cause: at ss_cold, 3.0 V
+    against 1.08 V, gmin and source stepping failed (singular matrix at the ladder's nodes) and ngspice fell
+    back to a transient operating point, from which a latch may start metastable. Fix: `.nodeset` on the
+    shifter's latch nodes and outputs from the input's level before the first edge. Over 220 runs (five
+    corners, four supply pairs, nominal and seeds 1-10; build/h1/shifter_old, shifter_new) no run falls back,
+    against 1 before, and every delay is the same within 1e-7 ns.
+49. **The n-wells' junction capacitance was in no simulation (design review H3).** Cause: the extraction takes
+    wiring capacitance only and the kit has no plain n-well diode, so the pair's well on TAIL (939.6 um2,
+    123.2 um of edge), which follows the input by about 1.3 V in a full-scale step, charged nothing. On a copy
+    of the extracted core with the kit's figures (diodes.lib, ddnwpsub) as diodes, settling moved by 1.4 to
+    1.75 ns at ss_hot and ff_cold, more than the 1 ns the review allows (pm by under 0.5 deg). Fix: `make pex`
+    adds each n-well's junction to VSS (layout/wells.py: the well's area and edge from the GDS, its net from
+    its taps) as a fixed capacitor, the junction's charge over the well's bias range (TAIL 76.83 fF, VDDA
+    77.76 fF), into build/pex/iselda_core.spice, which signoff/iselda.toml names as the core's extraction and
+    iselda/model.py simulates. signoff accepts no diode and no charge-defined capacitor in an extraction
+    (tried on copies), so a fixed one it is; against the diodes it reads within 0.13 ns and 0.08 deg, the
+    kit's 27 C figure being 7-8 % above its -40 and 105 C ones. signoff/core.toml keeps Magic's extraction
+    (its pm row moves by under 0.5 deg); doc/sizing.md has the figures.
+50. **The model's second pole was fitted 0.03-0.05 ns long, on a 0.05 ns grid (design review H4).** Cause:
+    `first_stage_lag` compared the model's current at the end of each step with the measured slope at the
+    step's middle, started from that slope half a step late, and took the best point of the grid (P2 at tt
+    exactly 1 / (2 pi 1.25 ns)). Fix: the model's mean current over each step, started from a value
+    extrapolated to the window's start, and a golden-section search between the best grid point's neighbours;
+    tests read lags between grid points back within 0.2 %. settle_err_pct at ff_hot 12.02 -> 11.23 %, ff_cold
+    11.72 -> 10.51 %, the slow corners 0.7 % higher (build/h2/model_old, model_new).
+51. **The logic was lost where the clone's path holds a capital (design review H6).** Cause: ngspice lowercases
+    the d_cosim model's sim_args path even inside quotes; typ.py and rtlmatch.py wrote the root's absolute
+    path, so the logic could not be opened and done never rose (254.976 LSB). Fix: iselda/cosim.py copies
+    build/iselda_cal.vvp into the run folder as iselda_cal.vvp and names it relative to that folder; typ and
+    rtlmatch both use it, and run ngspice with no standard input (a deck whose logic failed to load could
+    wait on it). From /tmp/UpCase/main (the sources before failure 46's 6-clock window): `make typ
+    CODES=0,255,0,128` 0.0456 LSB, 0.210 mV, unknowns 0; rtlmatch at tt, seeds 1-2, code_diff 0; and
+    from /tmp/UpCase2/Main with the 6-clock window, HOME in that folder: `make typ` from an empty build 0.0456
+    LSB, 0.210 mV, done 18.13 us, unknowns 0, in 234 s (2026-12-26). tests/test_cosim.py runs the logic from a folder named UpCase (and
+    shows an absolute path with capitals losing it).
