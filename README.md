@@ -38,15 +38,15 @@ combinational path. Over -40 to 105 C, mismatch included, the offset after calib
 
 Every figure below is from one run: CI (`.ci/run`: `make test`, that is pytest, then `signoff run` on
 signoff/core.toml and signoff/iselda.toml; then `make typ CODES=0,255,0,128`) on a clean clone of commit
-39b4383 with an empty HOME, on 2026-12-26, 8 cores: 43.2 minutes in all (`make test` 40 min 38 s, of which the
-iselda spec check 2,239 s; `make typ` 2 min 28 s). That is over the 30 minutes that CI aims at; it stands in
-`signoff/pending` as ci_time (doc/failures.md 40, 45). The commits after 39b4383 change the docs, the pending
-list, `.ci/run`'s last lines (which print `signoff/pending`) and, in iselda/model.py, records.py and spread.py,
-two helpers written once in place of twice (the model's decks the same text; `make logic` and `model` at tt
-run again on them: DECIDE 863.7 ns, failures 0, settle_err_pct 1.86 %; pytest 258 passed); no circuit, bench
-deck or check.
+32e2a12 with an empty HOME, on 2026-12-26, on two of this machine's cores (`taskset -c 0,1`, so signoff ran two
+jobs): 97 minutes in all (5,823 s: `make test` 94 min 46 s, `make typ` 2 min 17 s) and 11,364 CPU seconds
+(user and system), against the 60 minutes and 5,600 CPU seconds that design review H5 asks; they stand in
+`signoff/pending` as ci_time (doc/runs/ci_cost.md, doc/attempts/ci_time.md). This machine ran slower than in
+the review's run: `make typ`, the speed mark, took 2 min 17 s for a run 29 % shorter than the one that took
+1 min 37 s there. The commits after 32e2a12 change the docs, doc/plots/typ.png and the pending list.
 The drawn core iselda_core (the buffer with its trim DAC, layout/core.py) is simulated extracted (Magic,
-capacitance only) in every bench that holds it; the other leaves (ladder, shifters, bias) are their
+capacitance only) with its n-wells' junctions to the substrate (`make pex`, layout/wells.py: design review H3)
+in every bench of signoff/iselda.toml that holds it (signoff/core.toml: Magic's extraction alone); the other leaves (ladder, shifters, bias) are their
 schematics with estimated wire loads (kit `cparasitic`) and kit devices, which is why signoff marks each row
 "met on the schematic". The five locked corners are tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V 105 C;
 ff_cold 3.6 V -40 C; ff_hot 3.6 V 105 C (VDDL 1.08 V at the slow corners, 1.32 V at the fast ones); '30 seeds'
@@ -61,10 +61,10 @@ over 30 minutes).
 
 | row | limit | worst | spread | runs |
 |---|---|---|---|---|
-| settle_rise (0 to 255, 2.5 mV) | <= 100 ns | 54.8 ns (ss_hot) | 36.1 .. 54.8 ns | `settle`, five corners, nominal |
-| settle_fall (255 to 0, 2.5 mV) | <= 100 ns | 51.0 ns (ss_hot) | 30.6 .. 51.0 ns | `settle`, five corners, nominal |
-| ugf | >= 25 MHz | 33.6 MHz (ss_hot) | 33.6 .. 58.8 MHz | `loop`, ss_cold and ss_hot |
-| pm | >= 55 deg | 64.8 deg (ff_cold) | 64.8 .. 78.5 deg | `loop`, five corners, least of codes 0/128/255 |
+| settle_rise (0 to 255, 2.5 mV) | <= 100 ns | 56.7 ns (ss_hot) | 35.1 .. 56.7 ns | `settle`, five corners, nominal |
+| settle_fall (255 to 0, 2.5 mV) | <= 100 ns | 49.3 ns (ss_hot) | 28.8 .. 49.3 ns | `settle`, five corners, nominal |
+| ugf | >= 25 MHz | 33.7 MHz (ss_hot) | 33.7 .. 58.9 MHz | `loop`, ss_cold and ss_hot |
+| pm | >= 55 deg | 65.4 deg (ff_cold) | 65.4 .. 78.6 deg | `loop`, five corners, least of codes 0/128/255 |
 | offset (after the DC search) | +-2 mV | 0.70 mV (ff_hot, seed 25) | -0.38 .. 0.70 mV | `trim`, five corners, 30 seeds |
 | dnl | <= 0.5 LSB | 0.327 LSB (ff_hot, seed 23) | 0.036 .. 0.327 LSB | `dnl`, five corners, 30 seeds |
 | trim_step | <= 1.2 mV | 0.969 mV (ss_hot) | 0.795 .. 0.969 mV | `trimstep`, five corners, nominal |
@@ -74,13 +74,13 @@ over 30 minutes).
 | function_tt | <= 1 LSB | 0.117 LSB (seed 4) | 0.035 .. 0.117 LSB | `full`, tt, 4 seeds |
 | function | <= 1 LSB | 0.158 LSB (ff_hot, seed 3) | 0.021 .. 0.158 LSB | `full`, five corners, 4 seeds |
 | offset_full | +-2 mV | 0.60 mV (ss_hot, seed 3) | -0.27 .. 0.60 mV | `full`, five corners, 4 seeds |
-| model_settle | <= 15 % | 12.02 % (ff_hot) | 1.86 .. 12.02 % | `model`, five corners, nominal |
-| logic_bench | 0 | 0 | - | `logic`: iselda_cal around the model (typical parameters of the extracted core; decision time the longest of the five corners', 863.7 ns) |
+| model_settle | <= 15 % | 12.88 % (ff_hot) | 1.94 .. 12.88 % | `model`, five corners, nominal |
+| logic_bench | 0 | 0 | - | `logic`: iselda_cal around the model (typical parameters of the extracted core; decision time the longest of the five corners', 863.2 ns) |
 | logic_reset | 0 | 0 | - | `logic` (Icarus reset test) |
 | flow_violations | 0 | 0 | - | `flow`: stock OpenROAD flow, slow and fast Liberty |
-| flow_setup | >= 0 ns | 11.322 ns (slow) | - | `flow`, 5 % derate |
-| flow_hold | >= 0 ns | 0.118 ns (fast) | - | `flow`, 5 % derate |
-| settle_*_70 (stretch) | <= 70 ns | 54.8 ns | - | as settle |
+| flow_setup | >= 0 ns | 11.338 ns (slow) | - | `flow`, 5 % derate |
+| flow_hold | >= 0 ns | 0.117 ns (fast) | - | `flow`, 5 % derate |
+| settle_*_70 (stretch) | <= 70 ns | 56.7 ns | - | as settle |
 | offset_1mv (stretch) | +-1 mV | 0.70 mV | - | as offset |
 | offset_pretrim_sigma (reported) | - | 1.40 mV | 1.34 .. 1.40 mV | `trim`, sigma of 30 seeds a corner |
 | pm on the core alone (core.toml) | >= 55 deg | 64.8 deg (ff_cold) | 64.8 .. 78.5 deg | `loop`, five corners, signoff/core.toml |
@@ -92,10 +92,12 @@ in this CI run and 1.03 .. 1.07 mV before the core's VDDA row moved: the extract
 another order since, so a seed is another die (doc/runs/spread.md was made before the move: the same
 devices, the two wells 0.8 um apart).
 
-model_settle at each corner (model against transistors, rise / fall, ns; CI): tt 43.86 / 38.83 against 44.12 /
-39.57 (1.86 %); ss_cold 51.13 / 46.70 against 51.14 / 45.00 (3.79 %); ss_hot 55.25 / 52.22 against 54.81 /
-51.02 (2.35 %); ff_cold 32.91 / 31.87 against 37.28 / 30.62 (11.72 %); ff_hot 40.49 / 38.50 against 36.14 /
-34.38 (12.02 %). The model is the Miller buffer's equations, each part from a block run of the extracted core
+model_settle at each corner (model against transistors, rise / fall, ns; CI): tt 46.67 / 37.42 against 46.02 /
+38.16 (1.94 %); ss_cold 53.55 / 45.81 against 52.83 / 43.32 (5.75 %); ss_hot 57.80 / 51.57 against 56.68 /
+49.34 (4.52 %); ff_cold 36.83 / 30.45 against 38.79 / 28.76 (5.90 %); ff_hot 36.98 / 36.80 against 35.13 /
+32.59 (12.88 %). The transistors' times include the n-wells' junctions (design review H3: the rise about 1.5 ns
+slower, the fall about 1.6 ns faster at ss_hot and ff_cold); the second pole is now refined off the 0.05 ns grid
+(H4). The model is the Miller buffer's equations, each part from a block run of the extracted core
 at the corner (doc/attempts/model_settle.md, attempt 4).
 
 The project's own rows (design review findings R1..R11, F1..F7, G8 and cases C1..C3):
@@ -103,7 +105,7 @@ The project's own rows (design review findings R1..R11, F1..F7, G8 and cases C1.
 | row | limit | worst | runs |
 |---|---|---|---|
 | decide_time (R1, F2) | <= 2000 ns | 828 ns (ff_cold) | `decide`, five corners: sign and magnitude changes from the opposite rail |
-| decide_against (F2) | <= 2000 ns | 280 ns (ff_cold) | `decide`, five corners: a kick against the decision, CMP back on the decided side |
+| decide_against (F2) | <= 2000 ns | 282 ns (ff_cold) | `decide`, five corners: a kick against the decision, CMP back on the decided side |
 | decide_wrong (F2) | 0 | 0 | `decide`, five corners |
 | stage2_triode (F3) | >= 0 mV | 28.5 mV (ss_hot) | `headroom`, five corners |
 | rtl_search_match (R2, F4) | 0 | 0 | `rtlmatch`, tt and ss_cold, seeds 1-2 (two distinct dice: doc/failures.md 29) |
@@ -197,7 +199,8 @@ make crossings                # each block's shortest bench at the crossings (cr
 ```
 
 Other targets: `make layout`, `make lvs`, `make pex`, `make rules` (the drawn core: GDS, DRC and LVS,
-extraction, own rule counts), `make netlist` (schematics to build/), `make flow-plot` (doc/plots/flow_layout.png
+extraction with its n-wells' junctions, own rule counts), `make cost` (core-seconds a bench of the last sign-off
+run, which CI prints last), `make netlist` (schematics to build/), `make flow-plot` (doc/plots/flow_layout.png
 from the last flow run), `make tables` (gm/ID tables, doc/plots/gmid_*.png). `make help` lists them all.
 
 The project needs the sign-off tool `signoff` (installed on the machine, with ngspice 45, xschem, Icarus,
@@ -218,9 +221,9 @@ that every item that failed stands in `signoff/pending`, each with its reason; i
 | model/ | iselda_rnm.sv, the real-number model of the analog macro, and its Icarus benches (settling, calibration, transfer) |
 | flow/ | iselda_cal through the kit's stock OpenROAD flow: config.mk, the SDC, the flow's hooks, sta.tcl, plot.py (doc/flow.md) |
 | bench/ | ngspice benches (settle, loop, trimstep, headroom, idd, dnl, full, decide, shifter; noise and psrr for the datasheet) |
-| iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), rtlmatch (the logic against the DC search on one die), fullpost (unknowns), typ, runtable (tables of make corners / make mc), model (bench model and the model's parameters), flowcheck (bench flow), records (make calibration, make transfer), spread (make spread: the pre-trim sigma and its interval), plots (the datasheet's curves) |
+| iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), rtlmatch (the logic against the DC search on one die), fullpost (unknowns), typ, runtable (tables of make corners / make mc), model (bench model and the model's parameters), flowcheck (bench flow), records (make calibration, make transfer), spread (make spread: the pre-trim sigma and its interval), plots (the datasheet's curves), cosim (the logic copied into a run folder for d_cosim), cicost (make cost: CI's core-seconds a bench) |
 | tests/ | pytest tests, the logic's bench around the model (tests/logic), test inputs (tests/cases), planted faults (tests/faults) |
-| layout/ | core.py (the drawn core, KLayout with the kit's PCells), rules.py (own LU.b, wide-metal spacing and net-aware NW.b1 counts) |
+| layout/ | core.py (the drawn core, KLayout with the kit's PCells), rules.py (own LU.b, wide-metal spacing and net-aware NW.b1 counts), wells.py (the n-wells' junctions added to the core's extraction: make pex) |
 | signoff/ | sign-off configurations (iselda.toml, core.toml for the drawn core), the locked limits, the pending list |
 | crossings/ | the crossing corners (a configuration outside signoff/, so CI does not run it), run by `make crossings` |
-| doc/ | datasheet, sizing, review table (R1..R11, F1..F7), design review cases, crossings, flow, failures, attempts (rows missed after three attempts), plots; runs/ holds the records of make corners, make mc, make calibration and make transfer |
+| doc/ | datasheet, sizing, review table (R1..R11, F1..F7), design review cases, crossings, flow, failures, attempts (rows missed after three attempts: model_settle, met at the fourth; ci_time), plots; runs/ holds the records of make corners, make mc, make calibration and make transfer |

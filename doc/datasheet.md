@@ -28,7 +28,7 @@ five corners unless said).
 | resolution | 8 bits, LSB 5.00 mV with VREFH - VREFL = 1.28 V |
 | output range | 0.300 .. 1.575 V (VREFL .. VREFH - 1 LSB) into 2 pF in parallel with 20 kohm |
 | DNL | 0.035 LSB typical (tt, nominal); at most 0.327 LSB (30 seeds, five corners) |
-| full-scale settling to 2.5 mV | 44.1 ns rise, 39.6 ns fall typical; at most 54.8 ns (ss_hot) |
+| full-scale settling to 2.5 mV | 46.0 ns rise, 38.2 ns fall typical; at most 56.7 ns (ss_hot), with the n-wells' junctions (2-core CI of 32e2a12) |
 | offset after calibration | -0.38 .. 0.70 mV (30 seeds, five corners, DC search); -0.27 .. 0.60 mV (logic in transient, 4 seeds) |
 | offset before calibration | sigma 1.328 mV (tt) and 1.356 mV (ff_hot) over 200 dice, 95 % upper end 1.503 mV |
 | calibration time | 32 clocks of CLK (16 us at 2 MHz) from reset release |
@@ -78,7 +78,9 @@ part.
 
 ![make typ](plots/typ.png)
 
-`make typ CODES=0,255,0,128` (whole circuit with iselda_cal in d_cosim, tt, the core's schematic, nominal):
+`make typ CODES=0,255,0,128` (whole circuit with iselda_cal in d_cosim, tt, the core's schematic, nominal; run
+from a copy of the work tree in /tmp/UpCase2/Main, its deck, logic and netlists as in commit 9429763, 2026-12-26;
+done at 18.13 us):
 VOUT during calibration swings between the rails as the comparator decides; the trim code shows each trial
 bit (8, 4, 2, 1) and is 0 at the end for this nominal die; then the codes 0, 255, 0, 128. Settled errors
 0.024, 0.032, 0.024, 0.046 LSB, offset 0.21 mV at code 128, unknowns 0.

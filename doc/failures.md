@@ -328,7 +328,10 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     shifter at 100 ps, idd at 20 ns; trimstep as one DC sweep; the model's ladder and block runs at 250 ns
     holds; the DNL sweep in Gray order with its bit sources drawn between codes, the trim search's offset and
     drift as one temperature sweep, both going to gmin stepping at once with a factor of 3.
-    Every figure moved by less than its stated tolerance. CI's cost after it: TWOCORE_FAILURE_PLACEHOLDER
+    Every figure moved by less than its stated tolerance. CI after it, on two cores (clean clone of 32e2a12):
+    97 minutes and 11,364 CPU seconds, both configurations SIGNOFF PASS, on a machine that ran the speed mark
+    (`make typ`) about 1.4-1.8 times slower than the review's: not the half asked. The DNL sweep alone took
+    4,868 core-seconds (doc/attempts/ci_time.md); ci_time stays pending.
 47. **`make typ` read no ngspice error line (design review H1).** Cause: iselda/typ.py judged the exit code,
     the step lines and four figures; a failed `meas` keeps its old value, so a step's settled output could
     be the previous step's. Fix: typ fails on any line of `trimsearch.error_lines`, the one scan (lines that

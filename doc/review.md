@@ -62,9 +62,9 @@ Figures from the runs named on each line (2026-12-26); the CI run is the 2-core 
 
 | id | finding | what shows it | result now |
 |---|---|---|---|
-| H1 | `make typ` read no ngspice error line | iselda/typ.py fails on any line of `trimsearch.error_lines` (error lines and ngspice 45's failed-measure lines; iselda/model.py uses the same scan); tests/test_typ.py: a log with one error line and one with a failed measure, each otherwise passing, fail | both test logs fail; `make typ` green in CI (H1_CI_PLACEHOLDER) |
+| H1 | `make typ` read no ngspice error line | iselda/typ.py fails on any line of `trimsearch.error_lines` (error lines and ngspice 45's failed-measure lines; iselda/model.py uses the same scan); tests/test_typ.py: a log with one error line and one with a failed measure, each otherwise passing, fail | both test logs fail; `make typ` green in CI (2-core CI of 32e2a12: 0.04564 LSB, unknowns 0) |
 | H2 | bench shifter started from a transient operating point | `.nodeset` on the shifter's latch nodes and outputs from the input's level before the first edge (bench/shifter.sp) | 220 runs (five corners, four supply pairs, nominal and seeds 1-10): no "Transient op started" (1 before, ss_cold 3.0 V / 1.08 V), delays the same within 1e-7 ns (build/h1/shifter_old, shifter_new); signoff's note gone in CI |
-| H3 | the n-wells' junction capacitance was in no simulation | on a copy of the extracted core with the kit's junction figures as diodes: settle and pm at ss_hot and ff_cold (doc/sizing.md); over 1 ns, so `make pex` now adds each well's junction (layout/wells.py, tests/test_wells.py) and signoff/iselda.toml and the model simulate build/pex/iselda_core.spice | rise +1.4..+1.75 ns, fall -1.6..-1.75 ns, pm under 0.5 deg (build/h2/h3_*); carried: TAIL 76.83 fF, within 0.13 ns and 0.08 deg of the diodes (build/h4/settle, loop); every row met in CI (H3_CI_PLACEHOLDER) |
-| H4 | the model's second pole on a 0.05 ns grid | iselda/model.py first_stage_lag: the model's mean current over each step, a start extrapolated to the window's start, a golden-section refinement; tests/test_model.py reads lags between grid points back within 0.2 % | P2_UP at tt 127.32 -> 128.23 MHz; settle_err_pct worst 12.02 -> 11.23 % (ff_hot; build/h2/model_old, model_new); in CI H4_CI_PLACEHOLDER |
-| H5 | the sign-off cost more than a CI machine may have | CI prints its wall time, CPU seconds and each configuration's core-seconds a bench (iselda/cicost.py, tests/test_cicost.py); doc/runs/ci_cost.md: the profile, each cut side by side | H5_CI_PLACEHOLDER |
+| H3 | the n-wells' junction capacitance was in no simulation | on a copy of the extracted core with the kit's junction figures as diodes: settle and pm at ss_hot and ff_cold (doc/sizing.md); over 1 ns, so `make pex` now adds each well's junction (layout/wells.py, tests/test_wells.py) and signoff/iselda.toml and the model simulate build/pex/iselda_core.spice | rise +1.4..+1.75 ns, fall -1.6..-1.75 ns, pm under 0.5 deg (build/h2/h3_*); carried: TAIL 76.83 fF, within 0.13 ns and 0.08 deg of the diodes (build/h4/settle, loop); every row met in CI (2-core CI of 32e2a12: settle 56.7 / 49.3 ns at ss_hot, pm 65.4 deg least) |
+| H4 | the model's second pole on a 0.05 ns grid | iselda/model.py first_stage_lag: the model's mean current over each step, a start extrapolated to the window's start, a golden-section refinement; tests/test_model.py reads lags between grid points back within 0.2 % | P2_UP at tt 127.32 -> 128.23 MHz; settle_err_pct worst 12.02 -> 11.23 % (ff_hot; build/h2/model_old, model_new); in CI (with the wells) 1.94 .. 12.88 %, limit 15 % |
+| H5 | the sign-off cost more than a CI machine may have | CI prints its wall time, CPU seconds and each configuration's core-seconds a bench (iselda/cicost.py, tests/test_cicost.py); doc/runs/ci_cost.md: the profile, each cut side by side | 2-core CI of 32e2a12: 97 minutes, 11,364 CPU seconds, SIGNOFF PASS both: the half asked not met (the DNL sweep 4,868 core-seconds); each cut's figures within tolerance; ci_time pending, three attempts in doc/attempts/ci_time.md |
 | H6 | the logic did not run where the path holds a capital | iselda/cosim.py copies the logic into the run folder under a lowercase name for typ and rtlmatch; tests/test_cosim.py runs it from a folder named UpCase | `make typ` from /tmp/UpCase2/Main: 0.0456 LSB, unknowns 0; rtlmatch from /tmp/UpCase/main: code_diff 0 (doc/failures.md 51) |

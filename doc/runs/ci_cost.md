@@ -179,4 +179,34 @@ about 20 iterations at each of its 39,680 code steps are what the kit's device m
 
 ## After: the 2-core run
 
-TWOCORE_PLACEHOLDER
+CI on a clean clone of commit 32e2a12 with an empty HOME, under `taskset -c 0,1` (signoff ran two jobs),
+2026-12-26: rc 0, core and iselda **SIGNOFF PASS** (33 of 33 spec items, 3 of 3 faults caught in each
+configuration), pytest 323 passed, `make typ` green (0.04564 LSB, offset 0.21 mV, done 18.13 us, unknowns 0),
+no transient operating point in any run. **97 minutes (5,823 s) and 11,364 CPU seconds**, against 96 minutes
+and 11,267 CPU seconds before this round (design review H5) and the 60 minutes and 5,600 CPU seconds asked:
+not met. `make typ`, the machine's speed mark, took 2 min 17 s for a 22.5 us run, against 1 min 37 s for the
+31.5 us run of the review's 2-core CI: this run's machine was about 1.4 to 1.8 times slower a run, so the
+same CI there would take roughly 6,500 to 8,000 CPU seconds (an estimate from that one mark).
+
+The run's own cost table (`make cost`, core-seconds a bench, two jobs):
+
+| bench or check | runs (with posts) | core-s | share |
+|---|---|---|---|
+| dnl | 310 | 4,868 | 44.2 % |
+| full | 42 | 2,632 | 23.9 % |
+| trim | 150 | 1,455 | 13.2 % |
+| rtlmatch | 4 | 699 | 6.4 % |
+| model | 5 | 533 | 4.8 % |
+| decide | 5 | 259 | 2.4 % |
+| settle | 5 | 219 | 2.0 % |
+| shifter | 30 | 146 | 1.3 % |
+| flow (two cores, wall) | 1 | 85 | 0.8 % |
+| trimstep | 35 | 36 | 0.3 % |
+| faults (three) | 17 | 44 | 0.4 % |
+| the rest (loop, headroom, idd, logic) | 12 | 34 | 0.3 % |
+| iselda in all | 619 | 11,012 | |
+| core (signoff/core.toml) | 27 | 102 | |
+
+The cuts are real per run (doc above), but the DNL sweep, 4,868 core-seconds on its own, is 87 % of the 5,600
+asked: its 155 sweeps of 255 code steps at about 20 Newton iterations a step are the floor that the kit's
+device model sets (doc/attempts/ci_time.md). The row ci_time stays in signoff/pending.
