@@ -32,11 +32,11 @@ help:
 	@echo "make mc SEEDS=30 [CORNER=tt,ss_cold,...] [JOBS=2]   and over fixed mismatch seeds: doc/runs/mc.md"
 	@echo "make test      pytest, then signoff run on each configuration in signoff/"
 	@echo "make cost      core-seconds a bench or check of the last signoff run of each configuration (iselda/cicost.py)"
-	@echo "make layout    the drawn core iselda_core (layout/core.py) into build/gds/iselda_core.gds"
-	@echo "make lvs       DRC and LVS of the drawn core (signoff/core.toml)"
-	@echo "make pex       the drawn core extracted (build/extracted/iselda_core.spice), with its n-wells' junctions"
+	@echo "make layout    every drawn cell (layout/CELL.py: core, ladder, lsup, lsdn, bias) into build/gds/iselda_CELL.gds"
+	@echo "make lvs       DRC and LVS of every drawn cell (signoff/core.toml, ladder.toml, lsup.toml, lsdn.toml, bias.toml)"
+	@echo "make pex       every drawn cell extracted (build/extracted/CELL.spice); the core's with its n-wells' junctions"
 	@echo "               (layout/wells.py): build/pex/iselda_core.spice, what the benches simulate"
-	@echo "make rules     the project's own LU.b, wide-metal spacing and net-aware NW.b1 counts on the drawn core (layout/rules.py)"
+	@echo "make rules     the project's own LU.b, wide-metal spacing and net-aware NW.b1 counts on every drawn cell (layout/rules.py)"
 	@echo "make datasheet the datasheet's curves (doc/plots) from its runs (doc/datasheet.toml, build/signoff/datasheet), outside CI"
 	@echo "make crossings each block's shortest bench at the crossings x1..x4 (crossings/crossings.toml), outside CI"
 	@echo "make model     the real-number model's bench at the five corners (two jobs); each corner's parameters in"
@@ -88,7 +88,9 @@ build/%.spice: xschem/%.sch
 # drawn core extracted, 27 C, 3.3 V), its decision time from the decision run at each of the five locked corners
 # (the longest), remade when a netlist, the model's bench or the corners change.
 MODEL_TT := build/model/tt/params.svh
-$(MODEL_TT): iselda/model.py $(NETLISTS) build/pex/iselda_core.spice bench/fixture.inc signoff/iselda.limits.toml \
+LEAF_PEX := build/extracted/iselda_ladder.spice build/extracted/iselda_lsup.spice build/extracted/iselda_lsdn.spice \
+  build/extracted/iselda_bias.spice
+$(MODEL_TT): iselda/model.py $(NETLISTS) build/pex/iselda_core.spice $(LEAF_PEX) bench/fixture.inc signoff/iselda.limits.toml \
   signoff/iselda.toml | $(VENV)/ready
 	$(PYTHON) -m iselda.model params $(dir $@)
 
@@ -161,13 +163,19 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 build/iselda_core.spice: build/iselda_buf.spice build/iselda_trimdac.spice spice/iselda_core.spice
 	cat $^ > $@
 
-layout: build/gds/iselda_core.gds
-build/gds/iselda_core.gds: layout/core.py
+# Every drawn cell: layout/NAME.py draws iselda_NAME (layout/draw.py holds the shared drawing helpers); its
+# configuration signoff/NAME.toml (kind analog) checks it. The ladder's script reads its devices' sizes from the
+# ladder's netlist.
+DRAWN := core ladder lsup lsdn bias
+GDS := $(DRAWN:%=build/gds/iselda_%.gds)
+layout: $(GDS)
+build/gds/iselda_%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
-	$(KLAYOUT) -r layout/core.py -rd out=$@
+	$(KLAYOUT) -r layout/$*.py -rd out=$@
+build/gds/iselda_ladder.gds: build/iselda_ladder.spice
 
-lvs: layout build/iselda_core.spice
-	signoff run signoff/core.toml --only drc,lvs
+lvs: layout netlist
+	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only drc,lvs; done
 
 # The drawn core as the benches simulate it (design review H3, doc/sizing.md): signoff's extraction (Magic, wiring
 # capacitance only, from signoff/core.toml) with each n-well's junction to the substrate added by layout/wells.py,
@@ -176,15 +184,19 @@ lvs: layout build/iselda_core.spice
 # VDDA's the corners' supplies. signoff/iselda.toml names build/pex/iselda_core.spice as the core's extraction,
 # and iselda/model.py simulates it.
 WELL_BIAS := --bias xbuf_tail=1.08:2.35 --bias VDDA=3.0:3.6
-pex: build/pex/iselda_core.spice
+pex: build/pex/iselda_core.spice $(LEAF_PEX)
 build/extracted/iselda_core.spice: build/gds/iselda_core.gds build/iselda_core.spice signoff/core.toml
 	signoff extract signoff/core.toml iselda_core
+# the leaves: signoff's own extraction, which signoff/iselda.toml's runs make again for themselves (every n-well of
+# a leaf is on a supply, VDDA or VDDL, so its junction is a capacitor between a supply and VSS that no bench sees)
+build/extracted/iselda_%.spice: build/gds/iselda_%.gds build/iselda_%.spice signoff/%.toml
+	signoff extract signoff/$*.toml iselda_$*
 build/pex/iselda_core.spice: build/extracted/iselda_core.spice build/gds/iselda_core.gds layout/wells.py layout/rules.py \
   | $(VENV)/ready
 	$(PYTHON) layout/wells.py build/gds/iselda_core.gds build/extracted/iselda_core.spice $@ $(WELL_BIAS)
 
 rules: $(VENV)/ready layout
-	$(PYTHON) layout/rules.py build/gds/iselda_core.gds
+	set -e; for gds in $(GDS); do echo "== $$gds"; $(PYTHON) layout/rules.py $$gds; done
 # The crossings (crossings/crossings.toml, outside signoff/ so that CI does not run it): each block's shortest
 # bench once, nominal (no mismatch), at the crossing corners x1..x4 and at the other temperature end of x3 and
 # x4 (x3c, x4h); two cores, one run folder a crossing (build/signoff/crossings/X), about 22 minutes in all.

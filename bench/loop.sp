@@ -23,6 +23,9 @@ vss vss 0 0
 ib vdda ibias 10u
 rib vdda ibias 10meg
 xbias ibias vbp vbn vdda vss iselda_bias
+* the bias lines' wires to the core (spice/iselda_ana.spice)
+xcwvbp vbp vss cparasitic C=10f
+xcwvbn vbn vss cparasitic C=10f
 * ladder output: DC source through 10 kohm
 vin vlad 0 {vin}
 rin vlad inp 10k

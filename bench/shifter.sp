@@ -25,16 +25,23 @@ VSTIM stim 0 PWL(0 {vddl} 20n {vddl} 20.1n 0 120n 0 120.1n {vddl})
 RSTIM stim stim_r 100
 XDRV in stim_r vddl 0 sg13g2_inv_1
 
-XDUT in b7 b7b vddl vdda 0 iselda_lsup
-XLAD vrefh vrefl b7 0 0 0 0 0 0 0 b7b vdda vdda vdda vdda vdda vdda vdda vlad vdda 0 iselda_ladder
+XDUT in b7 b7b xbb7 xb7 vddl vdda 0 iselda_lsup
+* the bit lines' wires from the shifter to the ladder's drivers (spice/iselda_ana.spice)
+XCWB7 b7 0 cparasitic C=10f
+XCWB7B b7b 0 cparasitic C=10f
+XCWXB7 xb7 0 cparasitic C=10f
+XCWXBB7 xbb7 0 cparasitic C=10f
+* the other bits at code 0: B_k low, B_kB, XB_k high, XBB_k low
+XLAD vrefh vrefl b7 0 0 0 0 0 0 0 b7b vdda vdda vdda vdda vdda vdda vdda xb7 vdda vdda vdda vdda vdda vdda vdda
++ xbb7 0 0 0 0 0 0 0 vlad vdda 0 iselda_ladder
 XMLOAD vdda vlad vdda vdda sg13_hv_pmos w=72u l=1u ng=8
 
 * A defined start (design review H2): the operating point is hinted from the input's level before the first
 * edge. VSTIM starts at VDDL, so IN (the kit inverter's output) is low, the shifter's INB high, its latch
-* node N low and NB at VDDA, OUT (B7) low and OUTB (B7B) at VDDA. Without the hint, at ss_cold with VDDA
+* node N (XBB7) low and NB (XB7) at VDDA, OUT (B7) low and OUTB (B7B) at VDDA. Without the hint, at ss_cold with VDDA
 * 3.0 V against VDDL 1.08 V, gmin and source stepping failed (singular matrix at the ladder's nodes) and
 * ngspice fell back to a transient operating point, from which a latch may start metastable.
-.nodeset v(xdut.n)=0 v(xdut.nb)={vdd} v(b7)=0 v(b7b)={vdd}
+.nodeset v(xbb7)=0 v(xb7)={vdd} v(b7)=0 v(b7b)={vdd}
 
 .control
 set num_threads=1

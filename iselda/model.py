@@ -64,7 +64,7 @@ the decks use it.
 `python3 -m iselda.model params OUTDIR` runs the ladder, block, trip and decision runs outside
 signoff at the typical corner (the kit's typical sections and the tt corner of signoff/iselda.limits.toml)
 on the drawn core extracted with its n-wells, build/pex/iselda_core.spice (make netlist, make pex), with the other
-leaves' schematics, and the decision run alone at the four other
+leaves' extractions (build/extracted), and the decision run alone at the four other
 locked corners (their sections, temperature and supplies from the same file); DECIDE is the longest of the
 five, so that the logic's bench around the model (make logic) decides no faster than the slowest corner.
 Writes OUTDIR/params.svh and params.txt; two ngspice runs at a time.
@@ -464,7 +464,9 @@ def bias_lines(suffix, fixture):
     """A copy of the fixture's bias current (its own supply at VDDA level) and an iselda_bias on it."""
     return (f"VIB{suffix} ibsup{suffix} 0 {{vdd}}\nIB{suffix} ibsup{suffix} ibias{suffix} {fixture['IB']:g}\n"
             f"RIB{suffix} ibsup{suffix} ibias{suffix} {fixture['RIB']:g}\n"
-            f"xbias{suffix} ibias{suffix} vbp{suffix} vbn{suffix} vdda 0 iselda_bias")
+            f"xbias{suffix} ibias{suffix} vbp{suffix} vbn{suffix} vdda 0 iselda_bias\n"
+            # the bias lines' wires to the core (spice/iselda_ana.spice)
+            f"xcwvbp{suffix} vbp{suffix} 0 cparasitic C=10f\nxcwvbn{suffix} vbn{suffix} 0 cparasitic C=10f")
 
 
 def levels_of(fixture):
@@ -481,17 +483,23 @@ def includes(header, netlists):
 def ladder_deck(header, netlists, fixture, folder):
     """The ladder run's deck (see the module's text); writes model_ladder.txt (t, code, VLAD, VOUT)."""
     pwl = f"PWL(0 0 {C_UP:g} 0 {C_UP + 0.2e-9:g} {{vddl}} {C_DN:g} {{vddl}} {C_DN + 0.2e-9:g} 0)"
-    bits = "\n".join(f"xd{b} code d{b} vddl 0 logic_code\nxls{b} d{b} b{b} b{b}b vddl vdda 0 iselda_lsup"
+    bits = "\n".join(f"xd{b} code d{b} vddl 0 logic_code\nxls{b} d{b} b{b} b{b}b xbb{b} xb{b} vddl vdda 0 iselda_lsup"
                      for b in range(7, -1, -1))
     on = NORMAL_ON
+    wires = "\n".join(f"xcw{net} {net} 0 cparasitic C=10f" for form in ("b{}", "b{}b", "xb{}", "xbb{}")
+                       for net in (form.format(b) for b in range(7, -1, -1)))
     return f"""* model: ladder run, the code path to the ladder level loaded by the follower (corner from the header)
 {includes(header, netlists)}* all code bits together, as bench/settle.sp: 0 until {C_UP:g} s, 255 until {C_DN:g} s, then 0; 200 ps edges
 VCODE code 0 {pwl}
 {bits}
-xlad vrefh vrefl {" ".join(f"b{b}" for b in range(7, -1, -1))} {" ".join(f"b{b}b" for b in range(7, -1, -1))} vlad vdda 0 iselda_ladder
-* the ladder output's wire (spice/iselda_ana.spice) and its next stage, the core as the follower (trim 0)
+xlad vrefh vrefl {" ".join(f"b{b}" for b in range(7, -1, -1))} {" ".join(f"b{b}b" for b in range(7, -1, -1))} {" ".join(f"xb{b}" for b in range(7, -1, -1))} {" ".join(f"xbb{b}" for b in range(7, -1, -1))} vlad vdda 0 iselda_ladder
+* the wires of spice/iselda_ana.spice: the ladder output's and each bit line's and latch node's from its shifter; the ladder's
+* next stage, the core as the follower (trim 0)
 xcwlad vlad 0 cparasitic C=10f
+{wires}
 xbias ibias vbp vbn vdda 0 iselda_bias
+xcwvbp vbp 0 cparasitic C=10f
+xcwvbn vbn 0 cparasitic C=10f
 {NORMAL_TIES}
 {core_line("core", "vlad", "vout", "vout", on, "")}
 .control
@@ -537,6 +545,8 @@ RLA outa 0 {fixture["RL"]:g}
 * B: the follower (FB on OUT, normal mode, trim 0) on the fixture's bias current and load (node vout),
 * a step between the code-0 and code-255 levels through 10 kohm, 200 ps edges
 xbias ibias vbp vbn vdda 0 iselda_bias
+xcwvbp vbp 0 cparasitic C=10f
+xcwvbn vbn 0 cparasitic C=10f
 VSTEP vstep 0 {pwl}
 RINB vstep inp 10k
 {NORMAL_TIES}
@@ -583,6 +593,8 @@ RINC vin inpc 10k
 CLC outc 0 {fixture["CL"]:g}
 RLC outc 0 {fixture["RL"]:g}
 xlsdnc outc kh cmpc vdda vddl 0 iselda_lsdn
+* CMP's wire to the logic (spice/iselda_ana.spice)
+xcwcmpc cmpc 0 cparasitic C=10f
 {bias_lines("d", fixture)}
 RIND vin inpd 10k
 {core_line("cored", "inpd", "outd", "outd", dict(knob, cal="kl", calb="kh"), "d")}
@@ -638,6 +650,8 @@ RET0B set0b et0b 1k
 CLE oute 0 {fixture["CL"]:g}
 RLE oute 0 {fixture["RL"]:g}
 xlsdne oute eh cmpe vdda vddl 0 iselda_lsdn
+* CMP's wire to the logic (spice/iselda_ana.spice)
+xcwcmpe cmpe 0 cparasitic C=10f
 .control
 set num_threads=1
 option rshunt=1e12
@@ -942,11 +956,12 @@ def typical(outdir):
     # the drawn core extracted with its n-wells' junctions (make pex: build/pex/iselda_core.spice), as every bench
     # that holds it runs it (signoff/iselda.toml): its wiring slows the comparator's decision by half against the
     # schematic's (ss_hot 864 against 567 ns)
+    # and the other leaves drawn and extracted (make pex: signoff's own extraction of each, build/extracted)
     netlists = [ROOT / "build/pex/iselda_core.spice"]
-    netlists += [ROOT / f"build/{cell}.spice" for cell in ("iselda_bias", "iselda_ladder", "iselda_lsup", "iselda_lsdn")]
+    netlists += [ROOT / f"build/extracted/{cell}.spice" for cell in ("iselda_bias", "iselda_ladder", "iselda_lsup", "iselda_lsdn")]
     for path in netlists:
         if not path.exists():
-            sys.exit(f"model params: {path} is missing (make netlist, make pex)")
+            sys.exit(f"model params: {path} is missing (make netlist, make layout, make pex)")
     spiceinit = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
     # the kit's .spiceinit loads the device models from $PDK_ROOT/$PDK (as iselda/typ.py runs it)
     env = dict(os.environ, PDK="ihp-sg13g2")

@@ -162,8 +162,8 @@ def main():
         failed = judge(found, unknown_count(post.stdout), limit)
     except ValueError as error:
         sys.exit(f"typ: {error}")
-    # the deck includes build/iselda_core.spice through bench/macro.inc: the core's schematic, not its extraction
-    title = (f"make typ: whole circuit with iselda_cal, tt (3.3 V, 1.2 V, 27 C), schematic core, nominal; "
+    # the deck includes the leaves through bench/macro.inc: their schematics, not their extractions
+    title = (f"make typ: whole circuit with iselda_cal, tt (3.3 V, 1.2 V, 27 C), schematic cells, nominal; "
              f"codes {','.join(map(str, codes))}\ntrim code {float(found['trim_code']):g}, done at "
              f"{float(found['done_us']):.2f} us, offset {float(found['offset_mv']):.2f} mV at the last code")
     try:

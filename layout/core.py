@@ -21,54 +21,15 @@ band of Metal2 buses (one a net) above the devices; each bus runs right to its n
 joins Cc's plates to their trunks. Ports are labelled on their Metal3 trunks in the top cell.
 """
 import os
+import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing, picture  # noqa: E402  (the shared drawing helpers)
 
 OUT = globals().get("out") or os.environ.get("OUT", "build/gds/iselda_core.gds")
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("iselda_core")
-LAYER = {"act": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0),
-         "m4": (50, 0), "m5": (67, 0), "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0),
-         "tv1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "psd": (14, 0), "tgo": (44, 0),
-         "m3pin": (30, 2), "m3txt": (30, 25)}
-L = {name: ly.layer(*ld) for name, ld in LAYER.items()}
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def via(x, y, lower, cut, upper):
-    """A 0.19 um cut with its two metal pads (end caps of 0.05 um on the narrow metals)."""
-    rect(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(lower, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    rect(upper, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
-
-def via1(x, y):
-    rect("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    rect("m2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
-
-def pcell(name, x, y, params, rot=0):
-    """Place one kit PCell; return its Metal1 and GatPoly boxes in the top cell's um, left to right."""
-    cell = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
-    trans = pya.DCplxTrans(1, rot, False, x, y)
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-
-    def boxes(layer):
-        found = set()
-        it = cell.begin_shapes_rec(L[layer])
-        while not it.at_end():
-            box = it.shape().bbox().transformed(it.itrans()).to_dtype(ly.dbu).transformed(trans)
-            found.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
-            it.next()
-        return sorted(found)
-    return boxes("m1"), boxes("poly")
+DR = Drawing("iselda_core")
+rect, via, via1, pcell = DR.rect, DR.via, DR.via1, DR.pcell
 
 
 # ---- trunks: one Metal3 line a net in the channel right of the rows ----
@@ -158,22 +119,8 @@ class Row:
 
 
 def ring(x1, y1, x2, y2, net, well):
-    """Tie ring, 0.6 um of Activ, Cont and Metal1: n+ in an n-well (well) or p+ substrate tie."""
-    sides = [(x1, y1, x2, y1 + 0.6), (x1, y2 - 0.6, x2, y2), (x1, y1, x1 + 0.6, y2), (x2 - 0.6, y1, x2, y2)]
-    for sx1, sy1, sx2, sy2 in sides:
-        rect("act", sx1, sy1, sx2, sy2)
-        rect("m1", sx1, sy1, sx2, sy2)
-        if not well:
-            rect("psd", sx1 - 0.1, sy1 - 0.1, sx2 + 0.1, sy2 + 0.1)
-        horizontal = sx2 - sx1 > sy2 - sy1
-        # contacts at 1 um pitch; the upright sides leave the corners to the lying ones
-        n = int((sx2 - sx1) - 0.6) + 1 if horizontal else int((sy2 - sy1) - 2.2)
-        for k in range(n):
-            cx = sx1 + 0.3 + k if horizontal else (sx1 + sx2) / 2
-            cy = (sy1 + sy2) / 2 if horizontal else sy1 + 1.3 + k
-            rect("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-    if well:
-        rect("nwell", x1 - 0.8, y1 - 0.8, x2 + 0.8, y2 + 0.8)     # NW.e1: 0.62
+    """Tie ring (draw.Drawing.ring), its corner joined to its net's trunk."""
+    DR.ring(x1, y1, x2, y2, well)
     # the ring's corner to its trunk
     xv, yv = x2 - 0.3, y1 + 0.3
     via1(xv, yv)
@@ -316,32 +263,13 @@ for net, ys in trunk_y.items():
     lo, hi = min(ys) - 0.15, max(max(ys) + 0.15, min(ys) + 1.0)
     rect("m3", x - 0.15, lo, x + 0.15, hi)
     if net in PORTS:
-        rect("m3pin", x - 0.15, hi - 0.6, x + 0.15, hi)
-        top.shapes(L["m3txt"]).insert(pya.DText(net, pya.DTrans(x, hi - 0.3)))
+        DR.label("m3", net, x - 0.15, hi - 0.6, x + 0.15, hi)
 
 missing = [p for p in PORTS if not trunk_y[p]]
 assert not missing, f"ports without a wire: {missing}"
-os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-ly.write(OUT)
-print(f"wrote {OUT}: {top.dbbox().width():.1f} um x {top.dbbox().height():.1f} um")
+DR.write(OUT)
 
-# a picture of the layout for the docs: -rd png=doc/plots/core_layout.png (a few layers, light to dark)
+# a picture of the layout for the docs: -rd png=doc/plots/core_layout.png
 PNG = globals().get("png")
 if PNG:
-    view = pya.LayoutView()
-    view.load_layout(OUT)
-    view.set_config("background-color", "#ffffff")
-    view.clear_layers()
-    for source, color, dither in [("31/0", 0xd8e8ff, 0), ("1/0", 0x40b040, 0), ("14/0", 0xe0a000, 1),
-                                  ("5/0", 0xd02020, 0), ("8/0", 0x2040ff, 2), ("10/0", 0xa000c0, 2),
-                                  ("30/0", 0x008080, 0), ("50/0", 0x804000, 0), ("67/0", 0x606060, 3),
-                                  ("126/0", 0xb08000, 5), ("30/25", 0x000000, 1)]:
-        node = pya.LayerPropertiesNode()
-        node.source = source
-        node.fill_color = node.frame_color = color
-        node.dither_pattern = dither
-        view.insert_layer(view.end_layers(), node)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image_with_options(PNG, 900, 1000, 0, 0, 0, pya.DBox(), False)
-    print(f"wrote {PNG}")
+    picture(OUT, PNG)

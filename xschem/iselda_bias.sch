@@ -21,7 +21,7 @@ C {iopin.sym} -360 -400 0 1 {name=p4 lab=VDDA}
 C {iopin.sym} -360 400 0 1 {name=p5 lab=VSS}
 N -360 -400 2120 -400 {lab=VDDA}
 N -360 400 2120 400 {lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 300 0 1 {name=MN1 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 300 0 1 {name=MN1[1:0] l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 20 150 120 150 {lab=IBIAS}
 N 120 150 120 270 {lab=IBIAS}
 N 120 220 220 220 {lab=IBIAS}
@@ -31,17 +31,18 @@ N 120 330 120 400 {lab=VSS}
 N 120 300 100 300 {lab=VSS}
 N 100 300 100 400 {lab=VSS}
 T {NMOS diode on IBIAS: nmos L=4 at gm/ID 8
-(0.59 uA/um) at 10 uA, W 16u; long L keeps
+(0.59 uA/um) at 10 uA, W 16u as two 8u
+instances (the layout's two fingers, D A B B A D); long L keeps
 VBP's mirror (Vds 2.3 V against 0.9 V)
 within a few %} -340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 300 0 0 {name=MN2 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 300 0 0 {name=MN2[1:0] l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 380 -270 380 270 {lab=VBP}
 N 380 330 380 400 {lab=VSS}
 N 380 300 410 300 {lab=VSS}
 N 410 300 410 400 {lab=VSS}
 N 300 -150 380 -150 {lab=VBP}
 T {NMOS mirror of the diode,
-same size: 10 uA into
+same size (two 8u instances): 10 uA into
 the PMOS diode} 150 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 1 {name=MP1 l=1u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 380 -400 380 -330 {lab=VDDA}
@@ -94,15 +95,16 @@ N 1270 -250 1670 -250 {lab=RS}
 C {lab_wire.sym} 1380 -250 0 0 {name=l4 lab=RS}
 T {replica tail: one finger of the VBP source,
 10 uA (the buffer's tail is 5 such fingers)} 1560 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1250 -180 0 0 {name=MRA l=1u w=14.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1250 -180 0 0 {name=MRA[1:0] l=1u w=7.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1270 -250 1270 -210 {lab=RS}
 N 1270 -180 1300 -180 {lab=RS}
 N 1300 -180 1300 -250 {lab=RS}
 N 840 -180 1230 -180 {lab=GA}
 T {replica half on GA (72 mV higher,
 less current): pmos L=1 at the pair's
-density 0.35 uA/um (gm/ID 11), W 72/5 um} 900 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1690 -180 0 1 {name=MRB l=1u w=14.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+density 0.35 uA/um (gm/ID 11), W 72/5 um
+as two 7.2u instances (D A B B A D)} 900 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1690 -180 0 1 {name=MRB[1:0] l=1u w=7.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1670 -250 1670 -210 {lab=RS}
 N 1670 -180 1640 -180 {lab=RS}
 N 1640 -180 1640 -250 {lab=RS}
@@ -110,7 +112,7 @@ N 1710 -180 1750 -180 {lab=GB}
 C {lab_pin.sym} 1750 -180 0 1 {name=l5 lab=GB}
 T {replica half on GB: same as MRA
 (its own instance)} 1810 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1290 250 0 1 {name=MNA l=8u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1290 250 0 1 {name=MNA[1:0] l=8u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1270 -150 1270 220 {lab=DA}
 N 1270 160 1350 160 {lab=DA}
 N 1350 160 1350 250 {lab=DA}
@@ -120,10 +122,11 @@ N 1270 280 1270 400 {lab=VSS}
 N 1270 250 1250 250 {lab=VSS}
 N 1250 250 1250 400 {lab=VSS}
 T {mirror diode on the GA half: nmos L=8 at
-gm/ID ~5 (about 0.8 uA/um) at 3 uA, W 6u;
+gm/ID ~5 (about 0.8 uA/um) at 3 uA, W 6u as
+two 3u instances (A B over B A with MNB);
 48 um2 at low gm/ID keeps its error on
 the 4 uA difference near 1 %} 1300 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1650 250 0 0 {name=MNB l=8u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1650 250 0 0 {name=MNB[1:0] l=8u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1670 -150 1670 220 {lab=VBN}
 N 1670 280 1670 400 {lab=VSS}
 N 1670 250 1700 250 {lab=VSS}
@@ -131,7 +134,7 @@ N 1700 250 1700 400 {lab=VSS}
 T {mirror output: takes I_A from VBN,
 so the VBN diode gets
 I_B - I_A = gm_r DV (4 uA at tt)} 1320 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1870 250 0 0 {name=MND l=12u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1870 250 0 0 {name=MND[15:0] l=12u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1670 100 1890 100 {lab=VBN}
 N 1890 100 1890 220 {lab=VBN}
 N 1890 160 1830 160 {lab=VBN}
@@ -141,18 +144,7 @@ N 1890 280 1890 400 {lab=VSS}
 N 1890 250 1920 250 {lab=VSS}
 N 1920 250 1920 400 {lab=VSS}
 N 1890 100 2060 100 {lab=VBN}
-T {VBN diode: 16 fingers of 1u x 12u,
+T {VBN diode: 16 instances of 1u x 12u,
 each a copy of the trim DAC's unit
 sink, so I_unit = (I_B - I_A)/16} 1720 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 460 100 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
 N 380 40 460 40 {lab=VBP}
-N 460 40 460 70 {lab=VBP}
-N 460 130 460 400 {lab=VSS}
-T {wire load of VBP (runs to the tail
-and the second-stage source),
-estimated 10 fF} 500 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1990 200 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
-N 1990 100 1990 170 {lab=VBN}
-N 1990 230 1990 400 {lab=VSS}
-T {wire load of VBN (runs to
-the trim DAC), estimated 10 fF} 1960 290 0 0 0.2 0.2 {}

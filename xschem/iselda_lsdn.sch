@@ -123,8 +123,3 @@ N 1580 -260 1610 -260 {lab=VDDL}
 N 1610 -260 1610 -400 {lab=VDDL}
 T {lv output inverter PMOS,
 2x the NMOS} 1680 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1960 -60 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-N 1960 -160 1960 -90 {lab=OUT}
-N 1960 -30 1960 300 {lab=VSS}
-T {wire load of OUT, the run to
-the logic, estimated 10 fF} 1900 40 0 0 0.2 0.2 {}

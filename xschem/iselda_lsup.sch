@@ -16,6 +16,10 @@ with VDDA, so the PMOS is long and narrow. Beside each device: the reason for it
 C {ipin.sym} -120 -80 0 0 {name=p1 lab=IN}
 C {opin.sym} 1920 -100 0 0 {name=p2 lab=OUT}
 C {opin.sym} 2600 -100 0 0 {name=p3 lab=OUTB}
+C {opin.sym} 600 -480 0 0 {name=p7 lab=N}
+C {opin.sym} 1000 -480 0 0 {name=p8 lab=NB}
+T {latch nodes out to the ladder's hold nodes (N is OUTB
+inverted, NB is OUT inverted): design review G10} 560 -560 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -400 0 1 {name=p4 lab=VDDL}
 C {iopin.sym} 2760 -400 0 0 {name=p5 lab=VDDA}
 C {iopin.sym} -200 300 0 1 {name=p6 lab=VSS}
@@ -131,17 +135,6 @@ N 2220 -400 2220 -280 {lab=VDDA}
 N 2220 -250 2250 -250 {lab=VDDA}
 N 2250 -250 2250 -400 {lab=VDDA}
 T {output buffer PMOS, OUTB} 2300 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-N 1900 -100 1900 -30 {lab=OUT}
-N 1900 30 1900 300 {lab=VSS}
-T {wire load of OUT, the run from
-the shifter row to the ladder's
-drivers, estimated 10 fF} 1640 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2520 0 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-N 2520 -100 2520 -30 {lab=OUTB}
-N 2520 30 2520 300 {lab=VSS}
-T {wire load of OUTB,
-the same run} 2540 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 100 0 0 {name=MN1B l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 0 320 100 {lab=INB}
 N 360 -220 360 70 {lab=INBB}

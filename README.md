@@ -165,6 +165,46 @@ one net and does not check NW.b1 between them: that stands in `signoff/pending` 
 pair and the mirror as the same single-finger instances (M1[7:0], M2[7:0], M3[1:0], M4[1:0]), so schematic
 and layout draw the same mismatch. In `signoff/iselda.toml` the core is listed with its layout key in place of its two leaves.
 
+### Drawn leaves
+
+Every leaf is drawn by its own short script with the kit's PCells (layout/draw.py holds the few shared helpers:
+rectangle, via, PCell placement, tie ring, port label, picture), checked by its own configuration of kind
+analog (DRC, LVS, extraction and one row on the block alone, at the five corners), and listed with its layout
+key in `signoff/iselda.toml`, so every bench of the macro simulates each leaf's extraction (Magic, wiring
+capacitance; the core's with its n-wells' junctions). `make layout`, `make lvs`, `make pex` and `make rules`
+cover all five. The wires between the leaves are still the estimates of spice/iselda_ana.spice (the macro is
+not assembled yet).
+
+| block | script | size | area | its own row (signoff/NAME.toml) | picture |
+|---|---|---|---|---|---|
+| iselda_core (buffer, trim DAC) | layout/core.py | 116.9 x 127.8 um | 14,934 um2 | pm >= 55 deg (core.toml) | doc/plots/core_layout.png |
+| iselda_ladder | layout/ladder.py | 152.7 x 223.7 um | 34,156 um2 | ladder_dnl <= 0.1 LSB (DC sweep of the ladder alone, bit lines at VDDA level) | doc/plots/ladder_layout.png |
+| iselda_lsup (x14) | layout/lsup.py | 12.50 x 24.01 um (pitch 12.50 um) | 300 um2 | lsup_delay <= 6 ns (VDDA 3.0 and 3.6 V against VDDL 1.08 V) | doc/plots/lsup_layout.png |
+| iselda_lsdn | layout/lsdn.py | 6.40 x 24.88 um | 159 um2 | lsdn_delay <= 20 ns | doc/plots/lsdn_layout.png |
+| iselda_bias | layout/bias.py | 52.9 x 96.9 um | 5,120 um2 | vbp_ratio 0.95 .. 1.05, branch_ua <= 40 uA | doc/plots/bias_layout.png |
+
+The ladder's 25 rppd units lie in one row with a dummy at each end, each 2R leg's two units symmetric about the
+centre (a linear gradient along the array cancels in every leg), the MSB's leg beside the centre unit, so that
+it and the rest of the ladder share one centroid (layout/ladder.py gives the order and its DNL under gradients);
+its switches and drivers sit above the array, each bit's group by its legs. Its devices' sizes are read from the
+ladder's netlist. The bias's matched devices are drawn in common centroid with dummies (D A B B A D; A B over B A)
+and written in the schematic as the same instances. The up-shifter is a row cell (rails across at fixed heights,
+IN at the bottom, OUT, OUTB and its latch nodes N, NB at the top).
+
+**The major-carry glitch (design review G10).** bench/glitch.sp steps the whole macro 127 -> 128 -> 127 through the
+logic's code path; a row each on the peak of |VOUT - final| (<= 20 mV, 4 LSB) and on the area of |VOUT - final|
+over the first 100 ns (<= 0.1 nV s, the 1 LSB step's own delay and settling included). Before: 72 mV and 0.33 nV s
+at tt. Three causes, three changes in the ladder (doc/failures.md 53-59, tools/ladder_gen.py):
+- the up-shifter's rising edge is fast and its falling edge about 1 ns late, so each switch turned on 1 ns before
+  its partner turned off: each gate is now driven through a hold node (a PMOS on one line, an NMOS on the
+  shifter's latch node that is the other line's inverse, no feedback), which changes only when the late node
+  arrives, so every bit of a code change switches at once;
+- the lower bits' steps reach VLAD through more of the ladder's RC than the MSB's: a MIM (10 um side) on the
+  MSB leg's middle node delays its step by an RC of the same resistors;
+- a node rising through the VREFH switch crosses mid-swing after one falling: the drivers' last stages are
+  skewed (1.15) and the MSB's is 9 um.
+Bench glitch on every leaf drawn and extracted: 4.9-10.7 mV, 0.037-0.094 nV s at the five corners.
+
 The leaf schematics of the buffer, the bias and the two shifters are drawn by hand in xschem as their
 circuits; the ladder's and the trim DAC's, being regular arrays, are typed out by tools/spice2sch.py from
 xschem/src (the ladder's subcircuit itself by tools/ladder_gen.py).
@@ -223,7 +263,7 @@ that every item that failed stands in `signoff/pending`, each with its reason; i
 | bench/ | ngspice benches (settle, loop, trimstep, headroom, idd, dnl, full, decide, shifter; noise and psrr for the datasheet) |
 | iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), rtlmatch (the logic against the DC search on one die), fullpost (unknowns), typ, runtable (tables of make corners / make mc), model (bench model and the model's parameters), flowcheck (bench flow), records (make calibration, make transfer), spread (make spread: the pre-trim sigma and its interval), plots (the datasheet's curves), cosim (the logic copied into a run folder for d_cosim), cicost (make cost: CI's core-seconds a bench) |
 | tests/ | pytest tests, the logic's bench around the model (tests/logic), test inputs (tests/cases), planted faults (tests/faults) |
-| layout/ | core.py (the drawn core, KLayout with the kit's PCells), rules.py (own LU.b, wide-metal spacing and net-aware NW.b1 counts), wells.py (the n-wells' junctions added to the core's extraction: make pex) |
-| signoff/ | sign-off configurations (iselda.toml, core.toml for the drawn core), the locked limits, the pending list |
+| layout/ | one script a drawn cell (core.py, ladder.py, lsup.py, lsdn.py, bias.py: KLayout with the kit's PCells) and draw.py (their shared drawing helpers), rules.py (own LU.b, wide-metal spacing and net-aware NW.b1 counts), wells.py (the n-wells' junctions added to the core's extraction: make pex) |
+| signoff/ | sign-off configurations (iselda.toml; core.toml, ladder.toml, lsup.toml, lsdn.toml, bias.toml for the drawn cells, which include common/leaf.toml's corners), the locked limits, the pending list |
 | crossings/ | the crossing corners (a configuration outside signoff/, so CI does not run it), run by `make crossings` |
 | doc/ | datasheet, sizing, review table (R1..R11, F1..F7), design review cases, crossings, flow, failures, attempts (rows missed after three attempts: model_settle, met at the fourth; ci_time), plots; runs/ holds the records of make corners, make mc, make calibration and make transfer |

@@ -373,3 +373,65 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     from /tmp/UpCase2/Main with the 6-clock window, HOME in that folder: `make typ` from an empty build 0.0456
     LSB, 0.210 mV, done 18.13 us, unknowns 0, in 234 s (2026-12-26). tests/test_cosim.py runs the logic from a folder named UpCase (and
     shows an absolute path with capitals losing it).
+52. **The leaves' estimated wire loads stood inside their schematics (issue: every leaf drawn).** Cause: the
+    ladder, the shifters and the bias carried the kit's `cparasitic` on their nets (the ladder's gate and
+    reference lines, the shifters' outputs, VBP and VBN), which no layout draws, so LVS of a drawn leaf could
+    not match and its extraction would have counted its wires twice. Fix: the loads inside a leaf are dropped
+    (its extraction carries them); the ones between leaves (each shifter output 10 fF, VBP, VBN, CMP 10 fF)
+    moved to the level above, spice/iselda_ana.spice, and to the benches that assemble leaves themselves
+    (bench/loop.sp, bench/shifter.sp, iselda/model.py's runs).
+53. **The major-carry glitch, first attempt: break before make (design review G10).** Cause of the glitch: the
+    up-shifter's rising edge is fast and its falling edge about 1 ns late (its latch lets go slowly), and each
+    switch gate followed one line, so each switch turned on at once and off 1 ns later; with both switches of
+    a bit on, the switch node sits at the VREFH switch's side of mid-swing, and VOUT left 127 -> 128 by 72 mV
+    (bench glitch, tt, schematic leaves, run build/g0). Tried: each gate driven from the complementary line
+    through three inverters, so that a switch turns off first and on 1 ns later. The switch node then floats
+    while the large VREFH switch's gate falls and takes its charge: 178 mV and 0.81 nV s at 128 -> 127 (g1).
+    Not kept.
+54. **Second attempt: a latch a bit.** A NAND latch on each bit's two lines holds through the ~1 ns when both
+    are high and changes on the falling line in either direction, so every bit of a code change switches
+    together (the switch nodes crossed mid-swing within 0.3 ns). Left: the MSB's step reaches VLAD through its
+    own leg and the lower bits' through more of the ladder's RC (each rppd unit's ends carry about 16 fF), so
+    the MSB came first: 36-91 mV over the five corners (g3).
+55. **Third attempt: the MSB delayed by gates, then by the ladder's own RC.** Inverter pairs in the MSB's
+    driver (one to four), a long first stage, or an rppd and MIM on the MSB's lines: the best pair count met
+    20 mV at tt (18.2 / 19.6 mV) but a gate delay moves by about 40 % over the corners while the ladder's RC
+    does not (ss_hot 35 mV, ff_cold 30 mV), and the whole circuit's operating point failed at ss_cold or
+    ff_cold with some of them (runs g6-g8, g11). Fix: a MIM from the MSB leg's middle node to VSS, an RC of
+    the same resistors, which tracks (8 um side on the schematic ladder, 10 um on the drawn one, whose tracks
+    add to the lower bits' RC); and the drivers' last stages skewed (the VREFL switch turns on and the VREFH
+    switch off 2.25 times weaker), since a node rising through the VREFH switch crossed mid-swing about 0.1 ns
+    after one falling. With the latch, on the drawn and extracted leaves: 5.2-12.4 mV, 0.042-0.086 nV s at the
+    five corners (g18). tools/ladder_gen.py gives each sweep.
+56. **The bias's matched devices were written as single multi-finger instances (design review G4 again).**
+    Cause: MN1, MN2 (16 um, two fingers), MRA, MRB (14.4 um, two fingers) and MND (16 fingers) were one
+    instance each, so their simulated mismatch was one draw, while the layout draws them as separate fingers
+    in a common centroid; MNA and MNB were single 6 um fingers that no centroid can hold. Fix: each written as
+    the instances the layout draws (MN1[1:0], MN2[1:0] 8 um; MRA[1:0], MRB[1:0] 7.2 um; MND[15:0] 1 um x
+    12 um; MNA[1:0], MNB[1:0] 3 um, drawn A B over B A with dummies); LVS matched.
+57. **The drawn ladder's wiring resistance moved the DNL at the major carry.** Cause: the first drawing had long
+    Metal2 tracks to the legs' middle nodes, single vias at the unit ends and narrow switch drains; on an RC
+    extraction (outside sign-off, which extracts capacitance only and so sees no wiring at DC) the carry's DNL
+    read +0.091 LSB against -0.028 LSB without it. Fix: the MSB's leg beside the array's centre, 2 um tracks
+    for the upper legs, Via1 arrays and Metal2 + Metal4 risers: the same RC extraction reads -0.014 LSB at
+    the carry and 0.048 LSB worst at tt (layout/ladder.py's text).
+58. **The bit latch tripled the DNL sweep and broke an operating point.** Cause: a latch is a second stable
+    state that Newton's method must cross at every code step of a DC sweep; the whole-circuit DNL deck took
+    51 s against 17 s before it at ss_hot (schematic leaves, one run each on a loaded machine), and the trim
+    search's operating point at tt, seed 2, failed (gmin and source stepping, then a transient operating
+    point: 'timestep too small' at VREFH). Tried: a hold node a gate (a PMOS on one line, an NMOS on the other
+    line's inverse, no feedback): 28 s; C-elements (series stacks, whose inner node floats in DC): 69 s. Fix:
+    the hold nodes' pull-downs take the up-shifter's own latch nodes (N and NB, two more ports of
+    iselda_lsup, whose levels are the lines' inverses), so no stage is added to a bit's path: 20 s against
+    18.5 s for the design before (the same three decks side by side), the same transfer to 1e-8 V; the trim
+    search converged at that seed.
+59. **The hold nodes moved the timing the latch had been tuned for.** Cause: with the hold nodes' pull-downs on
+    the shifter's latch nodes, a bit's switch that turns off waits for the shifter's output inverter after the
+    latch node, so each switch overlapped its partner by 0.3-0.5 ns rather than one gate delay (tt: GH7 on at
+    2.44 ns, GL7 off at 2.94 ns), and the skew of 2.25 tuned on the latch now delayed the falling switch nodes
+    too much: 20-25 mV and up to 0.19 nV s (bench glitch, g22). Tried, each on the drawn ladder at the five
+    corners: skew 1.0, 1.25, 1.5 with the 6 um MSB driver and the 10 um MIM (ss_hot 0.155, 0.117, 0.127 nV s);
+    the MIM at 8 and 9 um with skew 1.25 (29.7 mV; 19.5 mV and 0.101 nV s at the fast corners): the slow corners
+    wanted less delay on the MSB and the fast ones more, a gate delay again. Fix: the MSB's last stage 9 um
+    (the lower bits' by weight), which lines the MSB up with the bits at the least width over the corners, the
+    MIM back at 10 um and skew 1.15: 4.9-10.7 mV and 0.037-0.094 nV s at the five corners.
