@@ -4,12 +4,12 @@ ISELDA is an 8-bit voltage-output DAC macro for the analog subsystem of a genera
 IHP SG13G2. An R-2R ladder of rppd units, switched by hv NMOS devices sized by bit weight, sets a level between
 two references (0.30 and 1.58 V: one LSB is 5 mV, the output spans 0.300 to 1.575 V); a two-stage Miller
 buffer of sg13_hv devices (VDDA 3.0 to 3.6 V) drives it into 2 pF in parallel with 20 kohm and settles a
-full-scale step to half an LSB within 55 ns at the slowest corner. At power-up the buffer trims its own
+full-scale step to half an LSB within 60 ns at the slowest corner. At power-up the buffer trims its own
 offset: its feedback and compensation open, it compares the mid-scale ladder level with itself, and the
 calibration logic (SystemVerilog, VDDL 1.08 to 1.32 V) runs a successive-approximation search over a signed
 5-bit current trim DAC in its first-stage load, 32 clocks after reset; then the ladder follows CODE through a
 combinational path. Over -40 to 105 C, mismatch included, the offset after calibration stays within
--0.38 .. 0.70 mV and the DNL within 0.33 LSB. The datasheet is doc/datasheet.md.
+-0.39 .. 0.69 mV, the DNL within 0.33 LSB, and the major-carry glitch within 11 mV. The datasheet is doc/datasheet.md.
 
 ```
             CLK RST_N CODE[7:0]              VREFH VREFL        IBIAS 10 uA
@@ -36,88 +36,82 @@ combinational path. Over -40 to 105 C, mismatch included, the offset after calib
 
 ## Results
 
-Every figure below is from one run: CI (`.ci/run`: `make test`, that is pytest, then `signoff run` on
-signoff/core.toml and signoff/iselda.toml; then `make typ CODES=0,255,0,128`) on a clean clone of commit
-32e2a12 with an empty HOME, on 2026-12-26, on two of this machine's cores (`taskset -c 0,1`, so signoff ran two
-jobs): 97 minutes in all (5,823 s: `make test` 94 min 46 s, `make typ` 2 min 17 s) and 11,364 CPU seconds
-(user and system), against the 60 minutes and 5,600 CPU seconds that design review H5 asks; they stand in
-`signoff/pending` as ci_time (doc/runs/ci_cost.md, doc/attempts/ci_time.md). This machine ran slower than in
-the review's run: `make typ`, the speed mark, took 2 min 17 s for a run 29 % shorter than the one that took
-1 min 37 s there. The commits after 32e2a12 change the docs, doc/plots/typ.png and the pending list.
-The drawn core iselda_core (the buffer with its trim DAC, layout/core.py) is simulated extracted (Magic,
-capacitance only) with its n-wells' junctions to the substrate (`make pex`, layout/wells.py: design review H3)
-in every bench of signoff/iselda.toml that holds it (signoff/core.toml: Magic's extraction alone); the other leaves (ladder, shifters, bias) are their
-schematics with estimated wire loads (kit `cparasitic`) and kit devices, which is why signoff marks each row
-"met on the schematic". The five locked corners are tt 3.3 V 27 C; ss_cold 3.0 V -40 C; ss_hot 3.0 V 105 C;
-ff_cold 3.6 V -40 C; ff_hot 3.6 V 105 C (VDDL 1.08 V at the slow corners, 1.32 V at the fast ones); '30 seeds'
-= mismatch seeds 1-30 at each of those corners, '4 seeds' = seeds 1-4.
+Every figure below is from one run: CI (`.ci/run`: `make test`, that is pytest, then `signoff run` on each
+configuration of signoff/: bias, core, iselda, ladder, lsdn, lsup; then `make typ CODES=0,255,0,128`) on a clean
+clone of commit b29ac24 with an empty HOME, on 2026-12-26, on this machine's 8 cores: 36.7 minutes in all
+(2,201 s: `make test` 35 min 0 s, `make typ` 1 min 41 s) and 14,815 CPU seconds (user and system). That is
+over the 60 minutes and 5,600 CPU seconds that design review H5 asks and over the 11,364 CPU seconds of the
+cost issue's run (32e2a12, on two cores; the two core counts are not the same measure): `signoff/pending`,
+ci_time (doc/runs/ci_cost.md, doc/attempts/ci_time.md). Every leaf is drawn (layout/CELL.py) and every bench of
+signoff/iselda.toml simulates each leaf's extraction (Magic, capacitance only; the core's with its n-wells'
+junctions to the substrate, `make pex`, layout/wells.py: design review H3); the wires between the leaves are
+the estimates of spice/iselda_ana.spice (the macro is not assembled). signoff names no cell of the project as
+simulated from its schematic; the kit's logic cells of the benches' code path (sg13g2_buf_1, sg13g2_mux2_1)
+are, which is why its notes still say "met on the schematic". The five locked corners are tt 3.3 V 27 C;
+ss_cold 3.0 V -40 C; ss_hot 3.0 V 105 C; ff_cold 3.6 V -40 C; ff_hot 3.6 V 105 C (VDDL 1.08 V at the slow
+corners, 1.32 V at the fast ones); '30 seeds' = mismatch seeds 1-30 at each of those corners, '4 seeds' =
+seeds 1-4.
 
-**Verdicts.** core: **SIGNOFF PASS** (DRC, LVS, extraction, pm at five corners, three planted faults caught).
-iselda: **SIGNOFF PASS**: 33 of 33 spec items passed, three planted faults caught. `make typ`: green
-(largest settled error 0.046 LSB, offset 0.21 mV at code 128, unknowns 0). `signoff/pending` holds two
-project rows and no row of the specification: core_nw_b1_kit_deck ('tool:': the kit's DRC deck does not
-check NW.b1 between the pair's well and the VDDA well; `make rules` stands in, nw_b1 = 0) and ci_time (CI
-over 30 minutes).
+**Verdicts.** Every configuration **SIGNOFF PASS**: iselda 35 of 35 spec items and three planted faults
+caught; core (DRC, LVS, extraction, pm at five corners, three planted faults caught); ladder, lsup, lsdn and
+bias (DRC, LVS, extraction, their own rows at five corners). pytest 323 passed. `make typ`: green (largest
+settled error 0.046 LSB, offset 0.21 mV at code 128, done 18.13 us, unknowns 0). `signoff/pending` holds two
+project rows and no row of the specification: core_nw_b1_kit_deck ('tool:': the kit's DRC deck does not check
+NW.b1 between the pair's well and the VDDA well; `make rules` stands in, nw_b1 = 0 on every drawn cell) and
+ci_time.
 
 | row | limit | worst | spread | runs |
 |---|---|---|---|---|
-| settle_rise (0 to 255, 2.5 mV) | <= 100 ns | 56.7 ns (ss_hot) | 35.1 .. 56.7 ns | `settle`, five corners, nominal |
-| settle_fall (255 to 0, 2.5 mV) | <= 100 ns | 49.3 ns (ss_hot) | 28.8 .. 49.3 ns | `settle`, five corners, nominal |
-| ugf | >= 25 MHz | 33.7 MHz (ss_hot) | 33.7 .. 58.9 MHz | `loop`, ss_cold and ss_hot |
-| pm | >= 55 deg | 65.4 deg (ff_cold) | 65.4 .. 78.6 deg | `loop`, five corners, least of codes 0/128/255 |
-| offset (after the DC search) | +-2 mV | 0.70 mV (ff_hot, seed 25) | -0.38 .. 0.70 mV | `trim`, five corners, 30 seeds |
-| dnl | <= 0.5 LSB | 0.327 LSB (ff_hot, seed 23) | 0.036 .. 0.327 LSB | `dnl`, five corners, 30 seeds |
-| trim_step | <= 1.2 mV | 0.969 mV (ss_hot) | 0.795 .. 0.969 mV | `trimstep`, five corners, nominal |
+| settle_rise (0 to 255, 2.5 mV) | <= 100 ns | 59.1 ns (ss_hot) | 36.6 .. 59.1 ns | `settle`, five corners, nominal |
+| settle_fall (255 to 0, 2.5 mV) | <= 100 ns | 52.0 ns (ss_hot) | 29.9 .. 52.0 ns | `settle`, five corners, nominal |
+| ugf | >= 25 MHz | 33.7 MHz (ss_hot) | 33.7 .. 59.0 MHz | `loop`, ss_cold and ss_hot |
+| pm | >= 55 deg | 65.3 deg (ff_cold) | 65.3 .. 78.5 deg | `loop`, five corners, least of codes 0/128/255 |
+| offset (after the DC search) | +-2 mV | 0.69 mV (ff_hot, seed 4) | -0.39 .. 0.69 mV | `trim`, five corners, 30 seeds |
+| dnl | <= 0.5 LSB | 0.330 LSB (ss_hot, seed 15) | 0.037 .. 0.330 LSB | `dnl`, five corners, 30 seeds |
+| trim_step | <= 1.2 mV | 0.970 mV (ss_hot) | 0.795 .. 0.970 mV | `trimstep`, five corners, nominal |
 | idd | <= 500 uA | 361.4 uA | - | `idd`, tt |
 | load_triode | >= 0 mV | 184 mV (ss_cold) | 184 .. 387 mV | `headroom`, five corners |
 | input_range | >= 0 mV | 184 mV (ss_cold) | 184 .. 988 mV | `headroom`, five corners |
-| function_tt | <= 1 LSB | 0.117 LSB (seed 4) | 0.035 .. 0.117 LSB | `full`, tt, 4 seeds |
-| function | <= 1 LSB | 0.158 LSB (ff_hot, seed 3) | 0.021 .. 0.158 LSB | `full`, five corners, 4 seeds |
-| offset_full | +-2 mV | 0.60 mV (ss_hot, seed 3) | -0.27 .. 0.60 mV | `full`, five corners, 4 seeds |
-| model_settle | <= 15 % | 12.88 % (ff_hot) | 1.94 .. 12.88 % | `model`, five corners, nominal |
-| logic_bench | 0 | 0 | - | `logic`: iselda_cal around the model (typical parameters of the extracted core; decision time the longest of the five corners', 863.2 ns) |
+| function_tt | <= 1 LSB | 0.101 LSB (seed 4) | 0.026 .. 0.101 LSB | `full`, tt, 4 seeds |
+| function | <= 1 LSB | 0.177 LSB (ff_hot, seed 1) | 0.026 .. 0.177 LSB | `full`, five corners, 4 seeds |
+| offset_full | +-2 mV | 0.57 mV (ss_hot, seed 1) | -0.19 .. 0.57 mV | `full`, five corners, 4 seeds |
+| model_settle | <= 15 % | 13.11 % (ff_hot) | 5.31 .. 13.11 % | `model`, five corners, nominal |
+| logic_bench | 0 | 0 | - | `logic`: iselda_cal around the model (typical parameters of the extracted leaves) |
 | logic_reset | 0 | 0 | - | `logic` (Icarus reset test) |
 | flow_violations | 0 | 0 | - | `flow`: stock OpenROAD flow, slow and fast Liberty |
-| flow_setup | >= 0 ns | 11.338 ns (slow) | - | `flow`, 5 % derate |
-| flow_hold | >= 0 ns | 0.117 ns (fast) | - | `flow`, 5 % derate |
-| settle_*_70 (stretch) | <= 70 ns | 56.7 ns | - | as settle |
-| offset_1mv (stretch) | +-1 mV | 0.70 mV | - | as offset |
-| offset_pretrim_sigma (reported) | - | 1.40 mV | 1.34 .. 1.40 mV | `trim`, sigma of 30 seeds a corner |
+| flow_setup | >= 0 ns | 11.338 ns | - | `flow`, 5 % derate |
+| flow_hold | >= 0 ns | 0.117 ns | - | `flow`, 5 % derate |
+| settle_rise_70 (stretch) | <= 70 ns | 59.1 ns | - | as settle |
+| offset_1mv (stretch) | +-1 mV | 0.69 mV | - | as offset |
+| offset_pretrim_sigma (reported) | - | 1.51 mV | 1.42 .. 1.51 mV | `trim`, sigma of 30 seeds a corner |
 | pm on the core alone (core.toml) | >= 55 deg | 64.8 deg (ff_cold) | 64.8 .. 78.5 deg | `loop`, five corners, signoff/core.toml |
 
-The pre-trim sigma on 200 dice (`make spread`, doc/runs/spread.md, outside CI, on commit 1eba5b5): 1.328 mV at
-tt and 1.356 mV at ff_hot (the corner of the largest 30-seed spread), 95 % interval up to 1.503 mV; the
-trim-range budget (doc/sizing.md) and `make calibration` take that upper end. Seeds 1-30 read 1.34 .. 1.40 mV
-in this CI run and 1.03 .. 1.07 mV before the core's VDDA row moved: the extraction lists the devices in
-another order since, so a seed is another die (doc/runs/spread.md was made before the move: the same
-devices, the two wells 0.8 um apart).
-
-model_settle at each corner (model against transistors, rise / fall, ns; CI): tt 46.67 / 37.42 against 46.02 /
-38.16 (1.94 %); ss_cold 53.55 / 45.81 against 52.83 / 43.32 (5.75 %); ss_hot 57.80 / 51.57 against 56.68 /
-49.34 (4.52 %); ff_cold 36.83 / 30.45 against 38.79 / 28.76 (5.90 %); ff_hot 36.98 / 36.80 against 35.13 /
-32.59 (12.88 %). The transistors' times include the n-wells' junctions (design review H3: the rise about 1.5 ns
-slower, the fall about 1.6 ns faster at ss_hot and ff_cold); the second pole is now refined off the 0.05 ns grid
-(H4). The model is the Miller buffer's equations, each part from a block run of the extracted core
-at the corner (doc/attempts/model_settle.md, attempt 4).
-
-The project's own rows (design review findings R1..R11, F1..F7, G8 and cases C1..C3):
+The project's own rows (design review findings R1..R11, F1..F7, G8, G10 and cases C1..C3), and each drawn leaf's
+row in its own configuration:
 
 | row | limit | worst | runs |
 |---|---|---|---|
-| decide_time (R1, F2) | <= 2000 ns | 828 ns (ff_cold) | `decide`, five corners: sign and magnitude changes from the opposite rail |
-| decide_against (F2) | <= 2000 ns | 282 ns (ff_cold) | `decide`, five corners: a kick against the decision, CMP back on the decided side |
+| glitch_peak (G10) | <= 20 mV | 10.7 mV (ss_hot) | `glitch`, five corners, 127 -> 128 -> 127 (9.4 .. 10.7 mV) |
+| glitch_impulse (G10) | <= 0.1 nV s | 0.094 nV s (ss_hot) | `glitch`, five corners (0.057 .. 0.094 nV s) |
+| decide_time (R1, F2) | <= 2000 ns | 834 ns (ff_cold) | `decide`, five corners: sign and magnitude changes from the opposite rail |
+| decide_against (F2) | <= 2000 ns | 330 ns (ff_cold) | `decide`, five corners: a kick against the decision, CMP back on the decided side |
 | decide_wrong (F2) | 0 | 0 | `decide`, five corners |
 | stage2_triode (F3) | >= 0 mV | 28.5 mV (ss_hot) | `headroom`, five corners |
-| rtl_search_match (R2, F4) | 0 | 0 | `rtlmatch`, tt and ss_cold, seeds 1-2 (two distinct dice: doc/failures.md 29) |
+| rtl_search_match (R2, F4) | 0 | 0 | `rtlmatch`, tt and ss_cold, seeds 1-2 |
 | full_unknowns (R9) | 0 | 0 | `full`, five corners, 4 seeds |
 | function_nominal | <= 1 LSB | 0.046 LSB | `full`, tt, nominal |
 | dnl_systematic (R10) | <= 0.1 LSB | 0.081 LSB (ff_hot) | `dnl`, five corners, nominal |
 | shifter_flips (C2) | 1 | 1 | `shifter`, five corners x VDDA 3.0/3.6 V x VDDL 1.08/1.32 V |
 | shifter_worst_pair (C2) | 1 | 1 | `shifter`, ss_cold, VDDA 3.6 V, 10 seeds |
-| shift_drive_rise (R6) | <= 8 ns | 2.73 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips (1.17 .. 2.73 ns) |
-| shift_drive_fall (R6) | <= 8 ns | 2.60 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips (1.10 .. 2.60 ns) |
-| trim_drift (C3) | +-2 mV | 0.90 mV (ss_cold, seed 4) | `trim`, five corners, 30 seeds |
-| trim_step_seeds (G8) | <= 1.2 mV | 1.065 mV (ss_hot, seed 8) | `trimstep`, ss_hot, 30 seeds (0.942 .. 1.065 mV) |
+| shift_drive_rise (R6) | <= 8 ns | 4.58 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips (1.83 .. 4.58 ns) |
+| shift_drive_fall (R6) | <= 8 ns | 4.42 ns (ss_hot, 3.0 V, 1.08 V) | `shifter`, as shifter_flips (1.74 .. 4.42 ns) |
+| trim_drift (C3) | +-2 mV | 0.91 mV (ss_cold, seed 11) | `trim`, five corners, 30 seeds |
+| trim_step_seeds (G8) | <= 1.2 mV | 1.158 mV (ss_hot, seed 19) | `trimstep`, ss_hot, 30 seeds (0.960 .. 1.158 mV) |
+| ladder_dnl (ladder.toml) | <= 0.1 LSB | 0.061 LSB (ff_hot) | `ladder`: the drawn ladder alone, DC sweep, bit lines at VDDA level (0.035 .. 0.061 LSB) |
+| lsup_delay (lsup.toml) | <= 6 ns | 3.97 ns (ss_hot, 3.0 V) | `lsup`: five corners, VDDA 3.0 and 3.6 V, VDDL 1.08 V (1.73 .. 3.97 ns) |
+| lsdn_delay (lsdn.toml) | <= 20 ns | 0.88 ns (ss_cold) | `lsdn`: five corners (0.38 .. 0.88 ns) |
+| vbp_ratio (bias.toml) | 0.95 .. 1.05 | 1.037 (ff_cold) | `bias`: VBP branch over IBIAS, five corners (1.019 .. 1.037) |
+| branch_ua (bias.toml) | <= 40 uA | 32.2 uA (ff_cold) | `bias`: the bias's branch currents, five corners |
 
 Planted faults, each a patch applied to a copy (tests/faults), all six caught: core: trim_row_no_ties (the
 trim row's substrate ties left out: `make rules` exits 2 on LU.b), well_gap_narrowed (the VDDA well 0.8 um
@@ -127,10 +121,12 @@ trim_step 1.65 .. 1.97 mV), keep_inverted (the magnitude's keep decision inverte
 failures) and decide_window_short (a decision window of 3 clocks, CMP read 0.5 us after each trial, before
 the slowest corner's comparator decides: logic_bench reads 36 failures).
 
-The core's configuration (signoff/core.toml, same CI run): DRC no violation, LVS 64 devices and 19 ports
-matched, 116.9 um x 127.8 um (14,934 um2), extraction done (774.4 fF of wiring), pm met at five corners;
-`make rules`: every count 0, nw_b1 among them. The routed logic (`flow`, same run): setup slack 11.322 ns, hold
-0.118 ns, no routing DRC, antenna or electrical violation (doc/flow.md for its cells and area).
+The drawn cells' configurations (same CI run): DRC no violation in each; LVS matched: core 64 devices and 19
+ports, ladder 107 devices and 37 ports, lsup 14 and 8, lsdn 10 and 6, bias 33 and 5 (parallel fingers merged,
+shorted dummies dropped); extraction done (wiring: core 774.4 fF, ladder 1,717.6 fF, lsup 23.0 fF, lsdn 14.4 fF,
+bias 240.4 fF); `make rules` (outside CI, on the same sources): every count 0 on every drawn cell, nw_b1
+among them. The routed logic (`flow`, same run): setup slack 11.338 ns, hold 0.117 ns, no routing DRC, antenna
+or electrical violation (doc/flow.md for its cells and area).
 
 Runs outside CI:
 - On this round's circuit (sources of bd7d60b, 2026-12-26): `make model` (five corners; the figures of CI
@@ -238,8 +234,8 @@ make datasheet                # the datasheet's curves (doc/plots) from their ru
 make crossings                # each block's shortest bench at the crossings (crossings/crossings.toml)
 ```
 
-Other targets: `make layout`, `make lvs`, `make pex`, `make rules` (the drawn core: GDS, DRC and LVS,
-extraction with its n-wells' junctions, own rule counts), `make cost` (core-seconds a bench of the last sign-off
+Other targets: `make layout`, `make lvs`, `make pex`, `make rules` (every drawn cell: GDS, DRC and LVS,
+extraction, the core's with its n-wells' junctions, own rule counts), `make cost` (core-seconds a bench of the last sign-off
 run, which CI prints last), `make netlist` (schematics to build/), `make flow-plot` (doc/plots/flow_layout.png
 from the last flow run), `make tables` (gm/ID tables, doc/plots/gmid_*.png). `make help` lists them all.
 

@@ -16,20 +16,25 @@ CODE through a combinational path, with no clock.
 
 The macro is the analog part iselda_ana (spice/iselda_ana.spice: ladder, 14 up-shifters, one down-shifter,
 bias, and the drawn core iselda_core = buffer + trim DAC, layout/core.py) and the logic iselda_cal
-(rtl/iselda_cal.sv). Core 116.9 um x 127.8 um, 14,934 um2 (the drawn core alone; the other blocks are not drawn yet).
+(rtl/iselda_cal.sv). Every leaf is drawn (layout/CELL.py) and checked on its own (signoff/CELL.toml): the core
+116.9 x 127.8 um (14,934 um2), the ladder 152.7 x 223.7 um (34,156 um2), the up-shifter 12.50 x 24.01 um (300 um2,
+fourteen of them: 4,202 um2), the down-shifter 6.40 x 24.88 um (159 um2), the bias 52.9 x 96.9 um (5,120 um2):
+58,571 um2 of leaves (their signoff runs' area figures). The macro is not assembled yet: the wires between the
+leaves are estimates (spice/iselda_ana.spice).
 
 ## Key figures
 
-From the runs named under "Figures" below (the drawn core extracted, the other leaves from their schematics;
-five corners unless said).
+From the runs named under "Figures" below (five corners unless said; the lines naming b29ac24 with every leaf
+drawn and extracted, the others with the drawn core extracted and the other leaves from their schematics).
 
 | | |
 |---|---|
 | resolution | 8 bits, LSB 5.00 mV with VREFH - VREFL = 1.28 V |
 | output range | 0.300 .. 1.575 V (VREFL .. VREFH - 1 LSB) into 2 pF in parallel with 20 kohm |
-| DNL | 0.035 LSB typical (tt, nominal); at most 0.327 LSB (30 seeds, five corners) |
-| full-scale settling to 2.5 mV | 46.0 ns rise, 38.2 ns fall typical; at most 56.7 ns (ss_hot), with the n-wells' junctions (2-core CI of 32e2a12) |
-| offset after calibration | -0.38 .. 0.70 mV (30 seeds, five corners, DC search); -0.27 .. 0.60 mV (logic in transient, 4 seeds) |
+| DNL | 0.035 LSB typical (tt, nominal); at most 0.330 LSB (30 seeds, five corners; CI of b29ac24) |
+| full-scale settling to 2.5 mV | 47.2 ns rise, 39.7 ns fall typical; at most 59.1 ns (ss_hot); every leaf extracted (CI of b29ac24) |
+| major-carry glitch, 127 <-> 128 | peak of \|VOUT - final\| at most 10.7 mV, area of \|VOUT - final\| over 100 ns at most 0.094 nV s (ss_hot; CI of b29ac24, five corners) |
+| offset after calibration | -0.39 .. 0.69 mV (30 seeds, five corners, DC search); -0.19 .. 0.57 mV (logic in transient, 4 seeds; CI of b29ac24) |
 | offset before calibration | sigma 1.328 mV (tt) and 1.356 mV (ff_hot) over 200 dice, 95 % upper end 1.503 mV |
 | calibration time | 32 clocks of CLK (16 us at 2 MHz) from reset release |
 | loop | ugf >= 33.6 MHz, phase margin >= 64.8 deg |
@@ -102,6 +107,97 @@ Six crossings beyond these (slow and cold at 3.6 V; fast and hot at 3.0 V; slow 
 reverse, both temperature ends) ran each block's shortest bench once: every row held (doc/crossings.md).
 
 ## Figures
+
+**This round: every leaf drawn (CI of b29ac24).** `.ci/run` on a clean clone of commit b29ac24 with an empty
+HOME, 2026-12-26, 8 cores, 36.7 minutes: every configuration SIGNOFF PASS. View: every leaf drawn and simulated
+extracted (Magic, capacitance only; the core with its n-wells' junctions); the wires between the leaves the
+estimates of spice/iselda_ana.spice; the kit's logic cells of the benches' code path from their SPICE netlists.
+Each line is signoff's own (worst, where, spread over the corners and seeds the row takes), from the run's
+report.json; the tables further down are the earlier runs (the leaves other than the core then from their
+schematics) with their typical columns, kept as they were made.
+
+**iselda** (PASS)
+
+| row | result (worst, where; spread) |
+|---|---|
+| settle_rise | 59.0848 ns (at most 100) at ss_hot; 5 values from 36.627 to 59.085 |
+| settle_fall | 52.0291 ns (at most 100) at ss_hot; 5 values from 29.863 to 52.029 |
+| ugf | 33.73063 MHz (at least 25) at ss_hot; 2 values from 33.731 to 58.98 |
+| pm | 65.2887 deg (at least 55) at ff_cold; 5 values from 65.289 to 78.511 |
+| offset | 0.693522 mV (at least -2, at most 2) at ff_hot sample 4; 150 values from -0.38831 to 0.69352 |
+| dnl | 0.32988 LSB (at most 0.5) at ss_hot sample 15; 150 values from 0.03697 to 0.32988 |
+| trim_step | 0.9695059 mV (at most 1.2) at ss_hot; 5 values from 0.79459 to 0.96951 |
+| idd | 361.3694 uA (at most 500) at tt |
+| load_triode | 184.137 mV (at least 0) at ss_cold; 5 values from 184.14 to 386.69 |
+| input_range | 184.137 mV (at least 0) at ss_cold; 5 values from 184.14 to 987.88 |
+| function_tt | 0.10062 LSB (at most 1) at tt sample 4; 4 values from 0.0262 to 0.10062 |
+| function | 0.17662 LSB (at most 1) at ff_hot sample 1; 20 values from 0.0262 to 0.17662 |
+| offset_full | 0.5708382 mV (at least -2, at most 2) at ss_hot sample 1; 20 values from -0.19414 to 0.57084 |
+| model_settle | 13.11 % (at most 15) at ff_hot; 5 values from 5.305 to 13.11 |
+| logic_bench | 0 (at most 0) at tt |
+| logic_reset | 0 (at most 0) at tt |
+| flow_violations | 0 (at most 0) at tt |
+| flow_setup | 11.3375 ns (at least 0) at tt |
+| flow_hold | 0.1172 ns (at least 0) at tt |
+| decide_time | 834.3837 ns (at most 2000) at ff_cold; 5 values from 345.11 to 834.38 |
+| decide_against | 330.3579 ns (at most 2000) at ff_cold; 5 values from 0 to 330.36 |
+| decide_wrong | 0 (at most 0) at tt; 5 values from 0 to 0 |
+| glitch_peak | 10.68494 mV (at most 20) at ss_hot; 5 values from 9.4139 to 10.685 |
+| glitch_impulse | 0.09446339 nV s (at most 0.1) at ss_hot; 5 values from 0.057055 to 0.094463 |
+| stage2_triode | 28.4908 mV (at least 0) at ss_hot; 5 values from 28.491 to 50.314 |
+| full_unknowns | 0 (at most 0) at tt sample 1; 20 values from 0 to 0 |
+| rtl_search_match | 0 (at most 0) at tt sample 1; 4 values from 0 to 0 |
+| function_nominal | 0.04564 LSB (at most 1) at tt |
+| dnl_systematic | 0.08125 LSB (at most 0.1) at ff_hot; 5 values from 0.0353 to 0.08125 |
+| shifter_flips | 1 (at least 1) at tt vdd=3.0 vddl=1.08; 20 values from 1 to 1 |
+| shifter_worst_pair | 1 (at least 1) at ss_cold vdd=3.6 sample 1; 10 values from 1 to 1 |
+| shift_drive_rise | 4.582582 ns (at most 8) at ss_hot vdd=3.0 vddl=1.08; 20 values from 1.8318 to 4.5826 |
+| shift_drive_fall | 4.421037 ns (at most 8) at ss_hot vdd=3.0 vddl=1.08; 20 values from 1.7437 to 4.421 |
+| trim_drift | 0.914953 mV (at least -2, at most 2) at ss_cold sample 11; 150 values from -0.56023 to 0.91495 |
+| trim_step_seeds | 1.158224 mV (at most 1.2) at ss_hot sample 19; 30 values from 0.9604 to 1.1582 |
+| fault decide_window_short | caught by spec:logic_bench: 36 (at most 0) at tt |
+| fault keep_inverted | caught by spec:logic_bench: 56 (at most 0) at tt |
+| fault trim_unit_length_halved | caught by spec:trim_step: 1.968857 mV (at most 1.2) at ss_cold; 5 values from 1.6481 to 1.9689, 5 outside |
+
+**core** (PASS)
+
+| row | result (worst, where; spread) |
+|---|---|
+| pm | 64.784 deg (at least 55) at ff_cold; 5 values from 64.784 to 78.485 |
+| corners | tt, ss_cold, ss_hot, ff_cold, ff_hot |
+| fault trim_row_no_ties | the command exited with 2 and printed 'violations: lu_b' |
+| fault well_gap_narrowed | the command exited with 2 and printed 'violations: nw_b1' |
+| fault scc_gate_on_cal | caught by spec:pm: -60.9814 deg (at least 55) at ss_cold; 5 values from -60.981 to -57.693, 5 outside |
+
+**ladder** (PASS)
+
+| row | result (worst, where; spread) |
+|---|---|
+| ladder_dnl | 0.06117 LSB (at most 0.1) at ff_hot; 5 values from 0.03462 to 0.06117 |
+| corners | tt, ss_cold, ss_hot, ff_cold, ff_hot |
+
+**lsup** (PASS)
+
+| row | result (worst, where; spread) |
+|---|---|
+| lsup_delay | 3.966465 ns (at most 6) at ss_hot vdd=3.0 vddl=1.08; 10 values from 1.7341 to 3.9665 |
+| corners | tt, ss_cold, ss_hot, ff_cold, ff_hot |
+
+**lsdn** (PASS)
+
+| row | result (worst, where; spread) |
+|---|---|
+| lsdn_delay | 0.8764904 ns (at most 20) at ss_cold; 5 values from 0.37718 to 0.87649 |
+| corners | tt, ss_cold, ss_hot, ff_cold, ff_hot |
+
+**bias** (PASS)
+
+| row | result (worst, where; spread) |
+|---|---|
+| vbp_ratio | 1.037199 (at least 0.95, at most 1.05) at ff_cold; 5 values from 1.0186 to 1.0372 |
+| branch_ua | 32.23549 uA (at most 40) at ff_cold; 5 values from 31.337 to 32.235 |
+| corners | tt, ss_cold, ss_hot, ff_cold, ff_hot |
+
 
 **Runs.** Three sources, each named in the last column:
 - **CI**: the CI run of commit 39b4383 (`.ci/run`: pytest, then `signoff run` on signoff/core.toml and
@@ -364,16 +460,17 @@ KLayout deck on its GDS reports 15 density and fill errors of whole layers (doc/
 
 ## Open
 
-- **CI time**: 43.2 minutes on a clean clone of 39b4383 (8 cores), against the 30 minutes the specification
-  aims at (signoff/pending, ci_time; doc/failures.md 45).
+- **CI time**: 36.7 minutes and 14,815 CPU seconds on a clean clone of b29ac24 (8 cores); on two cores, by the
+  runs compared side by side, about 130-145 minutes, over the 120 a CI machine allows and over the 30 minutes
+  the specification aims at: the ladder's hold-node drivers cost the DC sweep about 30 % more Newton iterations
+  (signoff/pending, ci_time; doc/runs/ci_cost.md; doc/failures.md 60).
 - **NW.b1 in the kit's deck**: the kit's KLayout DRC deck, as signoff runs it, does not check NW.b1 between
   the pair's TAIL well and the VDDA well (it joins them through M5's active); layout/rules.py's net-aware
   count stands in (0 on the core, 2.20 um drawn; signoff/pending, core_nw_b1_kit_deck).
 - **The pin during calibration**: VOUT swings between the rails for about 16 us after every reset release
   (pin table); a mode that holds the pin is later work.
-- Only the core is drawn and extracted; the ladder, the shifters and the bias are simulated from their
-  schematics. The major-carry glitch (codes 127 <-> 128) is neither measured nor bounded yet; it belongs to the
-  drawn ladder. The logic is routed by the stock flow (doc/flow.md) but its routed block has no LVS here, and
+- Every leaf is drawn and simulated extracted, but the macro is not assembled: the wires between the leaves
+  are the estimates of spice/iselda_ana.spice. The logic is routed by the stock flow (doc/flow.md) but its routed block has no LVS here, and
   the kit's KLayout deck finds 15 density and fill errors on the routed block (block-level fill), outside the
   flow rows.
 - The noise and PSRR figures are tt estimates only; no corner or mismatch run was made for them.

@@ -435,3 +435,10 @@ Figures name the run that showed them (bench, corner, schematic unless said).
     wanted less delay on the MSB and the fast ones more, a gate delay again. Fix: the MSB's last stage 9 um
     (the lower bits' by weight), which lines the MSB up with the bits at the least width over the corners, the
     MIM back at 10 um and skew 1.15: 4.9-10.7 mV and 0.037-0.094 nV s at the five corners.
+60. **The drawn leaves made CI dearer than the cost issue left it.** Cause: the ladder's hold-node drivers (59)
+    take about 30 % more Newton iterations in the DNL deck's DC sweep than the two inverters a gate before them,
+    and the whole-circuit transients carry them too; with the glitch bench and four more configurations, CI on
+    8 cores took 14,815 CPU seconds, and dnl / trim / settle runs side by side on two cores took 1.49 / 1.7 /
+    1.4 times as long as on 741e6cf (doc/runs/ci_cost.md). Checked: the extraction is not the cause (every
+    leaf from its schematic: the same time), nor the bias's split devices; merging Magic's fingers back into
+    the schematic's devices gained nothing (not kept). Not yet cut: signoff/pending, ci_time.

@@ -46,3 +46,12 @@ limiting. The whole-circuit transient is the second: 96 time points in every per
 the clock's kit buffer and by the steps that grow back after each edge's breakpoints; a slower source edge
 (2 ns) gave more points, not fewer (tt: 8,044 against 7,726), and the bench's clock through its kit buffer is
 a rule of the specification's benches. The row stays in signoff/pending with these figures.
+
+## After every leaf was drawn
+
+The drawn leaves and the glitch's hold-node drivers (issue: every leaf drawn; doc/failures.md 58-60) raised the
+cost again: CI of b29ac24 on 8 cores 36.7 minutes and 14,815 CPU seconds; side by side on two cores the dnl,
+trim and settle runs take 1.49, 1.7 and 1.4 times as long as on 741e6cf, so a two-core CI would take about
+130-145 minutes (doc/runs/ci_cost.md). A latch a bit (tripled the DC sweep's time) and C-elements (4.4 times)
+were measured and not kept; the hold nodes on the shifter's own latch nodes were the cheapest form found that
+meets the glitch rows. The row stays open with these figures.

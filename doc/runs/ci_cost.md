@@ -210,3 +210,41 @@ The run's own cost table (`make cost`, core-seconds a bench, two jobs):
 The cuts are real per run (doc above), but the DNL sweep, 4,868 core-seconds on its own, is 87 % of the 5,600
 asked: its 155 sweeps of 255 code steps at about 20 Newton iterations a step are the floor that the kit's
 device model sets (doc/attempts/ci_time.md). The row ci_time stays in signoff/pending.
+
+## After every leaf was drawn (b29ac24)
+
+CI (`.ci/run`) on a clean clone of b29ac24 with an empty HOME, 2026-12-26, on this machine's 8 cores (no
+two-core run was made of this commit): 36.7 minutes (2,201 s) and 14,815 CPU seconds; all six configurations
+SIGNOFF PASS. `make cost` of that run:
+
+| bench or check | runs (with posts) | core-s | share |
+|---|---|---|---|
+| dnl | 310 | 6,859 | 47.7 % |
+| full | 42 | 2,608 | 18.2 % |
+| trim | 150 | 2,010 | 14.0 % |
+| model | 5 | 783 | 5.4 % |
+| rtlmatch | 4 | 755 | 5.3 % |
+| settle | 5 | 340 | 2.4 % |
+| decide | 5 | 315 | 2.2 % |
+| glitch (new) | 5 | 302 | 2.1 % |
+| shifter | 30 | 215 | 1.5 % |
+| flow (two cores, wall) | 1 | 69 | 0.5 % |
+| the rest | 67 | 111 | 0.8 % |
+| iselda in all | 634 | 14,367 | |
+| core, ladder, lsup, lsdn, bias | 27, 15, 17, 12, 10 | 65, 36, 25, 23, 19 | |
+
+Eight jobs at once make each run dearer than two do, so these core-seconds are not those of the two-core run
+above. The same runs side by side on two cores each (`taskset`, `signoff sim ... -j 2`, 741e6cf and b29ac24 at
+once, 2026-12-26): dnl at ss_hot, nominal and seeds 1-2, 17.0 / 17.1 / 18.7 s against 23.2 / 29.8 / 25.7 s
+(ngspice's analysis time: 1.49 times); trim at tt, seeds 1-4, 23 s against 39 s (1.7 times); settle at tt and
+ss_hot 30 / 32 s against 43 / 44 s (1.4 times). At those ratios a two-core CI of b29ac24 would take about
+15,500-17,000 CPU seconds and 130-145 minutes, over the 120 minutes a CI machine allows: this commit undoes the
+cost issue's figure (ci_time, signoff/pending).
+
+Where it comes from (the dnl deck at ss_hot, one run on two cores each): every leaf from its schematic 23.0 s
+against 23.2 s extracted, so the extraction is not the cause; the old bias schematic in place of the one
+whose matched devices are their drawn instances 22.4 s; Magic's fingers merged back into the schematic's
+multi-finger devices and the shorted dummies dropped 25.7 s (no gain; not kept). The ladder's drivers are the
+cause: the hold nodes (design review G10) take about 30 % more Newton iterations in the DC sweep than the two
+inverters a gate before them (a NAND latch a bit had taken three times; doc/failures.md 58), and the
+whole-circuit transients carry the same devices. Not yet cut.
