@@ -247,4 +247,8 @@ whose matched devices are their drawn instances 22.4 s; Magic's fingers merged b
 multi-finger devices and the shorted dummies dropped 25.7 s (no gain; not kept). The ladder's drivers are the
 cause: the hold nodes (design review G10) take about 30 % more Newton iterations in the DC sweep than the two
 inverters a gate before them (a NAND latch a bit had taken three times; doc/failures.md 58), and the
-whole-circuit transients carry the same devices. Not yet cut.
+whole-circuit transients carry the same devices. A hold node floats while both of its devices are off, and in
+the DC sweep's iterations it does so between the shifter's latch node and line: with an ideal 1 Mohm from each
+hold node to the line it follows at rest (XGH_k to B_kB, XGL_k to B_k; no current at rest) the same deck took
+18.7 s (a bench-side test, not a circuit: a weak always-on path of drawn devices, sized against the hold's
+~1-2.5 ns and drawn in the ladder, is the next step). Not yet cut.
