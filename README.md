@@ -42,7 +42,8 @@ clone of commit b29ac24 with an empty HOME, on 2026-12-26, on this machine's 8 c
 (2,201 s: `make test` 35 min 0 s, `make typ` 1 min 41 s) and 14,815 CPU seconds (user and system). That is
 over the 60 minutes and 5,600 CPU seconds that design review H5 asks and over the 11,364 CPU seconds of the
 cost issue's run (32e2a12, on two cores; the two core counts are not the same measure): `signoff/pending`,
-ci_time (doc/runs/ci_cost.md, doc/attempts/ci_time.md). Every leaf is drawn (layout/CELL.py) and every bench of
+ci_time (doc/runs/ci_cost.md, doc/attempts/ci_time.md). The commits after b29ac24 change the docs and the
+pending list. Every leaf is drawn (layout/CELL.py) and every bench of
 signoff/iselda.toml simulates each leaf's extraction (Magic, capacitance only; the core's with its n-wells'
 junctions to the substrate, `make pex`, layout/wells.py: design review H3); the wires between the leaves are
 the estimates of spice/iselda_ana.spice (the macro is not assembled). signoff names no cell of the project as
@@ -256,7 +257,7 @@ that every item that failed stands in `signoff/pending`, each with its reason; i
 | rtl/iselda_cal.sv | calibration logic |
 | model/ | iselda_rnm.sv, the real-number model of the analog macro, and its Icarus benches (settling, calibration, transfer) |
 | flow/ | iselda_cal through the kit's stock OpenROAD flow: config.mk, the SDC, the flow's hooks, sta.tcl, plot.py (doc/flow.md) |
-| bench/ | ngspice benches (settle, loop, trimstep, headroom, idd, dnl, full, decide, shifter; noise and psrr for the datasheet) |
+| bench/ | ngspice benches (settle, loop, trimstep, headroom, idd, dnl, full, decide, glitch, shifter; the drawn leaves' own: ladder, lsup, lsdn, bias; noise and psrr for the datasheet) |
 | iselda/ | measurement code: linearity (DNL/INL), trimsearch (trim bench), rtlmatch (the logic against the DC search on one die), fullpost (unknowns), typ, runtable (tables of make corners / make mc), model (bench model and the model's parameters), flowcheck (bench flow), records (make calibration, make transfer), spread (make spread: the pre-trim sigma and its interval), plots (the datasheet's curves), cosim (the logic copied into a run folder for d_cosim), cicost (make cost: CI's core-seconds a bench) |
 | tests/ | pytest tests, the logic's bench around the model (tests/logic), test inputs (tests/cases), planted faults (tests/faults) |
 | layout/ | one script a drawn cell (core.py, ladder.py, lsup.py, lsdn.py, bias.py: KLayout with the kit's PCells) and draw.py (their shared drawing helpers), rules.py (own LU.b, wide-metal spacing and net-aware NW.b1 counts), wells.py (the n-wells' junctions added to the core's extraction: make pex) |
