@@ -427,6 +427,12 @@ KLayout deck on its GDS reports 15 density and fill errors of whole layers (doc/
 
 ## Choices that differ from the specification's wording
 
+- **The up-shifter exports its latch nodes, and the ladder takes them** (design review G10): iselda_lsup has
+  the ports IN OUT OUTB N NB VDDL VDDA VSS, and iselda_ladder, besides B7..B0 and B7B..B0B, XB7..XB0 and
+  XBB7..XBB0 (each data shifter's NB and N), where the architecture's block table lists IN OUT OUTB
+  VDDL VDDA VSS and the bit lines alone. Each switch gate's driver is a hold node on a line and a latch node,
+  so the bits of a code change switch together (doc/failures.md 53-59); the calibration and trim shifters'
+  latch nodes are left unloaded.
 - **Ladder switches are hv NMOS alone, not transmission gates** (doc/failures.md 11): an hv PMOS with its well
   at VDDA has 3.5 to 17 times the NMOS resistance per width at 1.58 V and does not conduct at 0.30 V, so it
   only added gate charge. Each bit has two NMOS switches sized by weight (Ron as 2^-k), with the VREFL switch
