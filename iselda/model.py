@@ -461,11 +461,12 @@ def core_line(name, inp, fb, out, controls, suffix):
 
 
 def bias_lines(suffix, fixture):
-    """A copy of the fixture's bias current (its own supply at VDDA level) and an iselda_bias on it."""
-    return (f"VIB{suffix} ibsup{suffix} 0 {{vdd}}\nIB{suffix} ibsup{suffix} ibias{suffix} {fixture['IB']:g}\n"
-            f"RIB{suffix} ibsup{suffix} ibias{suffix} {fixture['RIB']:g}\n"
-            f"xbias{suffix} ibias{suffix} vbp{suffix} vbn{suffix} vdda 0 iselda_bias\n"
-            # the bias lines' wires to the core (spice/iselda_ana.spice)
+    """An iselda_bias with its lines' wires to the core (spice/iselda_ana.spice); with a fixture, on a copy of the
+    fixture's bias current (its own supply at VDDA level), else on the fixture's own (node ibias)."""
+    source = "" if fixture is None else (
+        f"VIB{suffix} ibsup{suffix} 0 {{vdd}}\nIB{suffix} ibsup{suffix} ibias{suffix} {fixture['IB']:g}\n"
+        f"RIB{suffix} ibsup{suffix} ibias{suffix} {fixture['RIB']:g}\n")
+    return (source + f"xbias{suffix} ibias{suffix} vbp{suffix} vbn{suffix} vdda 0 iselda_bias\n"
             f"xcwvbp{suffix} vbp{suffix} 0 cparasitic C=10f\nxcwvbn{suffix} vbn{suffix} 0 cparasitic C=10f")
 
 
@@ -497,9 +498,7 @@ xlad vrefh vrefl {" ".join(f"b{b}" for b in range(7, -1, -1))} {" ".join(f"b{b}b
 * next stage, the core as the follower (trim 0)
 xcwlad vlad 0 cparasitic C=10f
 {wires}
-xbias ibias vbp vbn vdda 0 iselda_bias
-xcwvbp vbp 0 cparasitic C=10f
-xcwvbn vbn 0 cparasitic C=10f
+{bias_lines("", None)}
 {NORMAL_TIES}
 {core_line("core", "vlad", "vout", "vout", on, "")}
 .control
@@ -544,9 +543,7 @@ CLA outa 0 {fixture["CL"]:g}
 RLA outa 0 {fixture["RL"]:g}
 * B: the follower (FB on OUT, normal mode, trim 0) on the fixture's bias current and load (node vout),
 * a step between the code-0 and code-255 levels through 10 kohm, 200 ps edges
-xbias ibias vbp vbn vdda 0 iselda_bias
-xcwvbp vbp 0 cparasitic C=10f
-xcwvbn vbn 0 cparasitic C=10f
+{bias_lines("", None)}
 VSTEP vstep 0 {pwl}
 RINB vstep inp 10k
 {NORMAL_TIES}

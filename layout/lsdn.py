@@ -23,7 +23,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Drawing, picture  # noqa: E402  (the shared drawing helpers)
+from draw import Drawing, RailCell, RailRow, picture  # noqa: E402  (the shared drawing helpers)
 
 OUT = globals().get("out") or os.environ.get("OUT", "build/gds/iselda_lsdn.gds")
 
@@ -34,104 +34,15 @@ X0 = 0.9            # devices start 0.9 um in from the left edge (the wells' enc
 PITCH = 0.6         # bus pitch (0.3 um Metal2 lines)
 STRIP = 0.6         # tap rows and rails: 0.6 um of Activ, Cont and Metal1
 GAP = 0.8           # tap row to the devices' Activ (pSD and thick-oxide edges between)
-stubs = []          # vertical Metal1 stubs (x, y1, y2, net), checked for clashes before writing
 
 
-def tap_row(y, width, well):
-    """A tap row at y..y+STRIP: Activ inset from the cell's sides (NW.e1 keeps 0.62 um of well round an n+
-    tie under thick oxide), Cont every 1 um, Metal1 full width (the rail that abuts the next copy)."""
-    x1, x2 = 0.7, width - 0.7
-    rect("act", x1, y, x2, y + STRIP)
-    if not well:
-        rect("psd", x1 - 0.1, y - 0.1, x2 + 0.1, y + STRIP + 0.1)
-    for k in range(int(x2 - x1 - 0.3) + 1):
-        cx = x1 + 0.3 + k
-        rect("cont", cx - 0.08, y + 0.22, cx + 0.08, y + 0.38)
-    rect("m1", 0, y, width, y + STRIP)
+RC = RailCell(DR, X0, PITCH, STRIP, GAP)
+tap_row, band, check_stubs = RC.tap_row, RC.band, RC.check_stubs
 
 
-class Row:
-    """Devices in one row between a rail and a band of Metal2 buses. up=True: the band is above the devices
-    (gate contacts above the Activ), the rail below; up=False mirrors it. Terminals on the rail's net run
-    straight to the rail; the others climb to their bus."""
-
-    def __init__(self, rail_net, rail_edge, up, gap=GAP):
-        self.rail_net, self.rail_edge, self.up = rail_net, rail_edge, up
-        self.pins = []      # (x, y of the pad's far end, net)
-        self.reach = []     # the y of each gate pad's end toward the band
-        self.right = X0
-        # the Activ edge on the rail's side
-        self.yact = rail_edge + gap if up else rail_edge - gap
-
-    def stub_to_rail(self, x, y):
-        y2 = self.rail_edge
-        rect("m1", x - 0.08, min(y, y2), x + 0.08, max(y, y2))
-
-    def mos(self, kind, x, w, l, ng, d, g, s):
-        """A kit MOS PCell at x; strips alternate source, drain from the left. Thin-oxide gates (l < 0.3 um)
-        leave no room for a contact between the strips: their contact sits over the source column on the
-        band's side (the source runs to the rail on the other)."""
-        wf = w / ng
-        y = self.yact if self.up else self.yact - wf
-        strips, gates = pcell(kind, x, y, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng})
-        strips = [b for b in strips if b[3] - b[1] > 0.25]
-        gates = [b for b in gates if b[3] - b[1] > 0.5]
-        sgn = 1 if self.up else -1
-        edge = y + wf if self.up else y           # the Activ edge on the band's side
-        for i, b in enumerate(strips):
-            net = s if i % 2 == 0 else d
-            xc = (b[0] + b[2]) / 2
-            if net == self.rail_net:
-                self.stub_to_rail(xc, y if self.up else y + wf)
-            else:
-                self.pins.append((xc, edge - sgn * 0.1, net))
-        if l < 0.3:
-            assert strips[0] and s == self.rail_net
-            xg = (strips[0][0] + strips[0][2]) / 2
-            px1, px2 = xg - 0.15, gates[0][2]
-        else:
-            mid = gates[len(gates) // 2]
-            xg = (mid[0] + mid[2]) / 2
-            px1, px2 = gates[0][0], gates[-1][2]
-        # poly strap 0.18 um beyond the Activ (Gat.c), its contact and a Metal1 pad (M1.d)
-        p1, p2 = edge + sgn * 0.18, edge + sgn * 0.58
-        rect("poly", px1, min(p1, p2), px2, max(p1, p2))
-        c1, c2 = edge + sgn * 0.30, edge + sgn * 0.46
-        rect("cont", xg - 0.08, min(c1, c2), xg + 0.08, max(c1, c2))
-        m1, m2 = edge + sgn * 0.25, edge + sgn * 0.87
-        rect("m1", xg - 0.08, min(m1, m2), xg + 0.08, max(m1, m2))
-        self.pins.append((xg, edge + sgn * 0.38, g))
-        self.reach.append(edge + sgn * 0.87)
-        self.right = max(self.right, strips[-1][2] + 0.07)
-        return strips[-1][2] + 0.07, xg, edge + sgn * 0.7
-
-
-def band(rows, order, base, extra=()):
-    """Metal2 buses at base + i * PITCH (bottom up); every pin of the rows climbs in Metal1 to its bus."""
-    ybus = {net: base + i * PITCH for i, net in enumerate(order)}
-    xs = {net: [] for net in order}
-    for row in rows:
-        for x, y, net in row.pins:
-            if net not in ybus:
-                continue
-            yb = ybus[net]
-            rect("m1", x - 0.08, min(y, yb), x + 0.08, max(y, yb))
-            via1(x, yb)
-            stubs.append((x, min(y, yb) - 0.15, max(y, yb) + 0.15, net))
-            xs[net].append(x)
-    for x, net in extra:
-        xs[net].append(x)
-    for net in order:
-        rect("m2", min(xs[net]) - 0.15, ybus[net] - 0.15, max(xs[net]) + 0.15, ybus[net] + 0.15)
-    return ybus
-
-
-def check_stubs():
-    """No two Metal1 stubs of different nets within 0.39 um side by side (via pads 0.21 um, M1.b 0.18 um)."""
-    for i, (x1, a1, b1, n1) in enumerate(stubs):
-        for x2, a2, b2, n2 in stubs[i + 1:]:
-            if n1 != n2 and abs(x1 - x2) < 0.39 and a1 < b2 + 0.18 and a2 < b1 + 0.18:
-                raise RuntimeError(f"stubs clash: {n1} at x={x1:.3f} and {n2} at x={x2:.3f}")
+def Row(rail_net, rail_edge, up, gap=GAP):
+    """A RailRow of this cell (layout/draw.py)."""
+    return RailRow(RC, rail_net, rail_edge, up, gap)
 
 
 # ---- bottom: VDDL rail, the VDDL well's PMOS ----

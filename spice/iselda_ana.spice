@@ -7,9 +7,10 @@
 * FB is tied to OUT at the pin (the unity-gain follower of normal mode).
 * Wire loads between blocks are the kit's cparasitic, estimated from the floor plan until the macro is
 * assembled (each leaf is drawn, and its own wires come from its extraction): the ladder beside the core
-* (VLAD about 100 um of Metal2, 10 fF), the shifters in a row above the ladder and the core (each output about
-* 60 um to its driver or switch, 10 fF; the data shifters' latch nodes to the ladder likewise), VBP and VBN from the bias to the core (10 fF each), CMP to the logic
-* (10 fF), VOUT to the pin (about 150 um of Metal3 with a pad-side via stack, 20 fF).
+* (VLAD about 100 um of Metal2, 10 fF), the shifters in a row above the ladder and the core (each output
+* about 60 um to its driver or switch, 10 fF; the data shifters' latch nodes to the ladder likewise), VBP
+* and VBN from the bias to the core (10 fF each), CMP to the logic (10 fF), VOUT to the pin (about 150 um of
+* Metal3 with a pad-side via stack, 20 fF).
 .subckt iselda_ana VDDA VDDL VSS VREFH VREFL IBIAS D7 D6 D5 D4 D3 D2 D1 D0 CAL TRIM4 TRIM3 TRIM2 TRIM1
 + TRIM0 CMP VOUT
 * data bits to VDDA level; each shifter's latch nodes N and NB (XBB_k, XB_k: the inverses of B_kB and B_k) drive

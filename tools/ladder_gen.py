@@ -33,7 +33,7 @@ W_HIGH_MSB = 128.0
 # 0.070 at 0.47. 0.44 balances the slow and fast corners.
 LOW_FRACTION = 0.44
 SWITCH_L = "0.45u"
-# Driver stages (NMOS width of the last stage, um) by bit, tapered: the MSB's gate (~0.35 pF) charges in ~0.7 ns.
+# Driver stages (NMOS width of the last stage, um) by bit, tapered to each switch's gate (the MSB's ~0.35 pF).
 # 9 um rather than 6: the bits 0-3 sit at the least width and switch early, and a slower MSB moved against them
 # by a gate delay, which follows the corner; with 6 um the glitch's impulse at ss_hot was 0.117 nV s where it
 # met at tt (bench glitch, doc/failures.md 59); with 9 um the MSB lines up over the corners.
@@ -124,8 +124,10 @@ def ladder():
             # change neither device of a hold node conducts and the node keeps its level; it changes when the
             # rising latch node (or the line that follows it) arrives, in either direction: every bit of a code
             # change switches at the same time, the switch that turns on one inverter delay before the one that
-            # turns off. No feedback, and no stage more than a plain driver: in DC each hold node is an inverter
-            # (a latch a bit tripled the DC sweep's Newton iterations, inverters of the lines added half).
+            # turns off. No feedback and no stage more than the two inverters before: at rest each hold node is an
+            # inverter of a line. But between a latch node and its line it floats, and in a DC sweep's iterations
+            # that costs about 30 % more Newton iterations than the two inverters (doc/failures.md 60; a latch a
+            # bit tripled them, inverters of the lines added half).
             up, down = (f"B{k}", f"XBB{k}") if gate.startswith("GH") else (f"B{k}B", f"XB{k}")
             lines.append(f"* hold node X{gate}: PMOS {um(grid(2 * first))}, pulls it up while {up} is low; the driver's first stage, 1/{TAPER} of the last (at least 0.5 um)")
             lines.append(f"XMPH{gate} X{gate} {up} VDDA VDDA sg13_hv_pmos w={um(grid(2 * first))} l=0.45u ng={fingers(2 * first)}")
@@ -136,7 +138,7 @@ def ladder():
             else:
                 wn, wp, which = last, grid(max(2 * MIN_W, 2 * last / SKEW)), f"PMOS 1/{SKEW:g} (the VREFL switch turns on later)"
             inverter(lines, f"D{gate}B", f"X{gate}", gate, wn,
-                     f"driver of {gate}, last stage by weight: {um(DRIVER_LAST_MSB)} at the MSB's 128 um switch, charges its gate in ~1 ns; {which}",
+                     f"driver of {gate}, last stage by weight: {um(DRIVER_LAST_MSB)} at the MSB's 128 um switch; {which}",
                      wp=wp)
     lines.append(f"* termination 2R, first unit: {why_unit}")
     lines.append(f"XRTA N0 MT VSS rppd {unit}")
