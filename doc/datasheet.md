@@ -466,10 +466,9 @@ KLayout deck on its GDS reports 15 density and fill errors of whole layers (doc/
 
 ## Open
 
-- **CI time**: 36.7 minutes and 14,815 CPU seconds on a clean clone of b29ac24 (8 cores); on two cores a run
-  of the same sources had used 12,169 CPU seconds after 103 minutes and was at its last benches (about 115
-  minutes by its pace, its end not seen), at the 120 a CI machine allows and over the 30 minutes the
-  specification aims at: the ladder's hold-node drivers cost the DC sweep about 30 % more Newton iterations
+- **CI time**: 36.7 minutes and 14,815 CPU seconds on a clean clone of b29ac24 (8 cores); on two cores (1a0b9bc,
+  the same sources) 107.7 minutes and 12,628 CPU seconds, within the 120 a CI machine allows, over the cost
+  issue's 97 minutes and 11,364 CPU seconds and the 30 minutes the specification aims at: the ladder's hold-node drivers cost the DC sweep about 30 % more Newton iterations
   (signoff/pending, ci_time; doc/runs/ci_cost.md; doc/failures.md 60).
 - **NW.b1 in the kit's deck**: the kit's KLayout DRC deck, as signoff runs it, does not check NW.b1 between
   the pair's TAIL well and the VDDA well (it joins them through M5's active); layout/rules.py's net-aware

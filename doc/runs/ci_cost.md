@@ -239,10 +239,9 @@ once, 2026-12-26): dnl at ss_hot, nominal and seeds 1-2, 17.0 / 17.1 / 18.7 s ag
 (ngspice's analysis time: 1.49 times); trim at tt, seeds 1-4, 23 s against 39 s (1.7 times); settle at tt and
 ss_hot 30 / 32 s against 43 / 44 s (1.4 times). At those ratios a two-core CI of b29ac24 would take about
 15,500-17,000 CPU seconds and 130-145 minutes. A two-core CI of 1a0b9bc (the same sources and docs;
-`taskset -c 0,1 bash .ci/run`, clean clone, empty HOME, started 17:30) was then run: after 103 minutes it had
-used 12,169 CPU seconds (its process tree), bias and core SIGNOFF PASS, iselda past dnl, full, rtlmatch, model,
-decide and glitch and at its shifter bench; its end was not seen in the session, about 115 minutes by its pace,
-at the 120 minutes a CI machine allows. Either way this commit undoes the cost issue's figure (ci_time,
+`taskset -c 0,1 bash .ci/run`, clean clone, empty HOME, 2026-12-26) was then run: rc 0, all six configurations
+SIGNOFF PASS, 107.7 minutes (6,462 s: `make test` 105 min 43 s, `make typ` 1 min 59 s) and 12,628 CPU seconds;
+within the 120 minutes a CI machine allows, over the cost issue's 11,364 CPU seconds and 97 minutes (ci_time,
 signoff/pending).
 
 Where it comes from (the dnl deck at ss_hot, one run on two cores each): every leaf from its schematic 23.0 s
