@@ -9,7 +9,9 @@ offset: its feedback and compensation open, it compares the mid-scale ladder lev
 calibration logic (SystemVerilog, VDDL 1.08 to 1.32 V) runs a successive-approximation search over a signed
 5-bit current trim DAC in its first-stage load, 32 clocks after reset; then the ladder follows CODE through a
 combinational path. Over -40 to 105 C, mismatch included, the offset after calibration stays within
--0.39 .. 0.69 mV, the DNL within 0.33 LSB, and the major-carry glitch within 11 mV. The datasheet is doc/datasheet.md.
+-0.39 .. 0.69 mV and the DNL within 0.33 LSB. On nominal dice, with the code driven as in bench glitch, the
+major-carry glitch stays within 11 mV; mismatched dice and other code drivers give larger glitches. The datasheet
+is doc/datasheet.md.
 
 ```
             CLK RST_N CODE[7:0]              VREFH VREFL        IBIAS 10 uA
@@ -92,8 +94,8 @@ row in its own configuration:
 
 | row | limit | worst | runs |
 |---|---|---|---|
-| glitch_peak (G10) | <= 20 mV | 10.7 mV (ss_hot) | `glitch`, five corners, 127 -> 128 -> 127 (9.4 .. 10.7 mV) |
-| glitch_impulse (G10) | <= 0.1 nV s | 0.094 nV s (ss_hot) | `glitch`, five corners (0.057 .. 0.094 nV s) |
+| glitch_peak (G10) | <= 20 mV | 10.7 mV (ss_hot) | `glitch`, five corners, nominal, 127 -> 128 -> 127 (9.4 .. 10.7 mV) |
+| glitch_impulse (G10) | <= 0.1 nV s | 0.094 nV s (ss_hot) | `glitch`, five corners, nominal (0.057 .. 0.094 nV s) |
 | decide_time (R1, F2) | <= 2000 ns | 834 ns (ff_cold) | `decide`, five corners: sign and magnitude changes from the opposite rail |
 | decide_against (F2) | <= 2000 ns | 330 ns (ff_cold) | `decide`, five corners: a kick against the decision, CMP back on the decided side |
 | decide_wrong (F2) | 0 | 0 | `decide`, five corners |
@@ -200,7 +202,10 @@ at tt. Three causes, three changes in the ladder (doc/failures.md 53-59, tools/l
   MSB leg's middle node delays its step by an RC of the same resistors;
 - a node rising through the VREFH switch crosses mid-swing after one falling: the drivers' last stages are
   skewed (1.15) and the MSB's is 9 um.
-Bench glitch on every leaf drawn and extracted: 4.9-10.7 mV, 0.037-0.094 nV s at the five corners.
+Bench glitch on every leaf drawn and extracted (CI of b29ac24): 9.4 .. 10.7 mV and 0.057 .. 0.094 nV s over the
+five corners, the larger edge at each. These hold on nominal dice, with each code bit through sg13g2_buf_1 and the
+logic's mux as in the bench; the peak is set by the skew between the code bits at D7..D0, and mismatched dice and
+other code drivers give larger glitches.
 
 The leaf schematics of the buffer, the bias and the two shifters are drawn by hand in xschem as their
 circuits; the ladder's and the trim DAC's, being regular arrays, are typed out by tools/spice2sch.py from

@@ -33,7 +33,7 @@ drawn and extracted, the others with the drawn core extracted and the other leav
 | output range | 0.300 .. 1.575 V (VREFL .. VREFH - 1 LSB) into 2 pF in parallel with 20 kohm |
 | DNL | 0.035 LSB typical (tt, nominal); at most 0.330 LSB (30 seeds, five corners; CI of b29ac24) |
 | full-scale settling to 2.5 mV | 47.2 ns rise, 39.7 ns fall typical; at most 59.1 ns (ss_hot); every leaf extracted (CI of b29ac24) |
-| major-carry glitch, 127 <-> 128 | peak of \|VOUT - final\| at most 10.7 mV, area of \|VOUT - final\| over 100 ns at most 0.094 nV s (ss_hot; CI of b29ac24, five corners) |
+| major-carry glitch, 127 <-> 128 | peak of \|VOUT - final\| at most 10.7 mV, area of \|VOUT - final\| over 100 ns at most 0.094 nV s (ss_hot; CI of b29ac24, five corners); nominal dice, each code bit through sg13g2_buf_1 and the logic's mux (bench glitch). The peak depends on the skew between the code bits at D7..D0 and is larger on mismatched dice and with other drivers |
 | offset after calibration | -0.39 .. 0.69 mV (30 seeds, five corners, DC search); -0.19 .. 0.57 mV (logic in transient, 4 seeds; CI of b29ac24) |
 | offset before calibration | sigma 1.328 mV (tt) and 1.356 mV (ff_hot) over 200 dice, 95 % upper end 1.503 mV |
 | calibration time | 32 clocks of CLK (16 us at 2 MHz) from reset release |

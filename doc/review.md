@@ -55,7 +55,7 @@ G10 (the major-carry glitch) was built with the drawn ladder: its row is the las
 | G7 | one reason repeated fifteen times | xschem/src/iselda_trimdac.cir (and its typed-out schematic) give the unit's reason once, the switches' once | netlist unchanged device for device (build/iselda_trimdac.spice compared sorted before and after) |
 | G8 | trim step judged at nominal only | project row trim_step_seeds: `trimstep` over 30 seeds at ss_hot | 0.942 .. 1.065 mV (seed 8), within 1.2 mV |
 | G9 | the trim bench did not read ngspice's errors | iselda/trimsearch.py fails on an error line (tests/test_trimsearch.py: an ngspice stand-in printing every figure and one error line fails the bench) | in CI the trim bench's 150 runs ran with the scan and read no error line (so did make calibration's 60 runs on bd7d60b) |
-| G10 | the major-carry glitch was neither measured nor stated | bench/glitch.sp on the whole macro, 127 -> 128 -> 127 through the code path, 2 pF \|\| 20 kohm; project rows glitch_peak (<= 20 mV) and glitch_impulse (<= 0.1 nV s, the area of \|VOUT - final\| over 100 ns) at five corners; in the ladder: a hold node a switch gate (on the shifter's line and its latch node), a MIM on the MSB leg, skewed drivers, a 9 um MSB driver (doc/failures.md 53-59) | met on every leaf drawn and extracted: 9.4 .. 10.7 mV, 0.057 .. 0.094 nV s (CI of b29ac24; before: 72 mV and 0.33 nV s at tt) |
+| G10 | the major-carry glitch was neither measured nor stated | bench/glitch.sp on the whole macro, 127 -> 128 -> 127 through the code path, 2 pF \|\| 20 kohm; project rows glitch_peak (<= 20 mV) and glitch_impulse (<= 0.1 nV s, the area of \|VOUT - final\| over 100 ns) at five corners; in the ladder: a hold node a switch gate (on the shifter's line and its latch node), a MIM on the MSB leg, skewed drivers, a 9 um MSB driver (doc/failures.md 53-59) | met on every leaf drawn and extracted, on nominal dice with the bench's code drivers: 9.4 .. 10.7 mV, 0.057 .. 0.094 nV s (CI of b29ac24; before: 72 mV and 0.33 nV s at tt) |
 
 ## The signed-off macro (H1..H6)
 
